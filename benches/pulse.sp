@@ -1,0 +1,33 @@
+pulse: one 2 ns data pulse through the whole transmitter after the bias settles
+.param vdd=1.8 band=0
+.param t_en=10n t_data=1.5u t_width=2n
+.param band0_level={band == 1 ? vdd : 0} band1_level={band == 2 ? vdd : 0}
+
+.include cells/meaflick.spice
+.include cells/coil.spice
+.include benches/fixture.spice
+
+vsup vsrc 0 {vdd}
+rsup vsrc vdd 1
+
+* data and controls through kit buffers
+vdata data_in 0 pulse(0 {vdd} {t_data} 100p 100p {t_width} 1)
+ven en_in 0 pulse(0 {vdd} {t_en} 100p 100p 1 2)
+vready ready_in 0 pulse(0 {vdd} {t_en+10n} 100p 100p 1 2)
+vband1 band1_in 0 {band1_level}
+vband0 band0_in 0 {band0_level}
+
+xdut data en ready band1 band0 lp ln outp outn vdd 0 meaflick
+
+.option reltol=1e-4 trtol=1
+.save v(outp) v(outn) v(lp) v(ln) v(xdut.b) v(xdut.xcore.xtail.mtail)
+.save @m.xdut.xcore.xtail.xmo.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+.tran 1p {t_data+12n} {t_data-1n} 1n
+.control
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata pulse.txt v(outp) v(outn) v(lp) v(ln) v(xdut.b) v(xdut.xcore.xtail.mtail) @m.xdut.xcore.xtail.xmo.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+.endc
+.end

@@ -1,0 +1,31 @@
+.subckt buf LP LN BUF_EN IBUF OUTP OUTN VDD VSS
+
+* reference diode, 10 uA from bias, vgs about 0.5 V at tt
+XMD IBUF IBUF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCREF IBUF VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* input pair, 1.5 mA each side, lvt for headroom under the tank common mode
+XM1 OUTN LP src_p VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=10 ad=5.8 as=5.8 pd=51.6 ps=51.6
+XM2 OUTP LN src_n VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=10 ad=5.8 as=5.8 pd=51.6 ps=51.6
+
+* degeneration sets the soft compression
+XRDEG src_p src_n VSS sky130_fd_pr__res_high_po w=2.85 l=2.25
+
+* gated sinks, 150 x the diode each
+XSWP src_p BUF_EN sink_p VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=38.7 ps=38.7
+XSWN src_n BUF_EN sink_n VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=38.7 ps=38.7
+XMSP sink_p IBUF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=150 l=0.5 nf=30 ad=21.75 as=21.75 pd=301.7 ps=301.7
+XMSN sink_n IBUF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=150 l=0.5 nf=30 ad=21.75 as=21.75 pd=301.7 ps=301.7
+
+* poly loads, about 200 ohm each
+XRLP VDD OUTP VSS sky130_fd_pr__res_high_po w=5.73 l=2.24
+XRLN VDD OUTN VSS sky130_fd_pr__res_high_po w=5.73 l=2.24
+
+* wire loads
+cw_src_p src_p VSS 5f
+cw_src_n src_n VSS 5f
+cw_sink_p sink_p VSS 5f
+cw_sink_n sink_n VSS 5f
+cw_outp OUTP VSS 20f
+cw_outn OUTN VSS 20f
+.ends buf

@@ -1,0 +1,16 @@
+.include pair.spice
+.include tail.spice
+
+.subckt core LP LN A AB B BB S0 S1 IREF VDD VSS
+Xpair LP LN S0 S1 tail_node VDD VSS pair
+Xtail LP LN A AB B BB S0 S1 IREF tail_node VDD VSS tail
+
+* wire loads until extraction
+cw_lp LP VSS 20f
+cw_ln LN VSS 20f
+cw_tail tail_node VSS 5f
+cw_a A VSS 10f
+cw_ab AB VSS 10f
+cw_b B VSS 10f
+cw_bb BB VSS 5f
+.ends core

@@ -1,0 +1,52 @@
+.subckt tail LP LN A AB B BB S0 S1 IREF TAIL VDD VSS
+
+* mirror, 20 uA in, 1.2 mA out
+XMD IREF IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO mtail IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=240 l=0.5 nf=60 ad=34.8 as=34.8 pd=515 ps=515
+XCREF IREF VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* sw2
+XSW2 TAIL B mtail VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=5.8 pd=51.6 ps=51.6
+
+* sw1 base segment, every code
+XS1N LP A LN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS1P LP AB LN VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* sw1 segment a, codes 1 and 2
+XSAN LP A sa VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSAP LP AB sa VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSAE sa en_a LN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* sw1 segment b, code 2
+XSBN LP A sb VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSBP LP AB sb VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSBE sb en_b LN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* segment enables
+XIAN en_a S1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIAP en_a S1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XIBN en_b S0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIBP en_b S0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* kick into lp alone, balanced by an equal cap on ln
+XKN kick AB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=0.87 pd=7.74 ps=7.74
+XKP kick AB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=10.32 ps=10.32
+XCK LP kick sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XCKB LN VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+
+* idle common-mode hold, 10 uA from each tank node while sw2 is open
+XHSP LP BB hold_p VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XHMP hold_p IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XHSN LN BB hold_n VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XHMN hold_n IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* wire loads
+cw_hold_p hold_p VSS 5f
+cw_hold_n hold_n VSS 5f
+cw_mtail mtail VSS 5f
+cw_kick kick VSS 5f
+cw_sa sa VSS 5f
+cw_sb sb VSS 5f
+cw_en_a en_a VSS 5f
+cw_en_b en_b VSS 5f
+.ends tail

@@ -1,0 +1,2 @@
+class MeasureError(ValueError):
+    """a waveform or an argument that cannot give a valid figure"""

@@ -1,0 +1,27 @@
+import numpy as np
+
+from measure.bench import main, run_folder, supply
+from measure.energy import energy_per_pulse_pj
+from measure.slots import slot_errors
+from measure.waves import read_wrdata
+
+FIRST = 2e-6
+PERIOD = 100e-9
+BITS = [1, 0, 1, 1] + [1] * 10
+THRESHOLD = 0.02
+
+
+def figures():
+    waves = read_wrdata(run_folder() / "train.txt", ["outp", "outn", "i(vsup)"])
+    t = waves["time"]
+    slots = FIRST + PERIOD * np.arange(len(BITS))
+    errors, _ = slot_errors(t, waves["outp"] - waves["outn"], slots, BITS, threshold_v=THRESHOLD)
+
+    # the ten ones, each period opening 10 ns ahead of its data edge
+    start = slots[4] - 10e-9
+    energy = energy_per_pulse_pj(t, -waves["i(vsup)"], supply(), start, 10, PERIOD)
+    return {"errors": errors, "epp_pj": energy}
+
+
+if __name__ == "__main__":
+    main(figures)
