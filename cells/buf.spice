@@ -14,8 +14,8 @@ XRDEG src_p src_n VSS sky130_fd_pr__res_high_po w=2.85 l=2.25
 * gated sinks, 150 x the diode each
 XSWP src_p BUF_EN sink_p VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=38.7 ps=38.7
 XSWN src_n BUF_EN sink_n VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=38.7 ps=38.7
-XMSP sink_p IBUF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=150 l=0.5 nf=30 ad=21.75 as=21.75 pd=301.7 ps=301.7
-XMSN sink_n IBUF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=150 l=0.5 nf=30 ad=21.75 as=21.75 pd=301.7 ps=301.7
+XMSP sink_p IBUF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=112 l=0.5 nf=112 ad=16.24 as=16.24 pd=224.6 ps=224.6
+XMSN sink_n IBUF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=112 l=0.5 nf=112 ad=16.24 as=16.24 pd=224.6 ps=224.6
 
 * poly loads, about 200 ohm each
 XRLP VDD OUTP VSS sky130_fd_pr__res_high_po w=5.73 l=2.24

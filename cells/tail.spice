@@ -2,24 +2,30 @@
 
 * mirror, 20 uA in, 1.2 mA out
 XMD IREF IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMO mtail IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=240 l=0.5 nf=60 ad=34.8 as=34.8 pd=515 ps=515
+XMO mtail IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=164 l=0.5 nf=41 ad=23.8 as=23.8 pd=351 ps=351
+
+* band segments hold the tank swing near (4/pi) i r_t of code 0, 0.13 and 0.19 of it
+XMS0 mseg0 IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=8 ad=4.64 as=4.64 pd=68.6 ps=68.6
+XES0 mtail S0 mseg0 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=10.3 ps=10.3
+XMS1 mseg1 IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=44 l=0.5 nf=11 ad=6.38 as=6.38 pd=94.3 ps=94.3
+XES1 mtail S1 mseg1 VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=3 ad=1.74 as=1.74 pd=14.9 ps=14.9
 XCREF IREF VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * sw2
 XSW2 TAIL B mtail VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=5.8 pd=51.6 ps=51.6
 
 * sw1 base segment, every code
-XS1N LP A LN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS1P LP AB LN VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS1N LP A LN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS1P LP AB LN VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.7 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * sw1 segment a, codes 1 and 2
-XSAN LP A sa VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSAP LP AB sa VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSAN LP A sa VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSAP LP AB sa VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.7 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSAE sa en_a LN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * sw1 segment b, code 2
-XSBN LP A sb VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSBP LP AB sb VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSBN LP A sb VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSBP LP AB sb VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.7 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSBE sb en_b LN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * segment enables
@@ -44,6 +50,8 @@ XHMN hold_n IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 p
 cw_hold_p hold_p VSS 5f
 cw_hold_n hold_n VSS 5f
 cw_mtail mtail VSS 5f
+cw_mseg0 mseg0 VSS 5f
+cw_mseg1 mseg1 VSS 5f
 cw_kick kick VSS 5f
 cw_sa sa VSS 5f
 cw_sb sb VSS 5f

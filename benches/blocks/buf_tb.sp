@@ -31,7 +31,8 @@ cpad_ln ln 0 100f
 ibuf vdd ibuf 10u
 ven_in enin 0 pulse(0 {vdd} {t0-0.1n} 100p 100p {tw+tab+3n} 100n)
 xben enin 0 0 vdd vdd buf_en sky130_fd_sc_hd__buf_2
-xbuf lp ln buf_en ibuf outp outn vdd 0 buf
+vsense_buf vdd vdd_buf 0
+xbuf lp ln buf_en ibuf outp outn vdd_buf 0 buf
 rant outp outn 100
 cpad_outp outp 0 100f
 cpad_outn outn 0 100f
@@ -42,6 +43,6 @@ cpad_outn outn 0 100f
 run
 set wr_singlescale
 set wr_vecnames
-wrdata buf_tb.txt v(lp) v(ln) v(outp) v(outn) v(xbuf.src_p) v(xbuf.sink_p) i(vsup)
+wrdata buf_tb.txt v(lp) v(ln) v(outp) v(outn) v(xbuf.src_p) v(xbuf.sink_p) i(vsup) i(vsense_buf)
 .endc
 .end

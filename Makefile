@@ -1,0 +1,26 @@
+PYTHON := .venv/bin/python
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BAND ?= 1
+
+.PHONY: setup test burst signoff clean
+
+setup: .venv/ready
+
+.venv/ready: requirements.txt
+	python3 -m venv .venv
+	.venv/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+# one burst at tt with its figures, and doc/burst.png
+burst: setup
+	signoff sim signoff/meaflick.toml pulse --corner tt --samples 0 --at band=$(BAND) --out build/burst
+	$(PYTHON) -m measure.plot build/burst/spec/pulse/tt_band_$(BAND).0/pulse.txt doc/burst.png
+
+signoff: setup
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+clean:
+	rm -rf build
