@@ -8,7 +8,7 @@ from measure.waves import read_wrdata
 FIRST = 2e-6
 PERIOD = 100e-9
 BITS = [1, 0, 1, 1] + [1] * 10
-THRESHOLD = 0.02
+THRESHOLD = 0.001
 
 
 def figures():

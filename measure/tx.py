@@ -6,7 +6,7 @@ from measure.waves import read_wrdata
 # expected burst and band code of each data pulse, in order
 BITS = [0, 1, 1, 1, 1, 1, 1, 0, 1, 1]
 BANDS = [0, 0, 0, 0, 2, 2, 2, 2, 2, 2]
-THRESHOLD = 0.02
+THRESHOLD = 0.001
 
 
 def figures():
