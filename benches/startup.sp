@@ -13,10 +13,10 @@ xen en_in 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 xdut en iref ibuf vdd_bias 0 bias
 vmref iref lref 0
 xlref lref lref 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcref lref 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcref lref 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 vmbuf ibuf lbuf 0
-xlbuf lbuf lbuf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcbuf lbuf 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xlbuf lbuf lbuf 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcbuf lbuf 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 .option method=gear
 .save i(vmref) i(vmbuf) i(vidd) v(en) v(vdd)
@@ -24,6 +24,14 @@ xcbuf lbuf 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 .control
 tran 1n 9u
 let ok = 1
+
+* a failed meas keeps the value it had, so every figure starts out failing
+let iref_up = 0
+let ibuf_up = 0
+let iref_en = 0
+let ibuf_en = 0
+let t_en = 0
+let idd_off = 1
 
 * power-up window, from vdd reaching its value to 3 us
 let t_up = 100n
@@ -43,7 +51,7 @@ meas tran idd_off avg i(vidd) from=5.8u to=6u
 if iref_up < 1u or ibuf_up < 1u or iref_en < 1u or ibuf_en < 1u
   let ok = 0
 end
-if t_en < 5.9u or t_en > 6.2u
+if t_en < 5.9u or t_en > 6.2u or idd_off > 1m
   let ok = 0
 end
 

@@ -23,12 +23,12 @@ XRB4 beta_r3 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=41.05
 XMP1 nbias pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.75 l=3 ad=1.088 as=1.088 pd=8.08 ps=8.08
 XMP2 pbias pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.75 l=3 ad=1.088 as=1.088 pd=8.08 ps=8.08
 * gate line decoupling, about 0.3 pF
-XCPB pbias VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCPB VDD pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * cascode bias, 0.6 uA
 * quarter of XMP2
 XMPCB ncas pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.94 l=3 ad=0.273 as=0.273 pd=2.46 ps=2.46
-* long diode, one overdrive above the gate line of XMN1
+* long diode, so ncas sits 0.2 V above nbias
 XMNCB ncas ncas VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * iref output, 20 uA, iref_m 1.22 V
@@ -43,7 +43,7 @@ XMPRK IREF pcas iref_m VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 
 XMPSB start_beta EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMNSB start_beta nbias VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCSB start_beta VDD sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-* long, limits the kick to a few uA
+* long, limits the kick current
 XMNKB pbias start_beta kick_beta VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMNEB kick_beta EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
@@ -87,7 +87,7 @@ XQ2X VSS VSS vbe_array sky130_fd_pr__pnp_05v5_W3p40L3p40
 XCPP ptat_p VDD sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * ptat loop start-up
-* kicks with a copy of the beta multiplier current, so the loop is pushed, not slammed
+* the kick sinks a copy of the beta multiplier current, so the overshoot stays bounded
 XMPSP start_ptat EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMNSP start_ptat ptat_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCSP start_ptat VDD sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -139,7 +139,7 @@ XMPBC ibuf_m vbe_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=87.36 l=4 ad=25.334 as=
 XMPBK IBUF pcas ibuf_m VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * output cascode bias, 0.84 uA, pcas 0.59 V
-* long diode, one overdrive below the cascode gates
+* long diode, so pcas sits 0.65 V below the output gate lines
 XMPCS pcas pcas VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=16 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMNCS pcas nbias VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=4 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XCPK pcas VDD sky130_fd_pr__cap_mim_m3_1 w=5 l=5

@@ -40,6 +40,7 @@ xlbh ibuf_high ibuf_high 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 p
 .meas tran ihigh_avg avg i(vhigh) from=3.5u to=4u
 .meas tran vref_avg avg v(lref) from=3.5u to=4u
 .meas tran vbuf_avg avg v(lbuf) from=3.5u to=4u
+.meas tran vdd_v avg v(vdd) from=3.5u to=4u
 
 * two ripple periods after the first
 .meas tran iref_pp pp i(vmref) from=5u to=7u
