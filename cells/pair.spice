@@ -1,26 +1,31 @@
 .subckt pair LP LN S0 S1 TAIL VDD VSS
 
-* cross-coupled nmos, 0.6 mA each side at tt
+* cross-coupled nmos, 0.6 to 0.9 mA a side in the burst, vgs about 0.7 V, TAIL near 0.4 V at tt
+* lvt and wide (gm/id near 10 /V) so that the gain leaves the burst time to grow
 XMN1 LP LN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=50 ad=14.5 as=14.5 pd=129 ps=129
 XMN2 LN LP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=50 ad=14.5 as=14.5 pd=129 ps=129
 
-* cross-coupled pmos, l 0.35 is the lvt minimum
+* cross-coupled pmos, vsg about 0.7 V, tank common mode 1.1 V in the burst at tt
+* l 0.35 is the lvt minimum; standard vt would not fit the stack at 1.57 V
 XMP1 LP LN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=50 ad=14.5 as=14.5 pd=129 ps=129
 XMP2 LN LP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=50 ad=14.5 as=14.5 pd=129 ps=129
 
-* fixed tank capacitance padded to 0.599 pf at code 2
+* fixed mim, centres code 2 at 4.6 GHz with the pads on LP and LN
 XCFIX LP LN sky130_fd_pr__cap_mim_m3_1 w=10.1 l=10.1
 
-* bank unit 0, on for codes 0 and 1, adds 0.12 pf differential
+* bank unit a, on for codes 0 and 1, about 0.12 pF differential
+* the switch sits at VSS when on (pull-downs) and at VDD when off (pull-ups)
 XCA1 LP na_p sky130_fd_pr__cap_mim_m3_1 w=11.3 l=11.3
 XCA2 LN na_n sky130_fd_pr__cap_mim_m3_1 w=11.3 l=11.3
+* 60 um for under 8 ohm, a q of the switched branch above 40 at 3.8 GHz
 XSWA na_p S0 na_n VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=8.7 as=8.7 pd=72 ps=72
+* weak bias devices, long so they load the tank little
 XPDA1 na_p S0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPDA2 na_n S0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPUA1 na_p S0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPUA2 na_n S0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* bank unit 1, on for code 0 only, adds 0.16 pf differential
+* bank unit b, on for code 0 only, about 0.16 pF differential
 XCB1 LP nb_p sky130_fd_pr__cap_mim_m3_1 w=12.8 l=12.8
 XCB2 LN nb_n sky130_fd_pr__cap_mim_m3_1 w=12.8 l=12.8
 XSWB nb_p S1 nb_n VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=8.7 as=8.7 pd=72 ps=72
