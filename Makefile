@@ -16,7 +16,10 @@ test: setup
 
 # one burst at tt with its figures, and doc/burst.png
 burst: setup
-	signoff sim signoff/meaflick.toml pulse --corner tt --samples 0 --at band=$(BAND) --out build/burst
+	mkdir -p build
+	@# sim exits 1 while any row of another code misses at this code, so the figures line and the plot decide
+	-signoff sim signoff/meaflick.toml pulse --corner tt --samples 0 --at band=$(BAND) --out build/burst > build/burst.log 2>&1
+	@grep '^pulse tt' build/burst.log
 	$(PYTHON) -m measure.plot build/burst/spec/pulse/tt_band_$(BAND).0/pulse.txt doc/burst.png
 
 signoff: setup

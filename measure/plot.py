@@ -22,7 +22,7 @@ def plot(source, target):
     upper.plot((t - t[0]) * 1e9, out * 1e3, linewidth=0.6)
     upper.set_xlabel("time (ns)")
     upper.set_ylabel("OUTP - OUTN (mV)")
-    upper.set_title(f"one burst, {source}")
+    upper.set_title(f"pulse bench on the schematic, {source}", fontsize=8)
     upper.grid(alpha=0.3)
 
     lower.plot(f / 1e9, level, linewidth=0.8)
