@@ -15,10 +15,10 @@ xen en_in 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 xdut en iref ibuf vdd_bias 0 bias
 vmref iref lref 0
 xlref lref lref 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcref lref 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcref lref 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 vmbuf ibuf lbuf 0
-xlbuf lbuf lbuf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcbuf lbuf 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xlbuf lbuf lbuf 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcbuf lbuf 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * compliance copies with the iref node held at 0.45 and 0.8 V
 xlow en iref_low ibuf_low vdd 0 bias

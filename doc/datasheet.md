@@ -16,21 +16,21 @@ Meaflick turns each 2 ns data pulse into one near-triangular RF burst at 3.8, 4.
 
 ## Operation
 
-drv holds READY and EN in a latch that is transparent while DATA is low. A burst whose DATA rose with both high runs its full width, and DATA that is already high when READY rises never starts one. In a burst, A falls first and opens SW1, and a local inverter on AB drives the kick capacitor into LP, which leaves about 100 mV of differential step. B rises 97 to 175 ps later and closes SW2, and the tail mirror then carries its band's current. When DATA falls, B falls first and A follows 46 to 80 ps later. BUF_EN rises ahead of A and falls 2.65 to 3.46 ns after the burst, so the buffer passes the decay.
+drv holds READY and EN in a latch that is transparent while DATA is low. A burst whose DATA rose with both high runs its full width, and DATA that is already high when READY rises never starts one. In a burst, A falls first and opens SW1, and a local inverter on AB drives the kick capacitor into LP, which leaves about 100 mV of differential step. B rises 97 to 175 ps later and closes SW2, and the tail mirror then carries its band's current. When DATA falls, B falls first and A follows 46 to 80 ps later. BUF_EN rises ahead of A and falls 2.65 to 3.46 ns after the burst, so the buffer passes the decay. These times are from the drv_tb bench at tt, ss_cold and ff_hot (schematic).
 
 Between bursts the tail and the buffer are off and SW1 is on. Two 10 uA sinks hold the tank's common mode near 1.54 V while SW2 is open, so the tank starts 0.4 V above its burst level rather than at VDD. With EN low every block is off and no static path remains.
 
-The bias block holds a constant-gm beta multiplier on res_high_po (IREF, 20 uA at tt, 0.79 times at ss_cold and 1.42 times at ff_hot) and a separate buffer reference (IBUF, 10 uA, a sum of PTAT and V_BE/R currents, -7.1% at ss_cold and +4.0% at ff_hot). Each self-biased loop has its own start-up circuit.
+The bias block holds a constant-gm beta multiplier on res_high_po (IREF, 20 uA at tt, 0.79 times at ss_cold and 1.42 times at ff_hot) and a separate buffer reference (IBUF, 10 uA, a sum of PTAT and V_BE/R currents, -7.1% at ss_cold and +4.0% at ff_hot). Each self-biased loop has its own start-up circuit. These currents are from the bias_tb bench at the three corners (schematic).
 
 ## Blocks
 
 | Cell | Contents | Current at tt |
 |---|---|---|
-| drv | DATA latch, non-overlapping drives for SW1 and SW2, BUF_EN stretch, band decode | 5 pJ a burst, no static current |
+| drv | DATA latch, non-overlapping drives for SW1 and SW2, BUF_EN stretch, band decode | 5 pJ a burst (drv_tb), no static current |
 | core: pair | LVT cross-coupled NMOS (100/0.15 um) and PMOS (100/0.35 um), fixed MIM, 2-bit MIM bank | |
-| core: tail | three SW1 segments, kick, tail mirror in three band segments (1:41, 1:49, 1:60 of 20 uA nominally), SW2, common-mode hold | 1.2 mA (code 2) to 1.8 mA (code 0) in the burst |
-| bias | beta multiplier, PTAT and V_BE/R loops, start-up, power-down | 42.7 uA |
-| buf | degenerated LVT pair, 1:112 sinks a side from IBUF, gated by BUF_EN, 200 ohm res_high_po loads | 2.7 to 3.0 mA for about 5 ns |
+| core: tail | three SW1 segments, kick, tail mirror in three band segments (41, 49 and 60 fingers against the diode's one), SW2, common-mode hold | 1.2 mA (code 2) to 1.8 mA (code 0) in the burst (buf_tb) |
+| bias | beta multiplier, PTAT and V_BE/R loops, start-up, power-down | 42.7 uA (bias_tb) |
+| buf | degenerated LVT pair, 124 sink fingers a side against the diode's one, gated by BUF_EN, 200 ohm res_high_po loads | about 2.9 mA for about 5 ns |
 | coil | 2 nH in series with 5.28 ohm, outside the IP | |
 
 ## Results

@@ -20,6 +20,8 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
 
 **Buffer current 1.7 times its design.** A 1 um diode against 5 um output fingers mirrored 5.2 mA where 3 mA was meant, because narrow devices carry less current per um. The diode and the sinks now use the same 1 um finger, and the ratio (112 fingers a side from one) was set for 2.7 to 3 mA in the burst. The current still rises by about 10% after the tail opens, when the tank's common mode returns to its idle level and the sinks see more Vds.
 
+**Output under 150 mVpp at ss_cold.** With the final bias (IBUF -7.1% at ss_cold) the sign-off run gave 135 and 147 mVpp on codes 0 and 1 at ss_cold. The buffer is linear there, so its output follows its gain and the tank, not its current. The degeneration went from 400 to 250 ohm and the sinks from 112 to 124 fingers a side, which gives 156 to 185 mVpp at ss_cold. The stronger limiting at ff_hot took sls_b1 there from 20.4 to 19.3 dB. A middle value of 320 ohm gave 20.2 dB on code 1 at ff_hot but 149.0 mVpp on code 0 at ss_cold, so 250 ohm was kept and sls_b1 is listed.
+
 ## Drive logic
 
 **Switch-drive edges of 130 to 145 ps.** The output drivers were too small for the core's gate loads. They were enlarged (A: 16/40 um, B: 16/48 um) with each stage before them driving about three times its input.
