@@ -36,7 +36,7 @@ The bias block holds a constant-gm beta multiplier on res_high_po (IREF, 20 uA a
 ## Results
 
 <!-- results: written by doc/results.py -->
-From `signoff run signoff/meaflick.toml` (signoff 1.6c, verdict FAIL), simulated on the schematic netlists with estimated wire loads; no figure here comes from an extracted layout or from the model. Worst is the worst value over the corners and samples that the row covers.
+From `signoff run signoff/meaflick.toml` (signoff 1.6c, verdict OPEN), simulated on the schematic netlists with estimated wire loads; no figure here comes from an extracted layout or from the model. Worst is the worst value over the corners and samples that the row covers.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -86,9 +86,9 @@ From `signoff run signoff/meaflick.toml` (signoff 1.6c, verdict FAIL), simulated
 | Controller worst setup or hold slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Controller worst setup or hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Supply current with enable low, fast corner at 85 C | at most 1 | 0.11384 | uA | ff_hot | 0.11384 | 0.11384 | met on the schematic (stretch) |
-| Buffer reference current within 10% of 10 uA | at least 9, at most 11 | 9.2922 | uA | ss_cold | 9.2922 | 10.401 | met on the schematic |
-| Buffer reference at 0 C with low resistors, within 10% of 10 uA | at least 9, at most 11 | 11.889 | uA | ff_hot temp=0 | 11.889 | 11.889 | missed on the schematic |
-| Buffer reference at 85 C with high resistors, within 10% of 10 uA | at least 9, at most 11 | 8.1505 | uA | ss_cold temp=85 | 8.1505 | 8.1505 | missed on the schematic |
+| Buffer reference current within 10% of 10 uA | at least 9, at most 11 | 9.2931 | uA | ss_cold | 9.2931 | 10.402 | met on the schematic |
+| Buffer reference at 0 C with low resistors, within 10% of 10 uA | at least 9, at most 11 | 11.89 | uA | ff_hot temp=0 | 11.89 | 11.89 | missed on the schematic |
+| Buffer reference at 85 C with high resistors, within 10% of 10 uA | at least 9, at most 11 | 8.1512 | uA | ss_cold temp=85 | 8.1512 | 8.1512 | missed on the schematic |
 
 | Goal | Limit | Value |
 |---|---|---|
