@@ -35,6 +35,8 @@ def figures():
     cm_err = np.interp(tail_on + 0.1e-9, t, common) - common[late].mean()
 
     settled = (t > tail_on + 0.3e-9) & (t < tail_off)
+    if not settled.any():
+        raise MeasureError("the tail pulse is shorter than 0.3 ns, so the mirror never settles in it")
     margin = (waves["xdut.xcore.xtail.mtail"] - waves[MIRROR_VDSAT])[settled].min()
 
     return {
