@@ -1,8 +1,10 @@
 PYTHON := .venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BAND ?= 1
+CROSSINGS := ss_hot ff_hot_low_vdd ff_cold ss_cold_low_rc ff_hot_high_rc
+BLOCK_BENCHES := drv_tb bias_tb startup core_tb buf_tb
 
-.PHONY: setup test burst signoff clean
+.PHONY: setup test burst signoff crossings layout clean
 
 setup: .venv/ready
 
@@ -15,15 +17,39 @@ test: setup
 	$(PYTHON) -m pytest -q tests
 
 # one burst at tt with its figures, and doc/burst.png
+# signoff sim also judges the rows of the other codes at this code and exits 1 when one misses,
+# so exit 1 passes only with the figures line and a missed row in the log
 burst: setup
-	mkdir -p build
-	@# sim exits 1 while any row of another code misses at this code, so the figures line and the plot decide
-	-signoff sim signoff/meaflick.toml pulse --corner tt --samples 0 --at band=$(BAND) --out build/burst > build/burst.log 2>&1
-	@grep '^pulse tt' build/burst.log
+	@rm -rf build/burst && mkdir -p build
+	@status=0; \
+	signoff sim signoff/meaflick.toml pulse --corner tt --samples 0 --at band=$(BAND) --out build/burst \
+	  > build/burst.log 2>&1 || status=$$?; \
+	if ! grep -q '^pulse tt band=$(BAND)\.0: fc_ghz=' build/burst.log; then \
+	  cat build/burst.log; echo "burst: the pulse bench printed no figures (signoff sim exit $$status)"; exit 1; fi; \
+	if [ $$status -ne 0 ] && ! { [ $$status -eq 1 ] && grep -q '^row [a-z0-9_]*, missed on the' build/burst.log; }; then \
+	  cat build/burst.log; echo "burst: signoff sim failed with exit $$status"; exit 1; fi
+	@grep '^pulse tt band=$(BAND)\.0:' build/burst.log
+	@grep '^row [a-z0-9_]*_b$(BAND),' build/burst.log || true
 	$(PYTHON) -m measure.plot build/burst/spec/pulse/tt_band_$(BAND).0/pulse.txt doc/burst.png
+	@echo "plot: doc/burst.png"
 
 signoff: setup
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# block benches at the crossings, outside CI, and doc/crossings.md
+crossings: setup
+	@rm -rf build/crossings && mkdir -p build/crossings
+	@signoff --version > build/crossings/version
+	@for crossing in $(CROSSINGS); do \
+	  echo "signoff sim crossings/crossings.toml at $$crossing"; status=0; \
+	  signoff sim crossings/crossings.toml $(BLOCK_BENCHES) --corner $$crossing -j 2 \
+	    --out build/crossings/$$crossing > build/crossings/$$crossing.log 2>&1 || status=$$?; \
+	  echo $$status > build/crossings/$$crossing.status; \
+	done
+	$(PYTHON) doc/crossings.py build/crossings doc/crossings.md
+
+layout: setup
+	$(PYTHON) layout/core.py
 
 clean:
 	rm -rf build

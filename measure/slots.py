@@ -4,8 +4,13 @@ import math
 import numpy as np
 
 from measure import MeasureError
-from measure.envelope import analytic, value_at
+from measure.envelope import analytic
 from measure.waves import check_series
+
+PRESENT_SHARE = 0.5
+ABSENT_SHARE = 0.01
+FLOOR_V = 1e-3
+EDGE_GUARD = 0.1e-9
 
 
 def _checked(values):
@@ -36,8 +41,36 @@ def _wrap_deg(angle):
     return (angle + 180.0) % 360.0 - 180.0
 
 
-def slot_errors(t, v, slots, bits, band_of_slot=None, threshold_v=0.05, phase_delay=1e-9,
-                tolerance_deg=20.0):
+def _burst(t, v, start, stop):
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    tu, signal = analytic(times, np.interp(times, t, v))
+    env = np.abs(signal)
+    top = int(np.argmax(env))
+    return tu, signal, env, top
+
+
+def _edge_phase_deg(tu, signal, env, top, edge):
+    # carrier frequency from the phase slope over the half-peak span around the peak
+    below = np.flatnonzero(env < env[top] / 2)
+    before, after = below[below < top], below[below > top]
+    low = before[-1] + 1 if before.size else 0
+    high = after[0] - 1 if after.size else len(env) - 1
+    if high - low < 2:
+        raise MeasureError(f"the burst at {tu[top]:.6g} s is too narrow to give its carrier frequency")
+    span = slice(low, high + 1)
+    slope, _ = np.polyfit(tu[span], np.unwrap(np.angle(signal[span])), 1, w=env[span])
+    frequency = slope / (2 * math.pi)
+    if frequency <= 0:
+        raise MeasureError(f"the burst at {tu[top]:.6g} s has no positive carrier frequency")
+
+    # take off the carrier's own advance from the data edge to the peak
+    at_peak = math.degrees(cmath.phase(complex(signal[top])))
+    advance = 360.0 * frequency * (tu[top] - edge)
+    return _wrap_deg(at_peak - advance), float(frequency)
+
+
+def slot_errors(t, v, slots, bits, band_of_slot=None, tolerance_deg=20.0):
     t, v = check_series(t, v)
     slots = np.asarray(slots, dtype=float).ravel()
     bits = list(bits)
@@ -51,41 +84,48 @@ def slot_errors(t, v, slots, bits, band_of_slot=None, threshold_v=0.05, phase_de
             f"{slots.size} slots, {len(bits)} bits and {len(bands)} band codes do not match")
     if any(bit not in (0, 1) for bit in bits):
         raise MeasureError(f"bits must be 0 or 1: {bits}")
+    if 1 not in bits:
+        raise MeasureError("the run holds no ones, so there is no peak to judge the slots against")
     if not np.all(np.isfinite(slots)) or np.any(np.diff(slots) <= 0):
         raise MeasureError("slot starts must be finite and increasing")
-    if slots[0] < t[0] or slots[-1] + phase_delay >= t[-1]:
+    if slots[0] < t[0] or slots[-1] + 2 * EDGE_GUARD >= t[-1]:
         raise MeasureError(
             f"slots {slots[0]:.6g} s to {slots[-1]:.6g} s do not fit in the data ({t[0]:.6g} s to {t[-1]:.6g} s)")
     stops = np.append(slots[1:], t[-1])
-    if np.any(stops - slots <= phase_delay):
-        raise MeasureError(f"a slot is shorter than the phase delay of {phase_delay:.3g} s")
 
-    # peak and phase of each slot
+    # peak of every slot
+    bursts = [_burst(t, v, start, stop) for start, stop in zip(slots, stops)]
+    peaks = [float(env[top]) for _, _, env, top in bursts]
+    median = float(np.median([peak for peak, bit in zip(peaks, bits) if bit == 1]))
+
+    # a run whose ones are all absent would otherwise be judged against its own noise
+    if median < FLOOR_V:
+        raise MeasureError(
+            f"the median peak of the ones is {median:.3g} V, under {FLOOR_V:.3g} V, so the run holds no bursts")
+
+    # presence, then phase at the peak against the first burst of each code
     details = []
     references = {}
     errors = 0
-    for start, stop, bit, band in zip(slots, stops, bits, bands):
-        inside = (t > start) & (t < stop)
-        times = np.concatenate(([start], t[inside], [stop]))
-        values = np.interp(times, t, v)
-        tu, signal = analytic(times, values)
-        env = np.abs(signal)
-        peak = float(np.max(env))
-        at = start + phase_delay
-        value = value_at(tu, signal, at)
+    for start, stop, bit, band, peak, (tu, signal, env, top) in zip(slots, stops, bits, bands, peaks, bursts):
         detail = {"start": float(start), "bit": int(bit), "band": band, "peak": peak,
+                  "share": peak / median, "peak_time": float(tu[top]), "frequency": None,
                   "phase": None, "phase_error": None, "reason": None}
 
         if bit == 0:
-            if peak > threshold_v:
+            if peak >= ABSENT_SHARE * median:
                 detail["reason"] = "extra"
-        elif peak <= threshold_v:
+        elif peak < ABSENT_SHARE * median:
             detail["reason"] = "missing"
-        elif abs(value) <= threshold_v:
-            detail["reason"] = "weak at phase point"
+        elif peak < PRESENT_SHARE * median:
+            detail["reason"] = "runt"
         else:
-            phase = math.degrees(cmath.phase(value))
+            if not start + EDGE_GUARD <= tu[top] <= stop - EDGE_GUARD:
+                raise MeasureError(
+                    f"the burst of the slot at {start:.6g} s peaks at the edge of its slot, so it is cut")
+            phase, frequency = _edge_phase_deg(tu, signal, env, top, start)
             detail["phase"] = phase
+            detail["frequency"] = frequency
             references.setdefault(band, phase)
             detail["phase_error"] = _wrap_deg(phase - references[band])
             if abs(detail["phase_error"]) > tolerance_deg:

@@ -8,14 +8,13 @@ from measure.waves import read_wrdata
 FIRST = 2e-6
 PERIOD = 100e-9
 BITS = [1, 0, 1, 1] + [1] * 10
-THRESHOLD = 0.001
 
 
 def figures():
     waves = read_wrdata(run_folder() / "train.txt", ["outp", "outn", "i(vsup)"])
     t = waves["time"]
     slots = FIRST + PERIOD * np.arange(len(BITS))
-    errors, _ = slot_errors(t, waves["outp"] - waves["outn"], slots, BITS, threshold_v=THRESHOLD)
+    errors, _ = slot_errors(t, waves["outp"] - waves["outn"], slots, BITS)
 
     # the ten ones, each period opening 10 ns ahead of its data edge
     start = slots[4] - 10e-9

@@ -6,7 +6,6 @@ from measure.waves import read_wrdata
 # expected burst and band code of each data pulse, in order
 BITS = [0, 1, 1, 1, 1, 1, 1, 0, 1, 1]
 BANDS = [0, 0, 0, 0, 2, 2, 2, 2, 2, 2]
-THRESHOLD = 0.001
 
 
 def figures():
@@ -15,7 +14,7 @@ def figures():
     slots = edge_times(t, waves["data"], supply() / 2, True)
     if len(slots) != len(BITS):
         raise MeasureError(f"{len(slots)} data pulses found, {len(BITS)} expected")
-    errors, _ = slot_errors(t, waves["outp"] - waves["outn"], slots, BITS, BANDS, threshold_v=THRESHOLD)
+    errors, _ = slot_errors(t, waves["outp"] - waves["outn"], slots, BITS, BANDS)
     return {"errors": errors}
 
 
