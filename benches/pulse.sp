@@ -20,14 +20,13 @@ vband0 band0_in 0 {band0_level}
 xdut data en ready band1 band0 lp ln outp outn vdd 0 meaflick
 
 .option reltol=1e-4 trtol=1
-.save v(outp) v(outn) v(lp) v(ln) v(xdut.b) v(xdut.xcore.xtail.mtail)
-.save @m.xdut.xcore.xtail.xmo.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+.save v(outp) v(outn) v(lp) v(ln) v(xdut.b)
 .tran 1p {t_data+12n} {t_data-1n} 1n
 .control
 run
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata pulse.txt v(outp) v(outn) v(lp) v(ln) v(xdut.b) v(xdut.xcore.xtail.mtail) @m.xdut.xcore.xtail.xmo.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+wrdata pulse.txt v(outp) v(outn) v(lp) v(ln) v(xdut.b)
 .endc
 .end

@@ -51,8 +51,8 @@ XMGN3 go_x2 DATA VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8
 XMGP1 go_n data_d VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ burst end
 XMGP2 go_n lat VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ burst end
 XMGP3 go_n DATA VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ burst end
-XMGN4 go go_n VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 75 fF of nand and inverter
-XMGP4 go go_n VDD VDD sky130_fd_pr__pfet_01v8_hvt w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ hvt, wider to match
+XMGN4 go go_n VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 140 fF of nands and inverter
+XMGP4 go go_n VDD VDD sky130_fd_pr__pfet_01v8_hvt w=28 l=0.15 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ hvt, wider to match
 XMGN5 go_n2 go VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 50 fF of a_n nand
 XMGP5 go_n2 go VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 50 fF of a_n nand
 
@@ -74,16 +74,18 @@ XMAN7 a_off a_dly VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 XMAP7 a_off a_dly VDD VDD sky130_fd_pr__pfet_01v8_hvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ sets t_a_b, 118 ps at tt
 
 * sw2 drive, b_n = go nand a_off
-XMBN1 b_n a_off b_x VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 120 fF of B driver and taps
-XMBN2 b_x go VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 120 fF of B driver and taps
+* BB = go nand B, so the header closes after the tail and opens a gate ahead of it,
+* and the pmos pair never drives the tank without the tail
+XMBN1 b_n a_off b_x VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 200 fF of B driver and taps
+XMBN2 b_x go VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 200 fF of B driver and taps
 XMBP1 b_n a_off VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static only, off the timing path
-XMBP2 b_n go VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ burst end, B off first
-XMBN3 B b_n VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 150 fF, fall 65 ps at tt
-XMBP3 B b_n VDD VDD sky130_fd_pr__pfet_01v8_hvt w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 150 fF, rise 69 ps at tt
-XMBN4 bb_n b_n VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fanout 2 into BB driver
-XMBP4 bb_n b_n VDD VDD sky130_fd_pr__pfet_01v8_hvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ fanout 2 into BB driver
-XMBN5 BB bb_n VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 50 fF, fall 50 ps at tt
-XMBP5 BB bb_n VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 50 fF, rise 67 ps at tt
+XMBP2 b_n go VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ burst end, B off first
+XMBN3 B b_n VSS VSS sky130_fd_pr__nfet_01v8 w=28 l=0.15 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ 280 fF of SW2 and BB nand, fall 65 ps
+XMBP3 B b_n VDD VDD sky130_fd_pr__pfet_01v8_hvt w=84 l=0.15 ad=24.36 as=24.36 pd=168.58 ps=168.58 $ 280 fF, rise 70 ps
+XMBN4 BB B bb_x VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 280 fF header gate, latest input on top
+XMBN5 bb_x go VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 280 fF header gate
+XMBP4 BB go VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ burst end, a gate ahead of B
+XMBP5 BB B VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static only, off the timing path
 
 * buffer enable stretch
 * stretch charges at once through XMSP1 and decays through XRS1 after go falls,
@@ -91,7 +93,7 @@ XMBP5 BB bb_n VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.
 * A low-threshold inverter trips near vtn, which moves early at the slow corner
 * and offsets the high poly resistance there.
 XMSP1 stretch go_n VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ charges 80 fF within the burst
-XRS1 stretch stretch_r VSS sky130_fd_pr__res_high_po w=0.35 l=26 $ 27 kohm at tt, sets the 3 ns
+XRS1 stretch stretch_r VSS sky130_fd_pr__res_high_po w=0.35 l=17 $ 18 kohm at tt, sets the 2 ns
 XMSN1 stretch_r go_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small beside XRS1
 XMSC1 VSS stretch VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 80 fF above vtn, 40 fF below
 XMSN2 stretch_n stretch VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4:1 trips at 0.7 V
@@ -138,7 +140,7 @@ cw_a_dly a_dly VSS 5f
 cw_a_off a_off VSS 5f
 cw_b_n b_n VSS 5f
 cw_b_x b_x VSS 5f
-cw_bb_n bb_n VSS 5f
+cw_bb_x bb_x VSS 5f
 cw_stretch stretch VSS 5f
 cw_stretch_r stretch_r VSS 5f
 cw_stretch_n stretch_n VSS 5f

@@ -2,8 +2,8 @@
 
 .subckt meaflick DATA EN READY BAND1 BAND0 LP LN OUTP OUTN VDD VSS
 Xdrv DATA READY EN BAND1 BAND0 A AB B BB BUF_EN S0 S1 VDD VSS drv
-Xbias EN IREF IBUF VDD VSS bias
-Xcore LP LN A AB B BB S0 S1 IREF VDD VSS core
+Xbias EN IREF IBUF ILVL VDD VSS bias
+Xcore LP LN A AB B BB S0 S1 IREF ILVL VDD VSS core
 Xbuf LP LN BUF_EN IBUF OUTP OUTN VDD VSS buf
 
 * wire loads until extraction
@@ -16,6 +16,7 @@ cw_s0 S0 VSS 5f
 cw_s1 S1 VSS 5f
 cw_iref IREF VSS 10f
 cw_ibuf IBUF VSS 10f
+cw_ilvl ILVL VSS 10f
 cw_lp LP VSS 10f
 cw_ln LN VSS 10f
 .ends meaflick

@@ -1,17 +1,17 @@
-.subckt pair LP LN S0 S1 TAIL VDD VSS
+.subckt pair LP LN S0 S1 TAIL TOP VDD VSS
 
-* cross-coupled nmos, 0.6 to 0.9 mA a side in the burst, vgs about 0.7 V, TAIL near 0.4 V at tt
-* lvt and wide (gm/id near 10 /V) so that the gain leaves the burst time to grow
-XMN1 LP LN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=50 ad=14.5 as=14.5 pd=129 ps=129
-XMN2 LN LP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=50 ad=14.5 as=14.5 pd=129 ps=129
+* cross-coupled nmos, 0.5 to 0.9 mA a side in the burst, vgs about 0.65 V, TAIL 0.25 V at ss_cold
+* lvt and wide, so gm/id near 10 /V gives A_OL near 2.8 at tt with the constant-gm current
+XMN1 LP LN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=150 l=0.15 nf=75 ad=21.75 as=21.75 pd=193 ps=193
+XMN2 LN LP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=150 l=0.15 nf=75 ad=21.75 as=21.75 pd=193 ps=193
 
-* cross-coupled pmos, vsg about 0.7 V, tank common mode 1.1 V in the burst at tt
-* l 0.35 is the lvt minimum; standard vt would not fit the stack at 1.57 V
-XMP1 LP LN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=50 ad=14.5 as=14.5 pd=129 ps=129
-XMP2 LN LP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=50 ad=14.5 as=14.5 pd=129 ps=129
+* cross-coupled pmos on the switched supply TOP, vsg about 0.7 V, tank common mode 1.17 V at tt
+* l 0.35 is the lvt minimum, and 160 um keeps the common mode 0.95 V at ss_cold for the buffer input
+XMP1 LP LN TOP VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=80 ad=23.2 as=23.2 pd=206 ps=206
+XMP2 LN LP TOP VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=80 ad=23.2 as=23.2 pd=206 ps=206
 
-* fixed mim, centres code 2 at 4.6 GHz with the pads on LP and LN
-XCFIX LP LN sky130_fd_pr__cap_mim_m3_1 w=10.1 l=10.1
+* fixed mim, centres code 2 with the pads on LP and LN
+XCFIX LP LN sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * bank unit a, on for codes 0 and 1, about 0.12 pF differential
 * the switch sits at VSS when on (pull-downs) and at VDD when off (pull-ups)

@@ -1,69 +1,90 @@
-.subckt tail LP LN A AB B BB S0 S1 IREF TAIL VDD VSS
+.subckt tail LP LN A AB B BB S0 S1 IREF TAIL TOP VDD VSS
 
-* tail mirror, 20 uA in at about 0.64 V, fingers of 4 um throughout so the ratio holds
-XMD IREF IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* base, 41 fingers, the code 2 current (1.2 mA in the burst at tt, mtail about 0.37 V)
-XMO mtail IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=164 l=0.5 nf=41 ad=23.8 as=23.8 pd=351 ps=351
+* tail mirror, 20 uA in at about 0.6 V, fingers of 4 um throughout so the ratio holds
+* two diode fingers, so the output's vdsat is 100 mV and the margin holds at ss_cold
+XMD IREF IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=10.3 ps=10.3
+* base, 76 fingers, the code 2 current (0.9 mA in the burst at tt, mtail 0.68 V)
+XMO mtail IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=304 l=0.5 nf=76 ad=44.1 as=44.1 pd=652 ps=652
 
-* band segments, 8 and 11 fingers, scale the current as 1/r_t so the tank swing and
-* the envelope shape stay the same over the codes (0.68, 0.81 and 1.0 of code 0)
-XMS0 mseg0 IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=8 ad=4.64 as=4.64 pd=68.6 ps=68.6
+* band segments, 18 and 24 fingers, so A_OL is about equal on the three codes (0.64, 0.80 and 1.0 of code 0)
+XMS0 mseg0 IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=72 l=0.5 nf=18 ad=10.44 as=10.44 pd=154 ps=154
 * segment switches sized for under 10 mV at their share of the current
 XES0 mtail S0 mseg0 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=10.3 ps=10.3
-XMS1 mseg1 IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=44 l=0.5 nf=11 ad=6.38 as=6.38 pd=94.3 ps=94.3
+XMS1 mseg1 IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.5 nf=24 ad=13.92 as=13.92 pd=206 ps=206
 XES1 mtail S1 mseg1 VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=3 ad=1.74 as=1.74 pd=14.9 ps=14.9
 * mirror gate decoupling, 1 pF, keeps the burst's kick off the reference
 XCREF IREF VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-* sw2, 40 um for under 20 mV at 1.8 mA, gate B at the full supply
-XSW2 TAIL B mtail VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=5.8 pd=51.6 ps=51.6
+* sw2, tail half: 100 um drops 15 mV at ss_cold, which the mirror's margin needs
+XSW2 TAIL B mtail VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=20 ad=14.5 as=14.5 pd=129 ps=129
+* sw2, header half: opens the pmos pair's supply between bursts, so the tank common mode
+* stays at cmr and the pmos pair neither pushes it up nor drives the tank in the decay.
+* Standard vt at l 0.15 gives 20 ohm (40 mV at ss_cold) for a fifth of an lvt gate.
+XSWH TOP BB VDD VDD sky130_fd_pr__pfet_01v8 w=150 l=0.15 nf=30 ad=21.75 as=21.75 pd=193 ps=193
 
-* sw1 holds the tank quiet between bursts, a few kohm on PMOS with the idle common mode
-* near 1.54 V; long channels, because the coil and pair losses already set the fall
-* base segment, every code
-XS1N LP A LN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS1P LP AB LN VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.7 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* sw1, poly and nmos switches behind mim coupling
+* The switch nodes sit at IREF's level (0.6 V), so the nmos switches see the full gate drive
+* at every corner and the poly sets the on-resistance, which keeps SW1's share of the decay
+* conductance within 0.5 to 0.65 over the corners. 17 um mims are 70 ohm at 3.8 GHz.
+XCC1 LP s1_p sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+XCC2 LN s1_n sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+XRH1 s1_p IREF VSS sky130_fd_pr__res_high_po w=0.35 l=20
+XRH2 s1_n IREF VSS sky130_fd_pr__res_high_po w=0.35 l=20
+* base segment, every code, 540 ohm
+XR1B s1_p s1_bm VSS sky130_fd_pr__res_high_po w=2 l=2.0
+XS1B s1_bm A s1_n VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* segment a, codes 0 and 1, 2.5 kohm
+XR1A s1_p s1_am VSS sky130_fd_pr__res_high_po w=2 l=14
+XS1A s1_am a_s0 s1_n VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* segment b, code 0, 2.5 kohm
+XR1S s1_p s1_sm VSS sky130_fd_pr__res_high_po w=2 l=14
+XS1S s1_sm a_s1 s1_n VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* sw1 segment a, codes 1 and 2
-XSAN LP A sa VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSAP LP AB sa VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.7 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSAE sa en_a LN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* sw1 segment b, code 2
-XSBN LP A sb VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSBP LP AB sb VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.7 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSBE sb en_b LN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* segment enables, minimum inverters on the static band lines
-XIAN en_a S1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIAP en_a S1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XIBN en_b S0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIBP en_b S0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* segment gates, A and the band line
+XGA1 a_s0n A ga_x VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGA2 ga_x S0 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGA3 a_s0n A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGA4 a_s0n S0 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGA5 a_s0 a_s0n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGA6 a_s0 a_s0n VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGB1 a_s1n A gb_x VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGB2 gb_x S1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGB3 a_s1n A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGB4 a_s1n S1 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGB5 a_s1 a_s1n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGB6 a_s1 a_s1n VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * kick into lp alone, balanced by an equal cap on ln
-* the local inverter gives a 30 ps edge, because a slow edge is filtered by the tank;
-* 133 fF leaves about 100 mV of differential step, 0.1 to 0.15 of the swing limit
+* The local inverter gives a 30 ps falling edge when SW1 opens, about 40 mV across the tank,
+* 0.04 of the level, so the envelope meets its limit late at ff_hot. The weak pull-up lets
+* the kick node return over a few ns, so the burst's end gets no second kick.
 XKN kick AB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=0.87 pd=7.74 ps=7.74
-XKP kick AB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=10.32 ps=10.32
-XCK LP kick sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-XCKB LN VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XKP kick AB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCK LP kick sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+XCKB LN VSS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 
-* idle common-mode hold, 10 uA from each tank node while sw2 is open, from the tail
-* mirror's gate; the pmos pair, diode-connected through sw1, then idles near 1.54 V
-XHSP LP BB hold_p VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XHMP hold_p IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XHSN LN BB hold_n VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XHMN hold_n IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* decay capacitance, inverted while SW2 is open, stands in for the pair's gate charge,
+* so the decay rings near the burst's frequency and the spectrum keeps its shape
+XFCP fcs LP fcs VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XFCN fcs LN fcs VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XFIN fcs B VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XFIP fcs B VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * wire loads
-cw_hold_p hold_p VSS 5f
-cw_hold_n hold_n VSS 5f
 cw_mtail mtail VSS 5f
 cw_mseg0 mseg0 VSS 5f
 cw_mseg1 mseg1 VSS 5f
+cw_s1_p s1_p VSS 5f
+cw_s1_n s1_n VSS 5f
+cw_s1_bm s1_bm VSS 5f
+cw_s1_am s1_am VSS 5f
+cw_s1_sm s1_sm VSS 5f
+cw_a_s0 a_s0 VSS 5f
+cw_a_s0n a_s0n VSS 5f
+cw_a_s1 a_s1 VSS 5f
+cw_a_s1n a_s1n VSS 5f
+cw_ga_x ga_x VSS 5f
+cw_gb_x gb_x VSS 5f
 cw_kick kick VSS 5f
-cw_sa sa VSS 5f
-cw_sb sb VSS 5f
-cw_en_a en_a VSS 5f
-cw_en_b en_b VSS 5f
+cw_fcs fcs VSS 5f
 .ends tail

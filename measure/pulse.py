@@ -6,12 +6,9 @@ from measure.envelope import envelope, rise_fall
 from measure.spectrum import spectrum_figures
 from measure.waves import read_wrdata
 
-MIRROR_VDSAT = "@m.xdut.xcore.xtail.xmo.msky130_fd_pr__nfet_01v8_lvt[vdsat]"
-
 
 def figures():
-    waves = read_wrdata(run_folder() / "pulse.txt",
-                        ["outp", "outn", "lp", "ln", "xdut.b", "xdut.xcore.xtail.mtail", MIRROR_VDSAT])
+    waves = read_wrdata(run_folder() / "pulse.txt", ["outp", "outn", "lp", "ln", "xdut.b"])
     t = waves["time"]
     out = waves["outp"] - waves["outn"]
     tank = waves["lp"] - waves["ln"]
@@ -34,11 +31,6 @@ def figures():
         raise MeasureError("no samples in the last 0.5 ns of the tail pulse")
     cm_err = np.interp(tail_on + 0.1e-9, t, common) - common[late].mean()
 
-    settled = (t > tail_on + 0.3e-9) & (t < tail_off)
-    if not settled.any():
-        raise MeasureError("the tail pulse is shorter than 0.3 ns, so the mirror never settles in it")
-    margin = (waves["xdut.xcore.xtail.mtail"] - waves[MIRROR_VDSAT])[settled].min()
-
     return {
         "fc_ghz": found["fc_ghz"],
         "bw_mhz": found["bw_mhz"],
@@ -49,7 +41,6 @@ def figures():
         "tank_vpp_mv": (tank.max() - tank.min()) * 1e3,
         "env_gate": env_gate,
         "cm_err_mv": abs(cm_err) * 1e3,
-        "tail_margin_mv": margin * 1e3,
     }
 
 

@@ -54,8 +54,7 @@ def pulse_run(folder, tri, carrier=4.2e9):
     b = square(t, [(1.5e-9, 2.7e-9)])
     write_wrdata(folder / "pulse.txt", {
         "time": t, "v(outp)": out / 2 + 1.5, "v(outn)": -out / 2 + 1.5, "v(lp)": tank / 2 + 1.1,
-        "v(ln)": -tank / 2 + 1.1, "v(xdut.b)": b, "v(xdut.xcore.xtail.mtail)": np.full_like(t, 0.4),
-        pulse.MIRROR_VDSAT: np.full_like(t, 0.15),
+        "v(ln)": -tank / 2 + 1.1, "v(xdut.b)": b,
     })
 
 
@@ -69,7 +68,6 @@ def test_pulse_figures_of_a_known_burst(tmp_path, monkeypatch, tri):
     # the carrier need not peak with the envelope
     assert 180 < found["vpp_mv"] <= 200
     assert 1080 < found["tank_vpp_mv"] <= 1200
-    assert found["tail_margin_mv"] == pytest.approx(250, rel=0.01)
     assert found["cm_err_mv"] == pytest.approx(0, abs=1)
 
 

@@ -10,20 +10,22 @@ rsup vsrc vdd 1
 va ain 0 pulse({vdd} 0 {t0} 100p 100p {tw+tab+tba} 100n)
 vab abin 0 pulse(0 {vdd} {t0} 100p 100p {tw+tab+tba} 100n)
 vb bin 0 pulse(0 {vdd} {t0+tab} 100p 100p {tw} 100n)
-vbb bbin 0 pulse({vdd} 0 {t0+tab} 100p 100p {tw} 100n)
+* the header (BB) inside the tail pulse, as drv makes it
+vbb bbin 0 pulse({vdd} 0 {t0+tab+60p} 100p 100p {tw-90p} 100n)
 vs0 s0in 0 {s0lev}
 vs1 s1in 0 {s1lev}
 xba ain 0 0 vdd vdd a sky130_fd_sc_hd__buf_4
 xbab abin 0 0 vdd vdd ab sky130_fd_sc_hd__buf_4
-xbb bin 0 0 vdd vdd b sky130_fd_sc_hd__buf_4
-xbbb bbin 0 0 vdd vdd bb sky130_fd_sc_hd__buf_4
+xbb bin 0 0 vdd vdd b sky130_fd_sc_hd__buf_16
+xbbb bbin 0 0 vdd vdd bb sky130_fd_sc_hd__buf_16
 xbs0 s0in 0 0 vdd vdd s0 sky130_fd_sc_hd__buf_2
 xbs1 s1in 0 0 vdd vdd s1 sky130_fd_sc_hd__buf_2
 
 * reference stands in for bias in this block bench
 iref vdd iref 20u
+ilvl vdd ilvl 5u
 
-xcore lp ln a ab b bb s0 s1 iref vdd 0 core
+xcore lp ln a ab b bb s0 s1 iref ilvl vdd 0 core
 .include cells/coil.spice
 xcoil lp ln coil
 cpad_lp lp 0 100f
@@ -44,5 +46,15 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata buf_tb.txt v(lp) v(ln) v(outp) v(outn) v(xbuf.src_p) v(xbuf.sink_p) i(vsup) i(vsense_buf)
+
+* peak-to-peak output and gain against the tank
+let vout = v(outp) - v(outn)
+let vtank = v(lp) - v(ln)
+let vpp_mv = 1e3 * (vecmax(vout) - vecmin(vout))
+let tank_mv = 1e3 * (vecmax(vtank) - vecmin(vtank))
+let gain = vpp_mv / tank_mv
+echo "vpp_mv = $&vpp_mv"
+echo "tank_vpp_mv = $&tank_mv"
+echo "gain = $&gain"
 .endc
 .end

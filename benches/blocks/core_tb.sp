@@ -1,42 +1,63 @@
-core block: one burst with kit-buffer drives and a 20 uA reference
+core block: two bursts with the bias block, the second with SW1 held open through the decay
 .param vdd=1.8 band=0
-.param t0=3n tab=150p tw=2n tba=100p
+.param t_en=10n t0=1.5u t1={t0+40n} tw=2n tab=120p tba=60p t_open=10n edge=100p
 .param s0lev={band < 2 ? vdd : 0} s1lev={band < 1 ? vdd : 0}
+
+.include cells/coil.spice
 
 vsup vsrc 0 {vdd}
 rsup vsrc vdd 1
 
-* switch drives through kit buffers
-va ain 0 pulse({vdd} 0 {t0} 100p 100p {tw+tab+tba} 100n)
-vab abin 0 pulse(0 {vdd} {t0} 100p 100p {tw+tab+tba} 100n)
-vb bin 0 pulse(0 {vdd} {t0+tab} 100p 100p {tw} 100n)
-vbb bbin 0 pulse({vdd} 0 {t0+tab} 100p 100p {tw} 100n)
+* bias, enabled early so it has settled by t0
+ven en_in 0 pulse(0 {vdd} {t_en} {edge} {edge} 1 2)
+xben en_in 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
+xbias en iref ibuf ilvl vdd 0 bias
+
+* switch drives through kit buffers, with the header (BB) inside the tail pulse (B) as drv makes it
+* burst 1: SW1 closes tba after the tail opens; burst 2: SW1 stays open for t_open
+va ain 0 pwl(0 {vdd} {t0} {vdd} {t0+edge} 0 {t0+tab+tw+tba} 0 {t0+tab+tw+tba+edge} {vdd}
++ {t1} {vdd} {t1+edge} 0 {t1+tab+tw+t_open} 0 {t1+tab+tw+t_open+edge} {vdd})
+vab abin 0 pwl(0 0 {t0} 0 {t0+edge} {vdd} {t0+tab+tw+tba} {vdd} {t0+tab+tw+tba+edge} 0
++ {t1} 0 {t1+edge} {vdd} {t1+tab+tw+t_open} {vdd} {t1+tab+tw+t_open+edge} 0)
+vb bin 0 pwl(0 0 {t0+tab} 0 {t0+tab+edge} {vdd} {t0+tab+tw} {vdd} {t0+tab+tw+edge} 0
++ {t1+tab} 0 {t1+tab+edge} {vdd} {t1+tab+tw} {vdd} {t1+tab+tw+edge} 0)
+vbb bbin 0 pwl(0 {vdd} {t0+tab+60p} {vdd} {t0+tab+60p+edge} 0 {t0+tab+tw-30p} 0 {t0+tab+tw-30p+edge} {vdd}
++ {t1+tab+60p} {vdd} {t1+tab+60p+edge} 0 {t1+tab+tw-30p} 0 {t1+tab+tw-30p+edge} {vdd})
+vbe bein 0 pwl(0 0 {t0-edge} 0 {t0} {vdd} {t0+tab+tw+3n} {vdd} {t0+tab+tw+3n+edge} 0
++ {t1-edge} 0 {t1} {vdd} {t1+tab+tw+3n} {vdd} {t1+tab+tw+3n+edge} 0)
 vs0 s0in 0 {s0lev}
 vs1 s1in 0 {s1lev}
 xba ain 0 0 vdd vdd a sky130_fd_sc_hd__buf_4
 xbab abin 0 0 vdd vdd ab sky130_fd_sc_hd__buf_4
-xbb bin 0 0 vdd vdd b sky130_fd_sc_hd__buf_4
-xbbb bbin 0 0 vdd vdd bb sky130_fd_sc_hd__buf_4
+xbb bin 0 0 vdd vdd b sky130_fd_sc_hd__buf_16
+xbbb bbin 0 0 vdd vdd bb sky130_fd_sc_hd__buf_16
+xbbe bein 0 0 vdd vdd buf_en sky130_fd_sc_hd__buf_2
 xbs0 s0in 0 0 vdd vdd s0 sky130_fd_sc_hd__buf_2
 xbs1 s1in 0 0 vdd vdd s1 sky130_fd_sc_hd__buf_2
 
-* reference stands in for bias in this block bench
-iref vdd iref 20u
+xcore lp ln a ab b bb s0 s1 iref ilvl vdd 0 core
 
-xcore lp ln a ab b bb s0 s1 iref vdd 0 core
-.include cells/coil.spice
+* vdsat of one tail mirror finger at the mirror's own gate and drain voltages, for the margin
+erep drep 0 xcore.xtail.mtail 0 1
+xrep drep iref 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=0.58 as=0.58 pd=4.29 ps=4.29
+
+* coil, pads, and the buffer with its antenna as the core's load
 xcoil lp ln coil
 cpad_lp lp 0 100f
 cpad_ln ln 0 100f
-cbuf_lp lp 0 30f
-cbuf_ln ln 0 30f
+xbuf lp ln buf_en ibuf outp outn vdd 0 buf
+rant outp outn 100
+cpad_outp outp 0 100f
+cpad_outn outn 0 100f
 
 .option reltol=1e-4 trtol=1
-.tran 1p {t0+8n} 0 1n
+.save v(lp) v(ln) v(b) v(xcore.xtail.mtail) @m.xrep.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+.tran 1p {t1+30n} {t0-2n} 1n
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata core_tb.txt v(lp) v(ln) v(xcore.tail_node) v(xcore.xtail.mtail) i(vsup)
+option numdgt=9
+wrdata core_tb.txt v(lp) v(ln) v(b) v(xcore.xtail.mtail) @m.xrep.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 .endc
 .end

@@ -39,10 +39,10 @@ xbband0 band0_s 0 0 vio vio band0 sky130_fd_sc_hd__buf_2
 xdut data ready en band1 band0 a ab b bb buf_en s0 s1 vdd_drv 0 drv
 
 * core loads
-ca a 0 150f
-cab ab 0 100f
-cb b 0 150f
-cbb bb 0 50f
+ca a 0 60f
+cab ab 0 40f
+cb b 0 280f
+cbb bb 0 280f
 cbuf buf_en 0 50f
 cs0 s0 0 100f
 cs1 s1 0 100f
@@ -81,6 +81,9 @@ let t_a_b_ps = (b_r - a_f)*1e12
 let t_b_a_ps = (a_r - b_f)*1e12
 let skew_a_ab_ps = max(abs(ab_r - a_f), abs(ab_f - a_r))*1e12
 let skew_b_bb_ps = max(abs(bb_f - b_r), abs(bb_r - b_f))*1e12
+* the header closes after the tail and opens before it
+let header_lag_ps = (bb_f - b_r)*1e12
+let header_lead_ps = (b_f - bb_r)*1e12
 let t_bufen_lead_ps = (a_f - en_r)*1e12
 let bufen_stretch_ns = (en_f - go_f)*1e9
 let width_b_ns = (b_f - b_r)*1e9
@@ -127,6 +130,7 @@ meas tran isleep avg i(vsup) from=1.2u to=1.3u > /dev/null
 let idd_sleep_na = -isleep*1e9
 
 * order and overlap
+let errors = errors + (header_lag_ps lt 0) + (header_lead_ps lt 0)
 let errors = errors + (abs(width_b_ready_ns - width_b_ns) gt 0.05)
 let errors = errors + (t_bufen_lead_ps lt 0)
 let both_on = (v(a) gt v50) * (v(b) gt v50)
@@ -230,6 +234,8 @@ echo "t_a_b_ps = $&t_a_b_ps"
 echo "t_b_a_ps = $&t_b_a_ps"
 echo "skew_a_ab_ps = $&skew_a_ab_ps"
 echo "skew_b_bb_ps = $&skew_b_bb_ps"
+echo "header_lag_ps = $&header_lag_ps"
+echo "header_lead_ps = $&header_lead_ps"
 echo "t_bufen_lead_ps = $&t_bufen_lead_ps"
 echo "bufen_stretch_ns = $&bufen_stretch_ns"
 echo "width_b_ns = $&width_b_ns"

@@ -16,6 +16,24 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
 
 **Tail mirror in triode at ss_cold, code 0.** The mirror's Vds - Vdsat is -6 mV at ss_cold on code 0 (pulse bench, tail_margin_mv). A mirror 1.5 times wider and a wider SW2 gave +26 mV but cut the code 0 output at ss_cold from 150.4 to 146.4 mVpp and left the ripple spread at 1.54 dB, so it was not kept. Open.
 
+## Level, SW1 and the decay (second core)
+
+**The tank level rode on the tail current.** The first core ran current-limited from the kick on, so its level followed the constant-gm current (1.19, 1.88 and 2.75 mA on code 0 at ss_cold, tt and ff_hot) and the output spread 6.0 dB. A replica-biased PMOS clamp across LP and LN now sets a level, with its threshold I*R above the tank's common mode (ILVL from the bias block through a poly resistor, read against a resistive tap of the common mode). An NMOS clamp did not fit, because its gate would need to sit near VDD at the tank's 1.1 to 1.3 V common mode.
+
+**The clamp is too soft to hold 3 dB.** A square-law clamp has to absorb the pair's excess drive, which grows 2.3 times from ss_cold to ff_hot with the constant-gm current. Holding the level within 0.5 dB needs a clamp transconductance near 5 A/V (about 20 mm of PMOS), and the tank's fixed-capacitance budget allows about 0.2 to 0.4 mm. The clamp (200 um) rounds the top and keeps the buffer out of hard limiting, and a trim current from IREF lowers its threshold where the tail drives harder. The output spread is still about 4 dB on code 0 (goal 3 dB), listed in signoff/pending.
+
+**The tank's common mode rose by 0.35 V in the decay.** With the tail open the PMOS pair kept its supply and pulled the common mode up, which turned the clamp on (its gate is fixed against the common mode at burst level) and made it a second SW1. A header PMOS now opens the pair's supply with the tail (SW2's top half), and the idle common mode is held at a replica of the burst's (cmr), so the common mode stays within about 50 mV through the decay. The header must open before the tail and close after it: BB is go NAND B. With BB from a slower buffer the header stayed on 150 ps after the tail opened and the common mode rose 0.3 V.
+
+**The decay rang 10% above the burst's frequency.** With both halves of the pair off, their gate charge left the tank (about 180 fF differential) and the decay ran at 4.0 GHz against 3.6 GHz in the burst, which put a shoulder at 4.4 GHz that counted as a sidelobe. Two PMOS MOS capacitors on LP and LN, inverted while the tail is open, stand in for the pair's gate charge.
+
+**SW1 as a transmission gate at the tank's common mode was weak and corner-bound.** At a 1.1 V common mode the NMOS half has 0.1 V of overdrive with body effect and the PMOS half moves four times from ss_cold to ff_hot, so SW1's share of the decay ranged from 0.45 to 0.85 of the limit. A TG with poly in series put its junctions behind the poly and lost 0.36 mS in the off state, which shortened the open fall. SW1 is now a set of poly resistors with small NMOS switches between two MIM-coupled nodes held at IREF's voltage: the switches see the full gate drive, the poly sets the on-resistance, and the off state loads the tank only with the MIMs' series capacitance. The fall ratio is 0.58 to 0.67 over the corners and codes.
+
+**The clamp conducted at ff_hot with the tank at rest.** With the replica at 8 uA/um, in strong inversion, the clamp's gate sat 0.33 V below the common mode at ff_hot, past the PMOS threshold there, and the clamp took 2 mS from the tank in the decay. The replica now runs near threshold (5 uA through 2 um) and the trim current stays under the replica's own.
+
+**Mirrors of different lengths gave the wrong currents.** Sinks at l = 1 and 2 um mirrored from the 0.5 um tail diode were meant to carry half the current and carried far more, which put the clamp's gate 0.6 V below the common mode and stopped the oscillation. Every mirror from IREF now uses the diode's length.
+
+**ILVL as a full copy of IBUF slowed the bias start-up past 1 us.** The copy doubled the capacitance on the PTAT and V_BE gate lines (settling 1.03 to 1.10 us). ILVL is a half copy (5 uA), which settles in 0.88 to 0.98 us.
+
 ## Buffer
 
 **Buffer current 1.7 times its design.** A 1 um diode against 5 um output fingers mirrored 5.2 mA where 3 mA was meant, because narrow devices carry less current per um. The diode and the sinks now use the same 1 um finger, and the ratio (112 fingers a side from one) was set for 2.7 to 3 mA in the burst. The current still rises by about 10% after the tail opens, when the tank's common mode returns to its idle level and the sinks see more Vds.
@@ -52,4 +70,4 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
 
 **Six-minute bench runs.** A transient step of 1 or 2 ps also sets the largest step, so 1.5 us of idle took minutes. The RF benches now give a largest step of 1 ns and `reltol=1e-4 trtol=1`, which kept the code 2 centre within 0.1% of a 2 ps run (4.610 against 4.612 GHz) in a seventh of the time.
 
-**Every slot in error at ss_cold.** The data-to-burst latency at ss_cold is about 1 ns, so 1 ns after the data edge the output envelope is only 2.4 mV, under the 20 mV that first counted a burst as present. The presence threshold is now 1 mV of envelope, far above the simulation's floor (under 1 uV) and below the smallest burst's start.
+**Every slot in error at ss_cold.** The data-to-burst latency at ss_cold is about 1 ns, so 1 ns after the data edge the output envelope was only 2.4 mV, under the 20 mV that first counted a burst as present. A fixed 1 mV threshold then passed every slot but could not see a runt. A one now counts when its peak is at least half the median peak of the run's ones and a zero when it is under 1% of it, and the carrier phase is read at the envelope peak with the carrier's own advance from the data edge taken off.
