@@ -8,8 +8,10 @@ Xtail LP LN A AB B BB S0 S1 IREF tail_node top_node VDD VSS tail
 Xlevel LP LN A AB S0 S1 ILVL IREF VDD VSS level
 
 * wire loads until extraction
-cw_lp LP VSS 20f
-cw_ln LN VSS 20f
+cw_lp LP VSS 150f
+cw_ln LN VSS 150f
+* estimated tank wiring until extraction, from a first extraction of the drawn core
+cw_lpln LP LN 60f
 cw_tail tail_node VSS 5f
 cw_top top_node VSS 5f
 cw_a A VSS 10f

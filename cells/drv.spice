@@ -51,8 +51,8 @@ XMGN3 go_x2 DATA VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8
 XMGP1 go_n data_d VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ burst end
 XMGP2 go_n lat VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ burst end
 XMGP3 go_n DATA VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ burst end
-XMGN4 go go_n VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 140 fF of nands and inverter
-XMGP4 go go_n VDD VDD sky130_fd_pr__pfet_01v8_hvt w=28 l=0.15 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ hvt, wider to match
+XMGN4 go go_n VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 200 fF of nands and inverter
+XMGP4 go go_n VDD VDD sky130_fd_pr__pfet_01v8_hvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ hvt, wider to match
 XMGN5 go_n2 go VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 50 fF of a_n nand
 XMGP5 go_n2 go VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 50 fF of a_n nand
 
@@ -80,11 +80,11 @@ XMBN1 b_n a_off b_x VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=4
 XMBN2 b_x go VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 200 fF of B driver and taps
 XMBP1 b_n a_off VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static only, off the timing path
 XMBP2 b_n go VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ burst end, B off first
-XMBN3 B b_n VSS VSS sky130_fd_pr__nfet_01v8 w=28 l=0.15 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ 280 fF of SW2 and BB nand, fall 65 ps
-XMBP3 B b_n VDD VDD sky130_fd_pr__pfet_01v8_hvt w=84 l=0.15 ad=24.36 as=24.36 pd=168.58 ps=168.58 $ 280 fF, rise 70 ps
-XMBN4 BB B bb_x VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 280 fF header gate, latest input on top
-XMBN5 bb_x go VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 280 fF header gate
-XMBP4 BB go VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ burst end, a gate ahead of B
+XMBN3 B b_n VSS VSS sky130_fd_pr__nfet_01v8 w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 330 fF of SW2 and BB nand, fall 65 ps
+XMBP3 B b_n VDD VDD sky130_fd_pr__pfet_01v8_hvt w=108 l=0.15 ad=31.32 as=31.32 pd=216.58 ps=216.58 $ 330 fF, rise 70 ps
+XMBN4 BB B bb_x VSS sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=2 ad=6.96 as=6.96 pd=52 ps=52 $ 400 fF header gate, latest input on top
+XMBN5 bb_x go VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=2 ad=6.96 as=6.96 pd=52 ps=52 $ 400 fF header gate
+XMBP4 BB go VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=2 ad=5.8 as=5.8 pd=44 ps=44 $ burst end, a gate ahead of B
 XMBP5 BB B VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static only, off the timing path
 
 * buffer enable stretch

@@ -1,14 +1,15 @@
 .subckt pair LP LN S0 S1 TAIL TOP VDD VSS
 
 * cross-coupled nmos, 0.5 to 0.9 mA a side in the burst, vgs about 0.65 V, TAIL 0.25 V at ss_cold
-* lvt and wide, so gm/id near 10 /V gives A_OL near 2.8 at tt with the constant-gm current
-XMN1 LP LN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=150 l=0.15 nf=75 ad=21.75 as=21.75 pd=193 ps=193
-XMN2 LN LP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=150 l=0.15 nf=75 ad=21.75 as=21.75 pd=193 ps=193
+* lvt and wide, so gm/id near 10 /V gives A_OL near 2.8 at tt with the constant-gm current;
+* 130 um, because the pair's own capacitance is most of the fixed tank
+XMN1 LP LN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=130 l=0.15 nf=65 ad=18.85 as=18.85 pd=167 ps=167
+XMN2 LN LP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=130 l=0.15 nf=65 ad=18.85 as=18.85 pd=167 ps=167
 
 * cross-coupled pmos on the switched supply TOP, vsg about 0.7 V, tank common mode 1.17 V at tt
-* l 0.35 is the lvt minimum, and 160 um keeps the common mode 0.95 V at ss_cold for the buffer input
-XMP1 LP LN TOP VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=80 ad=23.2 as=23.2 pd=206 ps=206
-XMP2 LN LP TOP VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=80 ad=23.2 as=23.2 pd=206 ps=206
+* l 0.35 is the lvt minimum; 110 um is what the tank's capacitance leaves after extraction
+XMP1 LP LN TOP VDD sky130_fd_pr__pfet_01v8_lvt w=110 l=0.35 nf=55 ad=15.95 as=15.95 pd=142 ps=142
+XMP2 LN LP TOP VDD sky130_fd_pr__pfet_01v8_lvt w=110 l=0.35 nf=55 ad=15.95 as=15.95 pd=142 ps=142
 
 * fixed mim, centres code 2 with the pads on LP and LN
 XCFIX LP LN sky130_fd_pr__cap_mim_m3_1 w=3 l=3

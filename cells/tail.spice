@@ -15,30 +15,31 @@ XES1 mtail S1 mseg1 VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=3 ad=1.74 as=
 * mirror gate decoupling, 1 pF, keeps the burst's kick off the reference
 XCREF IREF VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-* sw2, tail half: 100 um drops 15 mV at ss_cold, which the mirror's margin needs
-XSW2 TAIL B mtail VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=20 ad=14.5 as=14.5 pd=129 ps=129
+* sw2, tail half: 150 um drops 10 mV at ss_cold, which the mirror's margin needs
+XSW2 TAIL B mtail VSS sky130_fd_pr__nfet_01v8_lvt w=150 l=0.15 nf=30 ad=21.75 as=21.75 pd=193 ps=193
 * sw2, header half: opens the pmos pair's supply between bursts, so the tank common mode
 * stays at cmr and the pmos pair neither pushes it up nor drives the tank in the decay.
-* Standard vt at l 0.15 gives 20 ohm (40 mV at ss_cold) for a fifth of an lvt gate.
-XSWH TOP BB VDD VDD sky130_fd_pr__pfet_01v8 w=150 l=0.15 nf=30 ad=21.75 as=21.75 pd=193 ps=193
+* High vt at l 0.15 leaks under 0.1 uA at ff_hot with the pair idle, and 300 um drops 25 mV at ss_cold.
+XSWH TOP BB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=300 l=0.15 nf=60 ad=43.5 as=43.5 pd=387 ps=387
 
 * sw1, poly and nmos switches behind mim coupling
-* The switch nodes sit at IREF's level (0.6 V), so the nmos switches see the full gate drive
+* The switch nodes sit at IREF's level (0.6 V) through 19 kohm, so the nmos switches see the full
+* gate drive at every corner, and
 * at every corner and the poly sets the on-resistance, which keeps SW1's share of the decay
 * conductance within 0.5 to 0.65 over the corners. 17 um mims are 70 ohm at 3.8 GHz.
 XCC1 LP s1_p sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 XCC2 LN s1_n sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 XRH1 s1_p IREF VSS sky130_fd_pr__res_high_po w=0.35 l=20
 XRH2 s1_n IREF VSS sky130_fd_pr__res_high_po w=0.35 l=20
-* base segment, every code, 540 ohm
-XR1B s1_p s1_bm VSS sky130_fd_pr__res_high_po w=2 l=2.0
-XS1B s1_bm A s1_n VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* segment a, codes 0 and 1, 2.5 kohm
-XR1A s1_p s1_am VSS sky130_fd_pr__res_high_po w=2 l=14
-XS1A s1_am a_s0 s1_n VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* segment b, code 0, 2.5 kohm
-XR1S s1_p s1_sm VSS sky130_fd_pr__res_high_po w=2 l=14
-XS1S s1_sm a_s1 s1_n VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* base segment, every code, 500 ohm, its switch 16 um so the poly holds the share at ss_cold
+XR1B s1_p s1_bm VSS sky130_fd_pr__res_high_po w=2 l=1.8
+XS1B s1_bm A s1_n VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=2.32 pd=19.5 ps=19.5
+* segment a, codes 0 and 1, 3.1 kohm
+XR1A s1_p s1_am VSS sky130_fd_pr__res_high_po w=2 l=18
+XS1A s1_am a_s0 s1_n VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* segment b, code 0, 3.1 kohm
+XR1S s1_p s1_sm VSS sky130_fd_pr__res_high_po w=2 l=18
+XS1S s1_sm a_s1 s1_n VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * segment gates, A and the band line
 XGA1 a_s0n A ga_x VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -65,8 +66,8 @@ XCKB LN VSS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 
 * decay capacitance, inverted while SW2 is open, stands in for the pair's gate charge,
 * so the decay rings near the burst's frequency and the spectrum keeps its shape
-XFCP fcs LP fcs VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XFCN fcs LN fcs VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XFCP fcs LP fcs VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XFCN fcs LN fcs VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XFIN fcs B VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XFIP fcs B VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 

@@ -41,8 +41,8 @@ xdut data ready en band1 band0 a ab b bb buf_en s0 s1 vdd_drv 0 drv
 * core loads
 ca a 0 60f
 cab ab 0 40f
-cb b 0 280f
-cbb bb 0 280f
+cb b 0 400f
+cbb bb 0 520f
 cbuf buf_en 0 50f
 cs0 s0 0 100f
 cs1 s1 0 100f
