@@ -19,7 +19,7 @@ test: setup
 # one burst at tt with its figures, and doc/burst.png
 # signoff sim also judges the rows of the other codes at this code and exits 1 when one misses,
 # so exit 1 passes only with the figures line and a missed row in the log
-burst: setup
+burst: setup layout
 	@rm -rf build/burst && mkdir -p build
 	@status=0; \
 	signoff sim signoff/meaflick.toml pulse --corner tt --samples 0 --at band=$(BAND) --out build/burst \
@@ -33,11 +33,11 @@ burst: setup
 	$(PYTHON) -m measure.plot build/burst/spec/pulse/tt_band_$(BAND).0/pulse.txt doc/burst.png
 	@echo "plot: doc/burst.png"
 
-signoff: setup
+signoff: setup layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # block benches at the crossings, outside CI, and doc/crossings.md
-crossings: setup
+crossings: setup layout
 	@rm -rf build/crossings && mkdir -p build/crossings
 	@signoff --version > build/crossings/version
 	@for crossing in $(CROSSINGS); do \

@@ -6,13 +6,13 @@ XMD IBUF IBUF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2
 XCREF IBUF VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * input pair, about 1.45 mA a side, src near 0.3 V at tt
-* lvt and 60 um, because the gates sit at the tank common mode (0.85 V at ss_cold) and the
-* stage must stay linear there at a 1 Vpp tank
-XM1 OUTN LP src_p VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=15 ad=8.7 as=8.7 pd=77.4 ps=77.4
-XM2 OUTP LN src_n VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=15 ad=8.7 as=8.7 pd=77.4 ps=77.4
+* lvt and 88 um, because the gates sit at the tank common mode (0.89 V at ss_cold), where the
+* stage's gm, not its degeneration, sets the gain
+XM1 OUTN LP src_p VSS sky130_fd_pr__nfet_01v8_lvt w=88 l=0.15 nf=22 ad=12.76 as=12.76 pd=113.5 ps=113.5
+XM2 OUTP LN src_n VSS sky130_fd_pr__nfet_01v8_lvt w=88 l=0.15 nf=22 ad=12.76 as=12.76 pd=113.5 ps=113.5
 
-* degeneration, 210 ohm, sets the gain (0.22 tank to antenna) before the stage limits at 2 i z
-XRDEG src_p src_n VSS sky130_fd_pr__res_high_po w=2.85 l=0.55
+* degeneration, 195 ohm, sets the gain (0.2 tank to antenna at ss_cold) before the stage limits at 2 i z
+XRDEG src_p src_n VSS sky130_fd_pr__res_high_po w=2.85 l=0.42
 
 * gated sinks, 124 fingers a side against the diode's one, 2.9 mA in all at tt
 * switches of 30 um drop under 20 mV

@@ -38,11 +38,4 @@ XMLR vgp ILVL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=
 * 12.9 uA out of cmr, what the level resistor brings in, so the level sends no current into the tank
 XMLT cmr ILVL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.58 l=1 ad=0.75 as=0.75 pd=6.74 ps=6.74
 
-* wire loads
-cw_cmr cmr VSS 5f
-cw_cmr_a cmr_a VSS 5f
-cw_cmr_b cmr_b VSS 5f
-cw_vgp vgp VSS 5f
-cw_src_r src_r VSS 5f
-cw_ilvl_p ilvl_p VSS 5f
 .ends level

@@ -11,13 +11,13 @@ XMN2 LN LP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=130 l=0.15 nf=65 ad=18.85 as=1
 XMP1 LP LN TOP VDD sky130_fd_pr__pfet_01v8_lvt w=110 l=0.35 nf=55 ad=15.95 as=15.95 pd=142 ps=142
 XMP2 LN LP TOP VDD sky130_fd_pr__pfet_01v8_lvt w=110 l=0.35 nf=55 ad=15.95 as=15.95 pd=142 ps=142
 
-* fixed mim, centres code 2 with the pads on LP and LN
-XCFIX LP LN sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+* fixed mim, centres code 2 on the extracted core with the pads on LP and LN
+XCFIX LP LN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * bank unit a, on for codes 0 and 1, about 0.12 pF differential
 * the switch sits at VSS when on (pull-downs) and at VDD when off (pull-ups)
-XCA1 LP na_p sky130_fd_pr__cap_mim_m3_1 w=11.3 l=11.3
-XCA2 LN na_n sky130_fd_pr__cap_mim_m3_1 w=11.3 l=11.3
+XCA1 LP na_p sky130_fd_pr__cap_mim_m3_1 w=11.13 l=11.13
+XCA2 LN na_n sky130_fd_pr__cap_mim_m3_1 w=11.13 l=11.13
 * 60 um for under 8 ohm, a q of the switched branch above 40 at 3.8 GHz
 XSWA na_p S0 na_n VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=8.7 as=8.7 pd=72 ps=72
 * weak bias devices, long so they load the tank little
@@ -27,17 +27,12 @@ XPUA1 na_p S0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42
 XPUA2 na_n S0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * bank unit b, on for code 0 only, about 0.16 pF differential
-XCB1 LP nb_p sky130_fd_pr__cap_mim_m3_1 w=12.8 l=12.8
-XCB2 LN nb_n sky130_fd_pr__cap_mim_m3_1 w=12.8 l=12.8
+XCB1 LP nb_p sky130_fd_pr__cap_mim_m3_1 w=13.28 l=13.28
+XCB2 LN nb_n sky130_fd_pr__cap_mim_m3_1 w=13.28 l=13.28
 XSWB nb_p S1 nb_n VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=8.7 as=8.7 pd=72 ps=72
 XPDB1 nb_p S1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPDB2 nb_n S1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPUB1 nb_p S1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPUB2 nb_n S1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* wire loads
-cw_na_p na_p VSS 5f
-cw_na_n na_n VSS 5f
-cw_nb_p nb_p VSS 5f
-cw_nb_n nb_n VSS 5f
 .ends pair

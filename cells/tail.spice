@@ -31,14 +31,14 @@ XCC1 LP s1_p sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 XCC2 LN s1_n sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 XRH1 s1_p IREF VSS sky130_fd_pr__res_high_po w=0.35 l=20
 XRH2 s1_n IREF VSS sky130_fd_pr__res_high_po w=0.35 l=20
-* base segment, every code, 500 ohm, its switch 16 um so the poly holds the share at ss_cold
-XR1B s1_p s1_bm VSS sky130_fd_pr__res_high_po w=2 l=1.8
+* base segment, every code, 400 ohm, its switch 16 um so the poly holds the share at ss_cold
+XR1B s1_p s1_bm VSS sky130_fd_pr__res_high_po w=2 l=1.2
 XS1B s1_bm A s1_n VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=2.32 pd=19.5 ps=19.5
-* segment a, codes 0 and 1, 3.1 kohm
-XR1A s1_p s1_am VSS sky130_fd_pr__res_high_po w=2 l=18
+* segment a, codes 0 and 1, 2.5 kohm
+XR1A s1_p s1_am VSS sky130_fd_pr__res_high_po w=2 l=14
 XS1A s1_am a_s0 s1_n VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* segment b, code 0, 3.1 kohm
-XR1S s1_p s1_sm VSS sky130_fd_pr__res_high_po w=2 l=18
+* segment b, code 0, 2.5 kohm
+XR1S s1_p s1_sm VSS sky130_fd_pr__res_high_po w=2 l=14
 XS1S s1_sm a_s1 s1_n VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * segment gates, A and the band line
@@ -66,26 +66,9 @@ XCKB LN VSS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 
 * decay capacitance, inverted while SW2 is open, stands in for the pair's gate charge,
 * so the decay rings near the burst's frequency and the spectrum keeps its shape
-XFCP fcs LP fcs VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XFCN fcs LN fcs VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XFCP fcs LP fcs VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XFCN fcs LN fcs VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XFIN fcs B VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XFIP fcs B VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* wire loads
-cw_mtail mtail VSS 5f
-cw_mseg0 mseg0 VSS 5f
-cw_mseg1 mseg1 VSS 5f
-cw_s1_p s1_p VSS 5f
-cw_s1_n s1_n VSS 5f
-cw_s1_bm s1_bm VSS 5f
-cw_s1_am s1_am VSS 5f
-cw_s1_sm s1_sm VSS 5f
-cw_a_s0 a_s0 VSS 5f
-cw_a_s0n a_s0n VSS 5f
-cw_a_s1 a_s1 VSS 5f
-cw_a_s1n a_s1n VSS 5f
-cw_ga_x ga_x VSS 5f
-cw_gb_x gb_x VSS 5f
-cw_kick kick VSS 5f
-cw_fcs fcs VSS 5f
 .ends tail

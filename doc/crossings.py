@@ -57,7 +57,8 @@ def read_values(path):
     if not path.is_file():
         raise RunError(f"{path} is missing")
     with path.open(newline="") as stream:
-        return {(entry["row"], entry["where"]): entry for entry in csv.DictReader(stream)}
+        # a row with conditions is recorded under its crossing and its conditions (ss_hot band=0)
+        return {(entry["row"], entry["where"].split()[0]): entry for entry in csv.DictReader(stream)}
 
 
 def read_status(path, statuses):
@@ -126,6 +127,13 @@ def build(runs):
     # document
     missed = [name for name, row_cells in cells.items() if any(failed for _, failed in row_cells)]
     source = "schematic netlists" if netlists <= {"schematic"} else "netlists " + ", ".join(sorted(netlists))
+    drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+    if drawn:
+        source = (f"{', '.join(drawn)} extracted from the drawn layout ({CONFIG} [[cell]]) and the other"
+                  f" blocks' {source}")
+        scope = "the extracted cells with the parasitics their [[cell]] entry names"
+    else:
+        scope = "never from an extracted layout"
     lines = [
         "# Crossings",
         "",
@@ -133,7 +141,7 @@ def build(runs):
         "",
         "Each block's shortest bench runs once at each crossing of process with temperature, supply and the"
         f" passives, outside CI. The figures come from the {source} (`signoff sim` of {CONFIG},"
-        f" {version}, on {provenance(decks)}), never from an extracted layout. A row is judged by signoff at each"
+        f" {version}, on {provenance(decks)}), {scope}. A row is judged by signoff at each"
         " crossing, and a bench that prints no figure fails its rows.",
         "",
         "| Crossing | Process | Supply (V) | Temperature (C) | Resistors | Capacitors |",

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation, and again in a second review of the plan and the specification. The table keeps every case that held, with the fix in the design and the run that covers it. "Now" is the state in the sign-off run recorded in the README (schematic netlists, tt, ss_cold and ff_hot), or in the named bench run.
+The plan was reviewed before design work by reading and hand calculation, and again in a second review of the plan and the specification. The table keeps every case that held, with the fix in the design and the run that covers it. "Now" is the state in the sign-off run recorded in the README (`signoff run signoff/meaflick.toml`, the core extracted from its drawn layout with capacitance only and the other blocks as schematics, tt, ss_cold and ff_hot), or in the named run.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed before design work by reading and hand calculation, and ag
      - A complementary pair on a mirror and SW2 does not fit 1.57 V at ss_cold with standard-Vt devices (Vtn + abs(Vtp) is 1.3 to 1.45 V), so the mirror falls into triode.
      - blocking
      - Pair in nfet_01v8_lvt and pfet_01v8_lvt, mirror and SW2 sized for the stack.
-     - pulse tail_margin_mv, at least 50 mV. Now 241 to 324 mV at tt and 52 to 75 mV on codes 1 and 2 at ss_cold, but 6 mV on code 0 at ss_cold. Open.
+     - project row tail_margin (core_tb tail_margin_mv), at least 50 mV. Now 222 to 349 mV at tt and 77 and 126 mV on codes 1 and 2 at ss_cold, but 11.8 mV on code 0 at ss_cold. Open, listed.
    * - R2
      - A 30 mV kick needs 2 ns to grow to the limit at tt and reaches only 0.35 V in the gate at ss_cold.
      - blocking
@@ -26,27 +26,27 @@ The plan was reviewed before design work by reading and hand calculation, and ag
      - The current-limited tank swing moves 5 to 8 dB between ss_cold and ff_hot.
      - blocking
      - The amplitude is defined after the tank, by the buffer's own current and its compression.
-     - goals vpp_spread_b0 to b2 and pulse tank_vpp_mv. Now the tank moves 5.6 to 8.1 dB and the output 4.2 to 6.0 dB, because the buffer is linear at ss_cold and limits at ff_hot. Open.
+     - goals vpp_spread_b0 to b2 and pulse tank_vpp_mv. Superseded by the level clamp (L2, A1). Now the tank moves 4.1 to 8.5 dB between ss_cold and ff_hot and the output 3.9 to 6.8 dB. Open, listed.
    * - R4
      - A 2 mA buffer into 100 ohm gives 127 to 145 mVpp at ss_cold, and a linear stage large enough costs 42 to 78 pJ.
      - blocking
      - A separate corner-stable IBUF, a stage of about 3 mA with 200 ohm poly loads, BUF_EN ending 3 ns after DATA.
-     - pulse vpp_mv at ss_cold, train epp_pj. Now 156 to 185 mVpp at ss_cold and at most 49.9 pJ at tt. Met.
+     - pulse vpp_mv at ss_cold, train epp_pj. Now 157 to 208 mVpp at ss_cold and 51.4 to 54.8 pJ at tt. Met.
    * - R5
      - Between bursts the tank idles near VDD, so each burst first slews its common mode by about 0.8 V, and the idle level creeps with idle time.
      - risk
      - Two 10 uA sinks, switched by BB, hold the idle common mode near 1.54 V, and ripple starts after 2 us of idle. A PMOS replica at the burst level was not used, because the PMOS pair would then draw its burst current between bursts.
-     - pulse cm_err_mv, at most 50 mV, and ripple_vpp. Now 34 to 70 mV at tt and up to 129 mV at ff_hot, and ripple_vpp 1.76 dB at ss_cold on code 0. Open.
+     - project row cm_settle (pulse cm_err_mv), at most 50 mV, and ripple_vpp. The sinks were replaced by a PMOS replica of the burst's common mode (cmr) with the header half of SW2, so the PMOS pair has no supply between bursts. Now cm_settle 81 to 173 mV and ripple_vpp 3.74 dB at ss_cold on code 0. Open, listed.
    * - R6
      - With one SW1 the rise-to-fall ratio on code 2 is 0.62 at tt and 0.52 at ff_hot.
      - blocking
      - SW1 in three segments switched with S0 and S1, and the tail current switched with the band, which keeps the rise alike over the codes.
-     - rf_b0 to rf_b2. Now 0.82 to 1.25 over the corners. Met. The ff, 0 C, 1.98 V crossing was not run.
+     - rf_b0 to rf_b2. Now 0.88 to 1.47 over the corners. Met.
    * - R7
      - A triangle with a 3.5 to 4 ns base gives 557 to 637 MHz at tt and under 500 MHz at ss_cold.
      - risk
      - Edges near 0.55 ns time constants and at least 600 MHz at ss_cold.
-     - bw_b0 to bw_b2. Now 637 MHz or more at every corner. Met.
+     - bw_b0 to bw_b2. Now 724 MHz or more at every corner. Met.
    * - R8
      - The pattern 1, 0, 1, 1 charges the bias 33% more per pulse than 10 MHz does.
      - risk
@@ -66,7 +66,62 @@ The plan was reviewed before design work by reading and hand calculation, and ag
      - With MIM at 37.5% of the tank at code 0, fc_b0 keeps under 1% of margin at the extremes.
      - minor
      - MIM under 35% of the tank at code 0, each code centred within 0.5% at tt.
-     - fc_b0 at ss_cold and ff_hot. The centres are within 0.6% at tt, but MIM holds about 70% of the tank at code 0 (the fixed padding is MIM), and fc_b0 is 3.655 GHz at ss_cold, 1.2% inside its limit. Open.
+     - fc_b0 at ss_cold and ff_hot. On the extracted core fc_b0 is 3.741 to 3.790 GHz (3.4% of 3.8 GHz above its lower limit at ff_hot), and MIM is a smaller share of the tank since the fixed MIM went to 2 x 2 um. Met.
+   * - L1
+     - The first cut did not use the technique: the envelope charged toward the tail's current limit and the fall rode on the coil's Q (with SW1 removed, 1.26 against 1.20 ns).
+     - blocking
+     - A level clamp holds the tank's level, growth at A_OL sets the rise, and SW1 is poly through NMOS switches between two MIM-coupled nodes, sized so it carries at least a third of the decay conductance.
+     - project rows a_ol (core_tb, at least 2) and sw1_share (fall with SW1 over fall with SW1 open, at most 0.6666), rf_bN. Now A_OL 2.49 to 3.81 and sw1_share 0.558 to 0.653 on every code at every corner, rf 0.88 to 1.47. Met.
+   * - L2
+     - The output level rode on the tail current (output 6.0 dB over the corners on code 0), and the buffer clipped at ff_hot.
+     - blocking
+     - A replica-biased PMOS clamp across LP and LN, its threshold set by ILVL (a half copy of IBUF) through a poly resistor above cmr.
+     - goals vpp_spread_bN, sls_bN at ff_hot. Now vpp_spread 2.19, 1.80 and 1.56 and sls 19.46, 18.85 and 19.78 dB at ff_hot. Open, listed.
+   * - L3
+     - The tail mirror had 6 mV of margin at ss_cold on code 0, so the tail current followed the supply.
+     - blocking
+     - SW2 split into the tail switch and a header, the mirror and switches sized against the stack.
+     - tail_margin and ripple_vpp. Now 11.8 mV and 3.74 dB at ss_cold on code 0. Open, listed.
+   * - L4
+     - The slot check could not see a runt, and read the phase where the envelope was 2.4 mV.
+     - risk
+     - A one counts at half the median peak of the run's ones or more, a zero under 1% of it, and the phase is the burst spectrum's phase at its peak, referred to the data edge.
+     - tests/test_slots.py with a synthetic runt and a synthetic phase slip, each counted as an error. Met (pytest).
+   * - L5
+     - fc_b0 had 1.2% of margin at ss_cold on the schematic, before the drawn pair added capacitance.
+     - blocking
+     - The codes centred on the extracted core at tt (signoff/core.toml row fc_tank_b1, then the pulse bench on the extracted core).
+     - fc_bN on the extracted core. Now 3.790, 4.188 and 4.537 GHz at tt, and least margins to a limit of 3.4%, 2.3% and 0.4% of the centre, each at ff_hot. Met.
+   * - L7
+     - The main job ended with an ignored error for a new user.
+     - minor
+     - `make burst` runs one bench at tt and returns its figures and the plot's path without an error.
+     - the README's main command. Met on a fresh clone.
+   * - A1
+     - Growth as the level mechanism spreads the peak by 17 dB over the corners.
+     - blocking
+     - The level is a clamp, not the growth. Growth sets only the rise.
+     - sls_bN at ff_hot and vpp_spread_bN. The clamp is reached at tt and ff_hot, but at ss_cold the tank stays under it (731 to 990 mVpp against 1.6 to 2.0 Vpp at ff_hot), so the spread is still open. Open, listed.
+   * - A2
+     - The old rise-fall rule gave SW1 23% of the decay.
+     - blocking
+     - The share rule replaces it: SW1 at least a third of the decay conductance on every code.
+     - sw1_share, a_ol and rf_b0 at ss_cold, flo_b0 at ff_hot. Now sw1_share at most 0.653, rf_b0 1.415 at ss_cold, flo_b0 3.379 GHz at ff_hot. Met.
+   * - A3
+     - Against a current limit the climb after growth takes 2.76 times 2 R_T C and passes the gate.
+     - blocking
+     - The level sits under the tail's limit, and env_gate is measured against the burst's level.
+     - pulse env_gate. Now 0.93 to 1.00 over the codes and corners (0.929 on code 1 at ss_cold). No bench prints the ratio of the tail's limit to the level, and env_gate is read against the burst's own peak (review_F7 in signoff/pending). Met as printed.
+   * - A4
+     - A growth-set level multiplies every supply term by the growth over the gate, 1.42 dB against 1 dB.
+     - blocking
+     - A clamp reached with margin, referenced to a current that rejects the supply.
+     - ripple_vpp. Now 0.32 to 0.34 dB at ff_hot, where the clamp holds, and 1.46 to 3.74 dB at ss_cold, where it is not reached. Open, listed.
+   * - A5
+     - A per-die code leaves 0.2 dB for everything but drift.
+     - risk
+     - No code is used for the level. The clamp's threshold is an ILVL times poly product.
+     - goals vpp_spread_bN. Open, listed (see L2).
    * - S1
      - The pads that bond the coil to LP and LN (100 fF a side) were left out of the tank budget and the benches, which would move code 2 by -3.9%.
      - blocking
@@ -81,4 +136,4 @@ The plan was reviewed before design work by reading and hand calculation, and ag
      - The start-up row covered the beta multiplier but not the separate IBUF source, which could settle in 10 us.
      - risk
      - Each self-biased loop of the bias has its own start-up, and startup prints the later of IREF and IBUF reaching 1%, after power-up and after EN, from the zero state.
-     - startup row at every corner. Now 0.74 to 0.85 us. Fixed.
+     - startup row at every corner. Now 0.88 to 0.98 us. Fixed.

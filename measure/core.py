@@ -20,6 +20,8 @@ AFTER_CLOSED = 8e-9
 AFTER_OPEN = 14e-9
 SETTLE = 0.3e-9
 MIRROR_VDSAT = "@m.xrep.msky130_fd_pr__nfet_01v8_lvt[vdsat]"
+# the mirror's drain as the schematic names it, and as signoff names it in the extracted core
+MIRROR_DRAIN = ("xcore.xtail.mtail", "xcore.xtail_mtail")
 
 
 def crossing_up(t, env, level, stop):
@@ -55,8 +57,23 @@ def burst(t, v, start, stop):
     return t[inside], v[inside]
 
 
+def read_core(path):
+    last = None
+    for drain in MIRROR_DRAIN:
+        try:
+            waves = read_wrdata(path, ["lp", "ln", "b", drain, MIRROR_VDSAT])
+        except MeasureError as error:
+            if "is absent" not in str(error):
+                raise
+            last = error
+            continue
+        waves["mtail"] = waves.pop(drain)
+        return waves
+    raise last
+
+
 def figures():
-    waves = read_wrdata(run_folder() / "core_tb.txt", ["lp", "ln", "b", "xcore.xtail.mtail", MIRROR_VDSAT])
+    waves = read_core(run_folder() / "core_tb.txt")
     t = waves["time"]
     tank = waves["lp"] - waves["ln"]
     half = supply() / 2
@@ -76,7 +93,7 @@ def figures():
     settled = (t > rises[0] + SETTLE) & (t < falls[0])
     if not settled.any():
         raise MeasureError("the tail pulse is shorter than 0.3 ns, so the mirror never settles in it")
-    margin = (waves["xcore.xtail.mtail"] - waves[MIRROR_VDSAT])[settled].min()
+    margin = (waves["mtail"] - waves[MIRROR_VDSAT])[settled].min()
 
     # burst 2, SW1 held open through the decay
     tb2, vb2 = burst(t, tank, rises[1] - BEFORE, falls[1] + AFTER_OPEN)

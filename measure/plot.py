@@ -1,4 +1,5 @@
 import sys
+from pathlib import Path
 
 import matplotlib
 
@@ -9,6 +10,14 @@ import numpy as np
 from measure import MeasureError
 from measure.spectrum import band_edges, energy_spectral_density
 from measure.waves import read_wrdata
+
+
+def netlist(source):
+    # a signoff run folder holds cells/core/flat.spice when the core was extracted
+    for folder in Path(source).resolve().parents:
+        if (folder / "spec").is_dir():
+            return "core extracted" if (folder / "cells" / "core" / "flat.spice").is_file() else "schematic"
+    return "netlist unknown"
 
 
 def plot(source, target):
@@ -22,7 +31,7 @@ def plot(source, target):
     upper.plot((t - t[0]) * 1e9, out * 1e3, linewidth=0.6)
     upper.set_xlabel("time (ns)")
     upper.set_ylabel("OUTP - OUTN (mV)")
-    upper.set_title(f"pulse bench on the schematic, {source}", fontsize=8)
+    upper.set_title(f"pulse bench, {netlist(source)}, {source}", fontsize=8)
     upper.grid(alpha=0.3)
 
     lower.plot(f / 1e9, level, linewidth=0.8)

@@ -69,6 +69,16 @@ def test_figures_of_a_synthetic_pair_of_bursts(run):
     assert found["tail_margin_mv"] == pytest.approx(100, abs=1)
 
 
+def test_extracted_name_of_the_mirror_drain(run):
+    path = tank_run(run)
+    text = path.read_text().replace("v(xcore.xtail.mtail)", "v(xcore.xtail_mtail)", 1)
+    path.write_text(text)
+    assert core.figures()["tail_margin_mv"] == pytest.approx(100, abs=1)
+    path.write_text(text.replace("v(xcore.xtail_mtail)", "v(xcore.mtail)", 1))
+    with pytest.raises(MeasureError, match="absent"):
+        core.figures()
+
+
 def test_ratio_is_closed_over_open_not_the_reverse(run):
     tank_run(run, tau_closed=0.55e-9, tau_open=0.35e-9)
     assert core.figures()["fall_ratio"] == pytest.approx(0.55 / 0.35, rel=0.04)

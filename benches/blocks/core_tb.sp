@@ -27,8 +27,8 @@ vbe bein 0 pwl(0 0 {t0-edge} 0 {t0} {vdd} {t0+tab+tw+3n} {vdd} {t0+tab+tw+3n+edg
 + {t1-edge} 0 {t1} {vdd} {t1+tab+tw+3n} {vdd} {t1+tab+tw+3n+edge} 0)
 vs0 s0in 0 {s0lev}
 vs1 s1in 0 {s1lev}
-xba ain 0 0 vdd vdd a sky130_fd_sc_hd__buf_4
-xbab abin 0 0 vdd vdd ab sky130_fd_sc_hd__buf_4
+xba ain 0 0 vdd vdd a sky130_fd_sc_hd__buf_16
+xbab abin 0 0 vdd vdd ab sky130_fd_sc_hd__buf_16
 xbb bin 0 0 vdd vdd b sky130_fd_sc_hd__buf_16
 xbbb bbin 0 0 vdd vdd bb sky130_fd_sc_hd__buf_16
 xbbe bein 0 0 vdd vdd buf_en sky130_fd_sc_hd__buf_2

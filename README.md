@@ -1,16 +1,17 @@
 # Meaflick
 
-Meaflick is a duty-cycled impulse-radio UWB pulse generator for the transmit path of a wearable medical patch, on SKY130. Every 2 ns data pulse becomes one near-triangular RF burst at 3.8, 4.2 or 4.6 GHz into a 100 ohm differential antenna, drawn from a 1.8 V rail (1.62 to 1.98 V, 0 to 85 C) that the patch's sensor-hub core also uses. The burst comes from a dual-switch gated LC oscillator, as in "Energy-Efficient Low-Complexity CMOS Pulse Generator for Multiband UWB Impulse Radio" (Sections III and IV). SW1 across the tank holds it quiet between bursts, a gated tail (SW2) sets the rise, and no shaping filter follows. A kick capacitor into LP alone gives every burst the same start, so successive bursts are coherent.
+Meaflick is a duty-cycled impulse-radio UWB pulse generator for the transmit path of a wearable medical patch, on SKY130. Every 2 ns data pulse becomes one near-triangular RF burst at 3.8, 4.2 or 4.6 GHz into a 100 ohm differential antenna, drawn from a 1.8 V rail (1.62 to 1.98 V, 0 to 85 C) that the patch's sensor-hub core also uses. The burst comes from a dual-switch gated LC oscillator, as in "Energy-Efficient Low-Complexity CMOS Pulse Generator for Multiband UWB Impulse Radio" (Sections III and IV). The rise is the envelope's growth at the open-loop gain A_OL under the gated tail (SW2), which a constant-gm bias holds; the fall is set by SW1's on-resistance across the tank; a replica-biased PMOS clamp across the tank sets the level. No shaping filter follows. A kick capacitor into LP alone gives every burst the same start, so successive bursts are coherent.
 
 ```
- DATA ---+                +------------------ core ------------------------+
- READY --+  +-----+ A AB  | tail: SW1 segments across LP-LN, kick,         |   LP
- EN ------->| drv |------>|       band-switched tail mirror, SW2, CM hold  |<=====> coil
- BAND1:0 -->|     | B BB  | pair: LVT NMOS and PMOS cross-coupled pairs    |   LN    2 nH, Q 10
-            |     |------>|       2-bit cap_mim_m3_1 bank (S0, S1)         |
-            +-----+ S0 S1 +------------------------------------------------+
-               | BUF_EN          ^ IREF                       | LP LN
-               v                 |                            v
+ DATA ---+                +------------------ core (drawn) ----------------------+
+ READY --+  +-----+ A AB  | tail:  SW1 (poly and switches behind MIM coupling),    |   LP
+ EN ------->| drv |------>|        kick, band-switched tail mirror, SW2 (tail and |<=====> coil
+ BAND1:0 -->|     | B BB  |        header), decay capacitors                      |   LN    2 nH, Q 10
+            |     |------>| pair:  LVT NMOS and PMOS cross-coupled pairs,         |
+            |     | S0 S1 |        2-bit cap_mim_m3_1 bank (S0, S1)               |
+            +-----+------>| level: common-mode replica and hold, level clamp      |
+               | BUF_EN   +-------------------------------------------------------+
+               v                 ^ IREF ^ ILVL                | LP LN
            +------+   IBUF    +------+                    +------+ OUTP  100 ohm
            | buf  |<----------| bias |                    | buf  |=======> differential
            +------+           +------+                    +------+ OUTN  antenna
@@ -19,78 +20,108 @@ Meaflick is a duty-cycled impulse-radio UWB pulse generator for the transmit pat
 ## Results
 
 <!-- results: written by doc/results.py -->
-From `signoff run signoff/meaflick.toml` (signoff 1.6c, verdict OPEN), simulated on the schematic netlists with estimated wire loads; no figure here comes from an extracted layout or from the model. Worst is the worst value over the corners and samples that the row covers.
+From `signoff run signoff/meaflick.toml` (signoff 1.6c, verdict FAIL), simulated with the core extracted from its drawn layout (capacitance only) and drv, bias and buf as schematics with estimated wire loads, so signoff calls every row's netlist a schematic; no figure here comes from the model. Worst is the worst value over the corners and samples that the row covers.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Center frequency, band 0 (3.8 GHz +-5%) | at least 3.61, at most 3.99 | 3.6551 | GHz | ss_cold band=0 | 3.6551 | 3.8153 | met on the schematic |
-| Center frequency, band 1 (4.2 GHz +-5%) | at least 3.99, at most 4.41 | 4.0666 | GHz | ss_cold band=1 | 4.0666 | 4.1794 | met on the schematic |
-| Center frequency, band 2 (4.6 GHz +-5%) | at least 4.37, at most 4.83 | 4.5051 | GHz | ss_cold band=2 | 4.5051 | 4.5898 | met on the schematic |
-| -10 dB bandwidth, band 0 | at least 500 | 641.36 | MHz | ff_hot band=0 | 641.36 | 706.45 | met on the schematic |
-| -10 dB bandwidth, band 1 | at least 500 | 637.15 | MHz | ff_hot band=1 | 637.15 | 734.63 | met on the schematic |
-| -10 dB bandwidth, band 2 | at least 500 | 655 | MHz | ff_hot band=2 | 655 | 787.19 | met on the schematic |
-| Lower -10 dB edge, band 0 | at least 3.1 | 3.3019 | GHz | ss_cold band=0 | 3.3019 | 3.4946 | met on the schematic |
-| Lower -10 dB edge, band 1 | at least 3.1 | 3.6993 | GHz | ss_cold band=1 | 3.6993 | 3.8519 | met on the schematic |
-| Lower -10 dB edge, band 2 | at least 3.1 | 4.1115 | GHz | ss_cold band=2 | 4.1115 | 4.2314 | met on the schematic |
-| Sidelobe suppression, band 0 | at least 20 | 21.467 | dB | ff_hot band=0 | 21.467 | 25.525 | met on the schematic |
-| Sidelobe suppression, band 1 | at least 20 | 19.336 | dB | ff_hot band=1 | 19.336 | 25.394 | missed on the schematic |
-| Sidelobe suppression, band 2 | at least 20 | 16.591 | dB | ff_hot band=2 | 16.591 | 25.287 | missed on the schematic |
-| Sidelobe suppression of 25 dB, band 0 | at least 25 | 21.467 | dB | ff_hot band=0 | 21.467 | 25.525 | missed on the schematic (stretch) |
-| Sidelobe suppression of 25 dB, band 1 | at least 25 | 19.336 | dB | ff_hot band=1 | 19.336 | 25.394 | missed on the schematic (stretch) |
-| Sidelobe suppression of 25 dB, band 2 | at least 25 | 16.591 | dB | ff_hot band=2 | 16.591 | 25.287 | missed on the schematic (stretch) |
-| Envelope rise-to-fall ratio (10-90%), band 0 | at least 0.6, at most 1.6 | 0.93951 |  | ff_hot band=0 | 0.93951 | 1.1525 | met on the schematic |
-| Envelope rise-to-fall ratio (10-90%), band 1 | at least 0.6, at most 1.6 | 0.8245 |  | ff_hot band=1 | 0.8245 | 1.2505 | met on the schematic |
-| Envelope rise-to-fall ratio (10-90%), band 2 | at least 0.6, at most 1.6 | 0.89224 |  | ff_hot band=2 | 0.89224 | 1.1566 | met on the schematic |
-| Peak differential output at the antenna, band 0 | at least 150 | 156.07 | mV | ss_cold band=0 | 156.07 | 312.39 | met on the schematic |
-| Peak differential output at the antenna, band 1 | at least 150 | 170.43 | mV | ss_cold band=1 | 170.43 | 308.03 | met on the schematic |
-| Peak differential output at the antenna, band 2 | at least 150 | 184.8 | mV | ss_cold band=2 | 184.8 | 300.69 | met on the schematic |
-| Greatest peak differential output over corners, band 0 | at most 3960 | 312.39 | mV | ff_hot band=0 | 156.07 | 312.39 | met on the schematic |
-| Greatest peak differential output over corners, band 1 | at most 3960 | 308.03 | mV | ff_hot band=1 | 170.43 | 308.03 | met on the schematic |
-| Greatest peak differential output over corners, band 2 | at most 3960 | 300.69 | mV | ff_hot band=2 | 184.8 | 300.69 | met on the schematic |
-| Center frequency under mismatch, band 0 | at least 3.61, at most 3.99 | 3.7741 | GHz | tt band=0 sample 6 | 3.7741 | 3.781 | met on the schematic |
-| Center frequency under mismatch, band 1 | at least 3.99, at most 4.41 | 4.1726 | GHz | tt band=1 sample 6 | 4.1726 | 4.1868 | met on the schematic |
-| Center frequency under mismatch, band 2 | at least 4.37, at most 4.83 | 4.5795 | GHz | tt band=2 sample 6 | 4.5795 | 4.6041 | met on the schematic |
-| -10 dB bandwidth under mismatch, band 0 | at least 500 | 670.05 | MHz | tt band=0 sample 8 | 670.05 | 672.44 | met on the schematic |
-| -10 dB bandwidth under mismatch, band 1 | at least 500 | 684.18 | MHz | tt band=1 sample 10 | 684.18 | 686.61 | met on the schematic |
-| -10 dB bandwidth under mismatch, band 2 | at least 500 | 715.61 | MHz | tt band=2 sample 7 | 715.61 | 721.48 | met on the schematic |
-| Lower -10 dB edge under mismatch, band 0 | at least 3.1 | 3.4383 | GHz | tt band=0 sample 6 | 3.4383 | 3.446 | met on the schematic |
-| Lower -10 dB edge under mismatch, band 1 | at least 3.1 | 3.8296 | GHz | tt band=1 sample 6 | 3.8296 | 3.8447 | met on the schematic |
-| Lower -10 dB edge under mismatch, band 2 | at least 3.1 | 4.22 | GHz | tt band=2 sample 6 | 4.22 | 4.2437 | met on the schematic |
-| Center-frequency spread over ten pulses under supply ripple | at most 1 | 0.16836 | % | ff_hot band=0 | 0.049023 | 0.16836 | met on the schematic |
-| Peak-output spread over ten pulses under supply ripple | at most 1 | 1.7618 | dB | ss_cold band=0 | 0.29326 | 1.7618 | missed on the schematic |
-| Energy per pulse at 10 MHz PRF, bias and buffer included | at most 65 | 49.868 | pJ | tt band=0 | 47.92 | 49.868 | met on the schematic |
+| Center frequency, band 0 (3.8 GHz +-5%) | at least 3.61, at most 3.99 | 3.7407 | GHz | ff_hot band=0 | 3.7407 | 3.7901 | met on the schematic |
+| Center frequency, band 1 (4.2 GHz +-5%) | at least 3.99, at most 4.41 | 4.0878 | GHz | ff_hot band=1 | 4.0878 | 4.1965 | met on the schematic |
+| Center frequency, band 2 (4.6 GHz +-5%) | at least 4.37, at most 4.83 | 4.3863 | GHz | ff_hot band=2 | 4.3863 | 4.6293 | met on the schematic |
+| -10 dB bandwidth, band 0 | at least 500 | 723.64 | MHz | ff_hot band=0 | 723.64 | 977.89 | met on the schematic |
+| -10 dB bandwidth, band 1 | at least 500 | 741.95 | MHz | ff_hot band=1 | 741.95 | 1008.8 | met on the schematic |
+| -10 dB bandwidth, band 2 | at least 500 | 762.77 | MHz | ff_hot band=2 | 762.77 | 1033.6 | met on the schematic |
+| Lower -10 dB edge, band 0 | at least 3.1 | 3.2659 | GHz | ss_cold band=0 | 3.2659 | 3.3898 | met on the schematic |
+| Lower -10 dB edge, band 1 | at least 3.1 | 3.6921 | GHz | ss_cold band=1 | 3.6921 | 3.7655 | met on the schematic |
+| Lower -10 dB edge, band 2 | at least 3.1 | 4.0049 | GHz | ff_hot band=2 | 4.0049 | 4.1126 | met on the schematic |
+| Sidelobe suppression, band 0 | at least 20 | 19.46 | dB | ff_hot band=0 | 19.46 | 33.624 | missed on the schematic |
+| Sidelobe suppression, band 1 | at least 20 | 18.854 | dB | ff_hot band=1 | 18.854 | 26.773 | missed on the schematic |
+| Sidelobe suppression, band 2 | at least 20 | 19.781 | dB | ff_hot band=2 | 19.781 | 25.074 | missed on the schematic |
+| Sidelobe suppression of 25 dB, band 0 | at least 25 | 19.46 | dB | ff_hot band=0 | 19.46 | 33.624 | missed on the schematic (stretch) |
+| Sidelobe suppression of 25 dB, band 1 | at least 25 | 18.854 | dB | ff_hot band=1 | 18.854 | 26.773 | missed on the schematic (stretch) |
+| Sidelobe suppression of 25 dB, band 2 | at least 25 | 19.781 | dB | ff_hot band=2 | 19.781 | 25.074 | missed on the schematic (stretch) |
+| Envelope rise-to-fall ratio (10-90%), band 0 | at least 0.6, at most 1.6 | 1.415 |  | ss_cold band=0 | 0.88148 | 1.415 | met on the schematic |
+| Envelope rise-to-fall ratio (10-90%), band 1 | at least 0.6, at most 1.6 | 1.3316 |  | ss_cold band=1 | 1.0604 | 1.3316 | met on the schematic |
+| Envelope rise-to-fall ratio (10-90%), band 2 | at least 0.6, at most 1.6 | 1.4647 |  | ss_cold band=2 | 1.1284 | 1.4647 | met on the schematic |
+| Peak differential output at the antenna, band 0 | at least 150 | 156.55 | mV | ss_cold band=0 | 156.55 | 343.32 | met on the schematic |
+| Peak differential output at the antenna, band 1 | at least 150 | 186.65 | mV | ss_cold band=1 | 186.65 | 335.41 | met on the schematic |
+| Peak differential output at the antenna, band 2 | at least 150 | 208.16 | mV | ss_cold band=2 | 208.16 | 324.9 | met on the schematic |
+| Greatest peak differential output over corners, band 0 | at most 3960 | 343.32 | mV | ff_hot band=0 | 156.55 | 343.32 | met on the schematic |
+| Greatest peak differential output over corners, band 1 | at most 3960 | 335.41 | mV | ff_hot band=1 | 186.65 | 335.41 | met on the schematic |
+| Greatest peak differential output over corners, band 2 | at most 3960 | 324.9 | mV | ff_hot band=2 | 208.16 | 324.9 | met on the schematic |
+| Center frequency under mismatch, band 0 | at least 3.61, at most 3.99 | 3.7833 | GHz | tt band=0 sample 6 | 3.7833 | 3.7979 | met on the schematic |
+| Center frequency under mismatch, band 1 | at least 3.99, at most 4.41 | 4.1794 | GHz | tt band=1 sample 6 | 4.1794 | 4.1992 | met on the schematic |
+| Center frequency under mismatch, band 2 | at least 4.37, at most 4.83 | 4.5282 | GHz | tt band=2 sample 8 | 4.5282 | 4.5504 | met on the schematic |
+| -10 dB bandwidth under mismatch, band 0 | at least 500 | 789.37 | MHz | tt band=0 sample 6 | 789.37 | 822.8 | met on the schematic |
+| -10 dB bandwidth under mismatch, band 1 | at least 500 | 829.56 | MHz | tt band=1 sample 6 | 829.56 | 867.47 | met on the schematic |
+| -10 dB bandwidth under mismatch, band 2 | at least 500 | 862.49 | MHz | tt band=2 sample 6 | 862.49 | 900.49 | met on the schematic |
+| Lower -10 dB edge under mismatch, band 0 | at least 3.1 | 3.3829 | GHz | tt band=0 sample 8 | 3.3829 | 3.3951 | met on the schematic |
+| Lower -10 dB edge under mismatch, band 1 | at least 3.1 | 3.7513 | GHz | tt band=1 sample 8 | 3.7513 | 3.7712 | met on the schematic |
+| Lower -10 dB edge under mismatch, band 2 | at least 3.1 | 4.079 | GHz | tt band=2 sample 8 | 4.079 | 4.1062 | met on the schematic |
+| Center-frequency spread over ten pulses under supply ripple | at most 1 | 0.55648 | % | ss_cold band=2 | 0.17571 | 0.55648 | met on the schematic |
+| Peak-output spread over ten pulses under supply ripple | at most 1 | 3.7417 | dB | ss_cold band=0 | 0.31995 | 3.7417 | missed on the schematic |
+| Energy per pulse at 10 MHz PRF, bias and buffer included | at most 65 | 54.782 | pJ | tt band=0 | 51.409 | 54.782 | met on the schematic |
 | OOK train at 10 MHz: slots in error | at most 0 | 0 |  | tt band=0 | 0 | 0 | met on the schematic |
 | Whole IP with its logic, long sequence: slots in error | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Bias reference settled to 1% after enable and after power-up | at most 1 | 0.8455 | us | ss_cold | 0.74112 | 0.8455 | met on the schematic |
+| Bias reference settled to 1% after enable and after power-up | at most 1 | 0.9755 | us | ss_cold | 0.8785 | 0.9755 | met on the schematic |
 | Model -10 dB bandwidth against the transistors | at most 10 |  | % |  |  |  | not measured |
 | Controller self-checking bench: failures | at most 0 |  |  |  |  |  | not measured |
 | Controller reset test: unknown outputs after reset | at most 0 |  |  |  |  |  | not measured |
 | Controller place and route: routing violations | at most 0 |  |  |  |  |  | not measured |
 | Controller worst setup or hold slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Controller worst setup or hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Supply current with enable low, fast corner at 85 C | at most 1 | 0.11384 | uA | ff_hot | 0.11384 | 0.11384 | met on the schematic (stretch) |
+| Supply current with enable low, fast corner at 85 C | at most 1 | 0.055344 | uA | ff_hot | 0.055344 | 0.055344 | met on the schematic (stretch) |
+| Open-loop gain fitted from the envelope's growth, core with its bias | at least 2 | 2.4938 |  | ss_cold band=0 | 2.4938 | 3.8075 | met on the schematic |
+| Fall with SW1 over fall with SW1 held open (SW1 at least a third of the decay conductance) | at most 0.6666 | 0.65256 |  | ss_cold band=0 | 0.55807 | 0.65256 | met on the schematic |
+| Tail mirror Vds - Vdsat in the burst | at least 50 | 11.839 | mV | ss_cold band=0 | 11.839 | 452.38 | missed on the schematic |
+| Tank common mode 0.1 ns after tail-on against its burst value | at most 50 | 173.49 | mV | ss_cold band=2 | 81.246 | 173.49 | missed on the schematic |
 | Buffer reference current within 10% of 10 uA | at least 9, at most 11 | 9.2931 | uA | ss_cold | 9.2931 | 10.402 | met on the schematic |
 | Buffer reference at 0 C with low resistors, within 10% of 10 uA | at least 9, at most 11 | 11.89 | uA | ff_hot temp=0 | 11.89 | 11.89 | missed on the schematic |
 | Buffer reference at 85 C with high resistors, within 10% of 10 uA | at least 9, at most 11 | 8.1512 | uA | ss_cold temp=85 | 8.1512 | 8.1512 | missed on the schematic |
 
 | Goal | Limit | Value |
 |---|---|---|
-| vpp_spread_b0 (greatest over least peak output) | at most 1.4125 (3 dB) | 2.002 |
-| vpp_spread_b1 (greatest over least peak output) | at most 1.4125 (3 dB) | 1.807 |
-| vpp_spread_b2 (greatest over least peak output) | at most 1.4125 (3 dB) | 1.627 |
+| vpp_spread_b0 (greatest over least peak output) | at most 1.4125 (3 dB) | 2.193 |
+| vpp_spread_b1 (greatest over least peak output) | at most 1.4125 (3 dB) | 1.797 |
+| vpp_spread_b2 (greatest over least peak output) | at most 1.4125 (3 dB) | 1.561 |
+
+The extracted core's centre frequencies at each corner, with the least margin to a limit:
+
+| Centre frequency | Limits (GHz) | tt (GHz) | ss_cold (GHz) | ff_hot (GHz) | Least margin |
+|---|---|---|---|---|---|
+| code 0 | 3.61 to 3.99 | 3.790 | 3.755 | 3.741 | 3.4% of 3.8 GHz |
+| code 1 | 3.99 to 4.41 | 4.188 | 4.196 | 4.088 | 2.3% of 4.2 GHz |
+| code 2 | 4.37 to 4.83 | 4.537 | 4.629 | 4.386 | 0.4% of 4.6 GHz |
+
+The technique at each corner, from core_tb (the core with its bias and drivers) and the pulse bench in the same run. A_OL is fitted from the envelope's growth, the fall ratio is the 90 to 10% fall with SW1 over the fall with SW1 held open, and the tail margin is the mirror's Vds - Vdsat in the burst.
+
+| Corner | Code | A_OL | Rise (ns) | Fall (ns) | Fall, SW1 open (ns) | Fall ratio | Tail margin (mV) | Tank (mVpp) | Output (mVpp) | env_gate | cm_err (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 3.02 | 1.08 | 0.743 | 1.22 | 0.611 | 222 | 1642 | 296 | 0.995 | 84.6 |
+| tt | 1 | 3.14 | 0.997 | 0.697 | 1.2 | 0.58 | 296 | 1499 | 296 | 0.989 | 117 |
+| tt | 2 | 3.14 | 1.01 | 0.664 | 1.19 | 0.558 | 349 | 1378 | 287 | 0.997 | 139 |
+| ss_cold | 0 | 2.49 | 1.23 | 0.865 | 1.33 | 0.653 | 11.8 | 731 | 157 | 0.975 | 135 |
+| ss_cold | 1 | 2.52 | 1.26 | 0.831 | 1.33 | 0.624 | 76.7 | 824 | 187 | 0.929 | 156 |
+| ss_cold | 2 | 2.54 | 1.29 | 0.808 | 1.35 | 0.6 | 126 | 990 | 208 | 0.955 | 173 |
+| ff_hot | 0 | 3.7 | 0.908 | 0.755 | 1.25 | 0.605 | 333 | 1956 | 343 | 0.955 | 81.2 |
+| ff_hot | 1 | 3.81 | 0.839 | 0.704 | 1.23 | 0.571 | 418 | 1765 | 335 | 0.997 | 92.5 |
+| ff_hot | 2 | 3.71 | 0.9 | 0.672 | 1.16 | 0.58 | 452 | 1596 | 325 | 0.981 | 98.9 |
+
+Crossings (doc/crossings.md, `make crossings`, outside CI): 4 of 8 rows fail at one crossing or more: ibuf, startup, core_fall_ratio, core_tail_margin.
 <!-- end of results -->
 
-The rows still open, and every part not yet built (the controller, the model, the layout and three of the four planted faults), are listed in `signoff/pending`, which CI prints. The datasheet is doc/datasheet.md, the review table doc/design_review.rst and the design failures doc/failures.md.
+The core is drawn (layout/core.py, doc/core.png) and `signoff run signoff/core.toml` passes DRC in Magic and KLayout, LVS and its row; signoff/meaflick.toml simulates the extracted core with the other blocks as schematics. The rows still open, and every part not yet built (the controller with its flow, the model, and the planted faults of the model and the logic), are listed in `signoff/pending`, which CI prints. The datasheet is doc/datasheet.md, the review table doc/design_review.rst, the design failures doc/failures.md and the crossings doc/crossings.md.
 
 ## Use
 
-Two commands do all the set-up that the project needs on a machine with the tools below, and create a Python environment in `.venv` from PyPI (numpy, scipy, matplotlib and pytest, pinned in requirements.txt).
+Two commands do all the set-up that the project needs on a machine with the tools below, and create a Python environment in `.venv` from PyPI (numpy, scipy, matplotlib, pytest and gdstk, pinned in requirements.txt).
 
 | Command | What it does |
 |---|---|
 | `make burst` | The main job: one 2 ns burst through the whole transmitter at tt on code 1 (`BAND=0` or `BAND=2` for the others). It prints the figures and writes doc/burst.png, the differential output and its energy spectral density. |
 | `make test` | The tests of the measurement code (pytest). |
-| `make signoff` | `signoff run` on every configuration in signoff/, as CI does (about 8 minutes on 8 cores). |
+| `make layout` | Draws the core into build/gds/core.gds and doc/core.png. |
+| `make signoff` | Draws the core, then `signoff run` on every configuration in signoff/, as CI does. |
+| `make crossings` | Each block bench at the five crossings, outside CI, and doc/crossings.md. |
 
 The project needs ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3 with venv, GNU make, and `signoff`, the sign-off command of this workplace. Only a run of `signoff` that ends in SIGNOFF PASS is signed off. CI (`.ci/run`) runs the tests and `signoff run` on each configuration, fails on SIGNOFF FAIL, and prints signoff/pending and its own wall time.
 
@@ -102,9 +133,11 @@ doc/burst.png is written by `make burst` and committed with it.
 
 | Folder | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit a file: drv, core (pair, tail), bias, buf, the coil model and the top level meaflick |
+| cells/ | one SPICE subcircuit a file: drv, core (pair, tail, level), bias, buf, the coil model and the top level meaflick |
 | benches/ | the sign-off benches (pulse, ripple, train, tx, startup, sleep) and the block benches in benches/blocks/ |
 | measure/ | the spectrum, envelope, energy and slot measurements and the bench post scripts |
 | tests/ | pytest tests of the measurements, their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| signoff/ | the locked limits (a copy, never edited), the configuration and the pending list |
+| layout/ | layout/core.py, the gdstk script of the drawn core |
+| crossings/ | the configuration of the crossings run |
+| signoff/ | the locked limits (a copy, never edited), the configurations meaflick and core, and the pending list |
 | doc/ | datasheet, review table, failures, the results generator and plots |

@@ -14,13 +14,13 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
 
 **SW1 does not set the fall.** Removing SW1 altogether left the 10 to 90% fall at 1.26 ns against 1.20 ns with it, so the fall is set by the coil and the pair's own losses (a time constant near 0.55 ns) and not by SW1. SW1 was made weaker (longer channels), and it now holds the tank quiet between bursts. The rise-to-fall ratio is set through the rise, by the pair's gm and the kick.
 
-**Tail mirror in triode at ss_cold, code 0.** The mirror's Vds - Vdsat is -6 mV at ss_cold on code 0 (pulse bench, tail_margin_mv). A mirror 1.5 times wider and a wider SW2 gave +26 mV but cut the code 0 output at ss_cold from 150.4 to 146.4 mVpp and left the ripple spread at 1.54 dB, so it was not kept. Open.
+**Tail mirror in triode at ss_cold, code 0.** The mirror's Vds - Vdsat is -6 mV at ss_cold on code 0 (pulse bench, tail_margin_mv). A mirror 1.5 times wider and a wider SW2 gave +26 mV but cut the code 0 output at ss_cold from 150.4 to 146.4 mVpp and left the ripple spread at 1.54 dB, so it was not kept. That was the first core; the second core's figure is under "Tail margin at ss_cold" below.
 
 ## Level, SW1 and the decay (second core)
 
-**The tank level rode on the tail current.** The first core ran current-limited from the kick on, so its level followed the constant-gm current (1.19, 1.88 and 2.75 mA on code 0 at ss_cold, tt and ff_hot) and the output spread 6.0 dB. A replica-biased PMOS clamp across LP and LN now sets a level, with its threshold I*R above the tank's common mode (ILVL from the bias block through a poly resistor, read against a resistive tap of the common mode). An NMOS clamp did not fit, because its gate would need to sit near VDD at the tank's 1.1 to 1.3 V common mode.
+**The tank level rode on the tail current.** The first core ran current-limited from the kick on, so its level followed the constant-gm current (1.19, 1.88 and 2.75 mA on code 0 at ss_cold, tt and ff_hot) and the output spread 6.0 dB. A replica-biased PMOS clamp across LP and LN now sets a level, with its threshold I*R above the tank's common mode (ILVL from the bias block through a poly resistor above cmr, a replica of the burst's common mode). An NMOS clamp did not fit, because its gate would need to sit near VDD at the tank's 1.1 to 1.3 V common mode.
 
-**The clamp is too soft to hold 3 dB.** A square-law clamp has to absorb the pair's excess drive, which grows 2.3 times from ss_cold to ff_hot with the constant-gm current. Holding the level within 0.5 dB needs a clamp transconductance near 5 A/V (about 20 mm of PMOS), and the tank's fixed-capacitance budget allows about 0.2 to 0.4 mm. The clamp (200 um) rounds the top and keeps the buffer out of hard limiting, and a trim current from IREF lowers its threshold where the tail drives harder. The output spread is still about 4 dB on code 0 (goal 3 dB), listed in signoff/pending.
+**The clamp is too soft to hold 3 dB.** A square-law clamp has to absorb the pair's excess drive, which grows 2.3 times from ss_cold to ff_hot with the constant-gm current. Holding the level within 0.5 dB needs a clamp transconductance near 5 A/V (about 20 mm of PMOS), and the tank's fixed-capacitance budget allows about 0.2 to 0.4 mm. The clamp (200 um at first, 120 um in the drawn core) rounds the top and keeps the buffer out of hard limiting. A trim current from IREF that lowered its threshold where the tail drove harder was tried and left out of the drawn core, because it moved the threshold with the tail's corner instead of holding it. The output spread in the sign-off run on the extracted core is 6.8, 5.1 and 3.9 dB on codes 0, 1 and 2 (goal 3 dB), listed in signoff/pending.
 
 **The tank's common mode rose by 0.35 V in the decay.** With the tail open the PMOS pair kept its supply and pulled the common mode up, which turned the clamp on (its gate is fixed against the common mode at burst level) and made it a second SW1. A header PMOS now opens the pair's supply with the tail (SW2's top half), and the idle common mode is held at a replica of the burst's (cmr), so the common mode stays within about 50 mV through the decay. The header must open before the tail and close after it: BB is go NAND B. With BB from a slower buffer the header stayed on 150 ps after the tail opened and the common mode rose 0.3 V.
 
@@ -28,11 +28,35 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
 
 **SW1 as a transmission gate at the tank's common mode was weak and corner-bound.** At a 1.1 V common mode the NMOS half has 0.1 V of overdrive with body effect and the PMOS half moves four times from ss_cold to ff_hot, so SW1's share of the decay ranged from 0.45 to 0.85 of the limit. A TG with poly in series put its junctions behind the poly and lost 0.36 mS in the off state, which shortened the open fall. SW1 is now a set of poly resistors with small NMOS switches between two MIM-coupled nodes held at IREF's voltage: the switches see the full gate drive, the poly sets the on-resistance, and the off state loads the tank only with the MIMs' series capacitance. The fall ratio is 0.58 to 0.67 over the corners and codes.
 
-**The clamp conducted at ff_hot with the tank at rest.** With the replica at 8 uA/um, in strong inversion, the clamp's gate sat 0.33 V below the common mode at ff_hot, past the PMOS threshold there, and the clamp took 2 mS from the tank in the decay. The replica now runs near threshold (5 uA through 2 um) and the trim current stays under the replica's own.
+**The clamp conducted at ff_hot with the tank at rest.** With the replica at 8 uA/um, in strong inversion, the clamp's gate sat 0.33 V below the common mode at ff_hot, past the PMOS threshold there, and the clamp took 2 mS from the tank in the decay. The replica now runs near threshold (2.1 uA through 1 um).
 
 **Mirrors of different lengths gave the wrong currents.** Sinks at l = 1 and 2 um mirrored from the 0.5 um tail diode were meant to carry half the current and carried far more, which put the clamp's gate 0.6 V below the common mode and stopped the oscillation. Every mirror from IREF now uses the diode's length.
 
 **ILVL as a full copy of IBUF slowed the bias start-up past 1 us.** The copy doubled the capacitance on the PTAT and V_BE gate lines (settling 1.03 to 1.10 us). ILVL is a half copy (5 uA), which settles in 0.88 to 0.98 us.
+
+## Drawn core and extraction
+
+Figures in this section come from `signoff run signoff/meaflick.toml` with the core extracted from build/gds/core.gds (capacitance only) and the other blocks as schematics, unless a run is named.
+
+**The extracted tank came out low in frequency.** Extraction of the drawn core added about 0.18 pF differential on LP and LN against the schematic, which moved every code down. The schematic's 5 fF wire loads on the core were removed once extraction stood in, and the fixed MIM and the bank units were sized again against the extracted netlist (`signoff run signoff/core.toml`, row fc_tank_b1). The extracted pulse bench now gives 3.79, 4.19 and 4.54 GHz at tt; code 2 sits 1.4% under its centre, and the fixed MIM is already at 2 x 2 um, the smallest that drew without DRC trouble.
+
+**The core's figures depend on the drivers' edges.** core_tb first drove A, AB, B and BB from ideal sources, so SW1 and the header switched faster than in the product. The bench now drives them through sky130_fd_sc_hd__buf_16 cells, and fits A_OL from 2.48 to 3.76 and a fall ratio of 0.56 to 0.65 over the codes and corners on the extracted core.
+
+**Sidelobes under 20 dB at ff_hot.** With the extracted core the sign-off run gives 19.46, 18.85 and 19.78 dB on codes 0, 1 and 2 at ff_hot (20 dB needed); tt has 21.4 to 23.2 dB and ss_cold 25.1 to 33.6 dB. At ff_hot the pair drives hardest and the buffer limits harder (see Buffer), which flattens the envelope's top. Three attempts: (1) the first clamp and buffer, 16.6 to 19.3 dB; (2) the tail current 1.25 times larger, for a faster rise, 16 to 17 dB, because the tank reached the clamp earlier and spent longer at the flat top; (3) the clamp threshold and the trim current in three variants, 19.1 to 20.0 dB, none at or over 20 dB on all three codes. The row stays open in signoff/pending with its best figure; the likely fix is a clamp that holds the level over the corners (see "The clamp is too soft").
+
+**Ripple pushes the output at ss_cold by up to 3.7 dB.** The ripple bench gives 3.74, 2.02 and 1.46 dB at ss_cold on codes 0, 1 and 2 and 0.32 to 0.34 dB at ff_hot (1 dB allowed). At ss_cold the tank does not reach the clamp within the gate, so its level follows the supply through the tail mirror, whose margin is 12 mV there (next entry). Attempts are recorded in signoff/pending with the first core: 1.76 dB (first core), 1.50 dB (tail 1.25 times), 1.44 dB (mirror at l = 1 um). The drawn core gives 3.74 dB.
+
+**Tail margin at ss_cold.** The tail mirror has 11.8 mV of Vds - Vdsat at ss_cold on code 0 (77 and 126 mV on codes 1 and 2, 222 mV or more at tt and ff_hot) (core_tb.tail_margin_mv, from a replica of its Vdsat), 50 mV needed. The header PMOS, the PMOS pair's vgs and the NMOS pair's vgs at a 0.9 V common mode leave under 0.2 V for SW2 and the mirror at 1.62 V. A mirror 1.5 times wider gave +26 mV on the first core but cut code 0's output under 150 mVpp. Open.
+
+**Common mode off by 81 to 173 mV at the burst's end.** The pulse bench's cm_err_mv is 81 to 173 mV over the nine code and corner points (50 mV allowed), worst at ss_cold on code 2. The header closes 45 to 70 ps after the tail and the NMOS pair pulls the common mode down first, and SW1's switch charge reaches the tank through its MIMs. Open.
+
+## Faults
+
+**A buffer load slip was not caught.** The first planted buffer fault made one load resistor ten times too short, and spec:vpp_b1 stayed met at every corner in the sign-off run, so the fault showed nothing the rows guard. It was removed.
+
+**A buffer input on its own drain crashed the spectrum measure.** With one input device's gate on its drain the output held a large step at the burst's edges, the density peaked at 0 Hz and measure.pulse stopped with an error, not a figure. A fault must show as a failing figure, so it was replaced.
+
+**The buffer's reference diode drawn ten times wide is caught.** tests/faults/buffer_reference_decimal_slip.patch gives 38 mVpp on code 1 at ss_cold (`signoff sim` of the pulse bench on the patched copy, extracted core, no mismatch samples), against 150 mVpp needed.
 
 ## Buffer
 

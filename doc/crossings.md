@@ -1,0 +1,26 @@
+# Crossings
+
+<!-- written by doc/crossings.py from `make crossings`; edit the generator, not this file -->
+
+Each block's shortest bench runs once at each crossing of process with temperature, supply and the passives, outside CI. The figures come from the schematic netlists (`signoff sim` of crossings/crossings.toml, signoff 1.6c, on commit 776284f), never from an extracted layout. A row is judged by signoff at each crossing, and a bench that prints no figure fails its rows.
+
+| Crossing | Process | Supply (V) | Temperature (C) | Resistors | Capacitors |
+|---|---|---|---|---|---|
+| ss_hot | ss | 1.62 | 85 | high | high |
+| ff_hot_low_vdd | ff | 1.62 | 85 | low | low |
+| ff_cold | ff | 1.98 | 0 | low | low |
+| ss_cold_low_rc | ss | 1.62 | 0 | low | low |
+| ff_hot_high_rc | ff | 1.98 | 85 | high | high |
+
+| Figure | Row | Limit | Unit | ss_hot | ff_hot_low_vdd | ff_cold | ss_cold_low_rc | ff_hot_high_rc |
+|---|---|---|---|---|---|---|---|---|
+| drv_tb.errors | Driver order, overlap, latch and power-up checks: failures | at most 0 |  | 0 | 0 | 0 | 0 | 0 |
+| bias_tb.ibuf_ua | Buffer reference current within 10% of 10 uA | at least 9, at most 11 | uA | 8.151 (missed) | 10.25 | 11.89 (missed) | 12.42 (missed) | 7.811 (missed) |
+| startup.settle_us | Bias reference settled to 1% after enable and after power-up | at most 1 | us | 1.087 (missed) | 0.8731 | 0.7665 | 0.8755 | 1.059 (missed) |
+| core_tb.fc_ghz | Tank center frequency, band 0 (3.8 GHz +-5%) | at least 3.61, at most 3.99 | GHz | 3.699 | 3.792 | 3.842 | 3.942 | 3.643 |
+| core_tb.a_ol | Open-loop gain of the pair against the tank loss, band 0 | at least 2 |  | 2.485 | 3.222 | 3.753 | 2.856 | 2.88 |
+| core_tb.fall_ratio | Decay time with SW1 against the tank's own, band 0 | at most 0.666666 |  | 0.6832 (missed) | 0.6215 | 0.5664 | 0.6388 | 0.6396 |
+| core_tb.tail_margin_mv | Tail mirror Vds - Vdsat, band 0 | at least 50 | mV | 41.88 (missed) | 75.25 | 386.2 | -9.747 (missed) | 465.5 |
+| buf_tb.vpp_mv | Peak differential output at the antenna, band 0 | at least 150 | mV | 204.1 | 252.2 | 317.3 | 218.4 | 283.4 |
+
+4 of 8 rows fail at one crossing or more: ibuf, startup, core_fall_ratio, core_tail_margin.
