@@ -131,9 +131,84 @@ The plan was reviewed before design work by reading and hand calculation, and ag
      - IBUF from V_BE/R stays flat only because the corners pair cold with high R and hot with low R. Cold with low R and hot with high R spread it by about 4.3 dB.
      - risk
      - IBUF sums a PTAT current (0.3) and V_BE/R. The resistor's own 14% at one temperature still moves it outside 10% at the crossings.
-     - project rows ibuf, ibuf_cold_low_r and ibuf_hot_high_r. Now -7.1% and +4.0% at the corners, +18.9% and -18.5% at the crossings. Open, listed.
+     - project rows ibuf, ibuf_cold_low_r and ibuf_hot_high_r. Now -7.1% and +4.0% at the corners, +18.9% and -18.5% on the two project rows, and +24% and -22% with the passives against the transistors (doc/crossings.md). Open, listed.
    * - S3
      - The start-up row covered the beta multiplier but not the separate IBUF source, which could settle in 10 us.
      - risk
      - Each self-biased loop of the bias has its own start-up, and startup prints the later of IREF and IBUF reaching 1%, after power-up and after EN, from the zero state.
      - startup row at every corner. Now 0.88 to 0.98 us. Fixed.
+
+Review of the first level build
+-------------------------------
+
+The level clamp, the header and the MIM-coupled SW1 were added without a plan that described them, and a reading review by one reviewer who had no part in them was held after they were first built, not before. Its full report was not kept in the project. The two cases that still stand are listed here and in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and now
+   * - F4
+     - The tail mirror's margin at the ripple trough and at ss, 85 C, 1.62 V is under 50 mV.
+     - blocks a row
+     - None yet (see D3 and D7).
+     - tail_margin and the crossings. Now 11.8 mV at ss_cold on code 0, 39 mV at ss, 85 C and -11 mV at ss, 0 C with low passives. Open, listed.
+   * - F7
+     - env_gate is taken against the burst's own peak, not against the clamp's level from a long-gate run.
+     - risk
+     - A long-gate run at each corner that gives the clamp's level.
+     - pulse env_gate. Not built. Open, listed.
+
+Review of the drawn core
+------------------------
+
+The drawn core was read by one reviewer who had no part in its design, given the specification, the plan, the earlier review, the cell netlists and the recorded waveforms of the sign-off run with the extracted core (pulse and ripple at every corner and code), by hand calculation and short scripts over those waveforms, with no new simulation. Its seven cases are below. None is fixed yet, and each stands in signoff/pending. The reviewer found the first burst after 2 us of idle on the ripple curve (84 mV against 86 mV at the same phase later), the extracted fcs coupling (7.1 fF to LP, 3.5 fF to LN) harmless, the ILVL couplings cancelled in their mirrors, and the kick node recovered within the 100 ns period.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and now
+   * - D1
+     - The clamp's threshold follows cmr, not the tank's own common mode, and the burst's common mode moves away from cmr as the swing grows (cmr 150 mV above it at ff_hot on code 0, 37 mV below it at ss_cold on code 2). The excess over the threshold is nearly constant (0.13 to 0.18 V), while the threshold spans 2.1 times, so the threshold and not the clamp's softness sets most of the spread. The replica also runs at 7.9 uA/um against the pair's 5.4 uA/um, and the header's drop has no replica.
+     - blocks vpp_spread_bN, feeds sls_bN at ff_hot
+     - Hang the level resistor from the tank's own common mode, sensed through two poly resistors of about 20 kohm from LP and LN.
+     - pulse with cmr minus the burst's common mode printed at the nine points, then vpp_spread and sls at ff_hot. Open.
+   * - D2
+     - At ss_cold on code 2 the common mode is 68 mV low 0.1 ns before the tail closes and 134 mV low when it closes. The decay MOS capacitors inject about 42 fC a node when fcs falls (about 54 mV on code 2), the kick is half common mode because its balance capacitor goes to VSS (16 to 28 mV), and SW1's switch charge adds about 21 mV.
+     - blocks cm_settle
+     - Replace the MOS capacitors with switched MIM, or drop them, and drive the LN balance capacitor with the complementary edge.
+     - pulse at ss_cold on code 2 with fcs held at VDD as a comparison, then cm_settle. Open.
+   * - D3
+     - At ss_cold on code 0 the envelope grows 1.6 times in the first 0.5 ns after the tail closes where the later rate gives 2.6, because the mirror is likely in triode while the common mode sits 130 mV low. tail_margin skips the first 0.3 ns and A_OL is fitted between 20 and 50% of the peak, so neither figure sees it.
+     - blocks ripple_vpp at ss_cold and the spread
+     - D2 first, then headroom at the burst's start on code 0.
+     - core_tb at ss_cold with the margin taken over the whole tail pulse and the envelope printed 0.5 ns after the tail closes. Open.
+   * - D4
+     - The tail pulse is 1.732 ns at ss_cold against 1.875 ns at tt and 1.903 ns at ff_hot, because the burst starts four gates after data_d and ends two gates after DATA. At ss_cold that costs about 2.7 dB of peak where growth sets the level, and vpp_b0 there is 0.37 dB above its limit.
+     - risks vpp_b0, with D3 blocks ripple_vpp
+     - End the burst from a delayed copy of DATA, so that the gate is about 1.9 ns at every corner, then check rf at ss_cold (1.415 to 1.465 now).
+     - pulse printing the tail pulse's width, with a project row of at least 1.85 ns. Open.
+   * - D5
+     - A band change from code 0 to code 2 lifts four bank bottom plates by 1.8 V through their weak pull-ups and pushes about 2.2 pC into the tank, which the hold passes to cmr. cmr sinks about 7.6 uA on code 2, so it recovers in roughly 150 to 300 ns at tt against a hold-off of four clocks (125 ns). tx fires 162 ns after the band moves and runs only at tt.
+     - risks main and tx at ss_cold
+     - A band hold-off of at least 16 clocks, or a strong sink on cmr during the hold-off.
+     - tx or a band-change bench at ss_cold, with DATA 125 ns and 1 us after the change. Open.
+   * - D6
+     - SW1's bias resistors return to IREF, the tail mirror's gate. At ff_hot on code 0 the s1 nodes follow the tank's 150 mV common-mode drop and draw about 15 uA from IREF for 1.9 ns, which sags IREF by about 10 mV and the tail current by 10 to 13% by the burst's end.
+     - risks the level and the spread
+     - Bias s1_p and s1_n from a separately decoupled diode.
+     - core_tb with v(IREF) saved over the burst at ff_hot on code 0. Open.
+   * - D7
+     - Extraction with capacitance only leaves out the straps and rails of the 300 um header, the 150 um tail switch and the 304 um mirror, each carrying about 1 mA. At 1 to 3 ohm each they take 3 to 9 mV of the 11.8 mV tail margin, and the header's 25 mV with the switch's 10 mV already passes the plan's 30 mV switch budget.
+     - minor (the row already fails)
+     - One extraction with resistance and capacitance of the stack at ss_cold, or wider rail trunks.
+     - core_tb on that extraction at ss_cold and at VDD - 50 mV. Open.

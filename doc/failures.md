@@ -20,7 +20,7 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
 
 **The tank level rode on the tail current.** The first core ran current-limited from the kick on, so its level followed the constant-gm current (1.19, 1.88 and 2.75 mA on code 0 at ss_cold, tt and ff_hot) and the output spread 6.0 dB. A replica-biased PMOS clamp across LP and LN now sets a level, with its threshold I*R above the tank's common mode (ILVL from the bias block through a poly resistor above cmr, a replica of the burst's common mode). An NMOS clamp did not fit, because its gate would need to sit near VDD at the tank's 1.1 to 1.3 V common mode.
 
-**The clamp is too soft to hold 3 dB.** A square-law clamp has to absorb the pair's excess drive, which grows 2.3 times from ss_cold to ff_hot with the constant-gm current. Holding the level within 0.5 dB needs a clamp transconductance near 5 A/V (about 20 mm of PMOS), and the tank's fixed-capacitance budget allows about 0.2 to 0.4 mm. The clamp (200 um at first, 120 um in the drawn core) rounds the top and keeps the buffer out of hard limiting. A trim current from IREF that lowered its threshold where the tail drove harder was tried and left out of the drawn core, because it moved the threshold with the tail's corner instead of holding it. The output spread in the sign-off run on the extracted core is 6.8, 5.1 and 3.9 dB on codes 0, 1 and 2 (goal 3 dB), listed in signoff/pending.
+**The clamp is too soft to hold 3 dB.** A square-law clamp has to absorb the pair's excess drive, which grows 2.3 times from ss_cold to ff_hot with the constant-gm current. Holding the level within 0.5 dB needs a clamp transconductance near 5 A/V (about 20 mm of PMOS), and the tank's fixed-capacitance budget allows about 0.2 to 0.4 mm. The clamp (200 um at first, 120 um in the drawn core) rounds the top and keeps the buffer out of hard limiting. A trim current from IREF that lowered its threshold where the tail drove harder was tried and left out of the drawn core, because it moved the threshold with the tail's corner instead of holding it. The output spread in the sign-off run on the extracted core is 6.8, 5.1 and 3.9 dB on codes 0, 1 and 2 (goal 3 dB), listed in signoff/pending. A later reading of the sign-off waveforms (design review D1) found the excess drive over the threshold nearly constant over the corners and the threshold itself moving 2.1 times, because it follows cmr while the burst's common mode moves with the swing, so the threshold and not the softness sets most of the spread.
 
 **The tank's common mode rose by 0.35 V in the decay.** With the tail open the PMOS pair kept its supply and pulled the common mode up, which turned the clamp on (its gate is fixed against the common mode at burst level) and made it a second SW1. A header PMOS now opens the pair's supply with the tail (SW2's top half), and the idle common mode is held at a replica of the burst's (cmr), so the common mode stays within about 50 mV through the decay. The header must open before the tail and close after it: BB is go NAND B. With BB from a slower buffer the header stayed on 150 ps after the tail opened and the common mode rose 0.3 V.
 
@@ -48,7 +48,7 @@ Figures in this section come from `signoff run signoff/meaflick.toml` with the c
 
 **Tail margin at ss_cold.** The tail mirror has 11.8 mV of Vds - Vdsat at ss_cold on code 0 (77 and 126 mV on codes 1 and 2, 222 mV or more at tt and ff_hot) (core_tb.tail_margin_mv, from a replica of its Vdsat), 50 mV needed. The header PMOS, the PMOS pair's vgs and the NMOS pair's vgs at a 0.9 V common mode leave under 0.2 V for SW2 and the mirror at 1.62 V. A mirror 1.5 times wider gave +26 mV on the first core but cut code 0's output under 150 mVpp. Open.
 
-**Common mode off by 81 to 173 mV at the burst's end.** The pulse bench's cm_err_mv is 81 to 173 mV over the nine code and corner points (50 mV allowed), worst at ss_cold on code 2. The header closes 45 to 70 ps after the tail and the NMOS pair pulls the common mode down first, and SW1's switch charge reaches the tank through its MIMs. Open.
+**Common mode off by 81 to 173 mV at the burst's end.** The pulse bench's cm_err_mv is 81 to 173 mV over the nine code and corner points (50 mV allowed), worst at ss_cold on code 2. The reading review of the waveforms (design review D2) puts it on the decay MOS capacitors' charge when fcs falls (about 54 mV on code 2), the kick's common-mode half (16 to 28 mV) and SW1's switch charge (about 21 mV). Open.
 
 ## Faults
 
