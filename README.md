@@ -20,7 +20,7 @@ Meaflick is a duty-cycled impulse-radio UWB pulse generator for the transmit pat
 ## Results
 
 <!-- results: written by doc/results.py -->
-From `signoff run signoff/meaflick.toml` (signoff 1.6c, verdict FAIL), simulated with the core extracted from its drawn layout (capacitance only) and drv, bias and buf as schematics with estimated wire loads, so signoff calls every row's netlist a schematic; no figure here comes from the model. Worst is the worst value over the corners and samples that the row covers.
+From `signoff run signoff/meaflick.toml` (signoff 1.6c, verdict OPEN), simulated with the core extracted from its drawn layout (capacitance only) and drv, bias and buf as schematics with estimated wire loads, so signoff calls every row's netlist a schematic; no figure here comes from the model. Worst is the worst value over the corners and samples that the row covers.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
