@@ -80,8 +80,8 @@ XMBN1 b_n a_off b_x VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=4
 XMBN2 b_x go VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 200 fF of B driver and taps
 XMBP1 b_n a_off VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static only, off the timing path
 XMBP2 b_n go VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ burst end, B off first
-XMBN3 B b_n VSS VSS sky130_fd_pr__nfet_01v8 w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 330 fF of SW2 and BB nand, fall 65 ps
-XMBP3 B b_n VDD VDD sky130_fd_pr__pfet_01v8_hvt w=108 l=0.15 ad=31.32 as=31.32 pd=216.58 ps=216.58 $ 330 fF, rise 70 ps
+XMBN3 B b_n VSS VSS sky130_fd_pr__nfet_01v8 w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 330 fF of SW2 and BB nand, edges 92 ps at tt in drv_tb
+XMBP3 B b_n VDD VDD sky130_fd_pr__pfet_01v8_hvt w=108 l=0.15 ad=31.32 as=31.32 pd=216.58 ps=216.58 $ 330 fF of SW2 and BB nand
 XMBN4 BB B bb_x VSS sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=2 ad=6.96 as=6.96 pd=52 ps=52 $ 400 fF header gate, latest input on top
 XMBN5 bb_x go VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=2 ad=6.96 as=6.96 pd=52 ps=52 $ 400 fF header gate
 XMBP4 BB go VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=2 ad=5.8 as=5.8 pd=44 ps=44 $ burst end, a gate ahead of B

@@ -1,7 +1,8 @@
 .subckt level LP LN A AB S0 S1 ILVL IREF VDD VSS
 
-* burst common-mode replica, 12 uA at code 0, a pair device's density, so cmr sits at the
-* tank's common mode in the burst (1.1 V at tt, 0.9 V at ss_cold)
+* burst common-mode replica, 12 uA at code 0, so cmr sits near the tank's common mode in the burst
+* (1.1 V at tt, 0.9 V at ss_cold). At 7.9 uA/um it runs denser than the pair (5.4 uA/um) and has
+* no header in series, so cmr and the burst's common mode part with the swing.
 XMCR cmr cmr VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.44 as=0.44 pd=3.58 ps=3.58
 * sinks scaled with the tail mirror's segments, so cmr follows the code
 XMCS cmr IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.04 l=0.5 ad=0.88 as=0.88 pd=6.66 ps=6.66

@@ -24,9 +24,8 @@ XSWH TOP BB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=300 l=0.15 nf=60 ad=43.5 as=43
 
 * sw1, poly and nmos switches behind mim coupling
 * The switch nodes sit at IREF's level (0.6 V) through 19 kohm, so the nmos switches see the full
-* gate drive at every corner, and
-* at every corner and the poly sets the on-resistance, which keeps SW1's share of the decay
-* conductance within 0.5 to 0.65 over the corners. 17 um mims are 70 ohm at 3.8 GHz.
+* gate drive at every corner and the poly sets the on-resistance. The fall with SW1 over the fall
+* without it is 0.56 to 0.65 on the extracted core. 17 um mims are 70 ohm at 3.8 GHz.
 XCC1 LP s1_p sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 XCC2 LN s1_n sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 XRH1 s1_p IREF VSS sky130_fd_pr__res_high_po w=0.35 l=20

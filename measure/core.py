@@ -4,7 +4,7 @@ import numpy as np
 
 from measure import MeasureError
 from measure.bench import edge_times, main, run_folder, supply
-from measure.envelope import envelope, rise_fall
+from measure.envelope import crossing, envelope, rise_fall
 from measure.spectrum import spectrum_figures
 from measure.waves import check_series, read_wrdata
 
@@ -29,8 +29,7 @@ def crossing_up(t, env, level, stop):
     below = np.flatnonzero(env[:stop] < level)
     if below.size == 0:
         raise MeasureError(f"envelope never lies below {level:.3g} V before its peak")
-    k = below[-1]
-    return t[k] + (level - env[k]) * (t[k + 1] - t[k]) / (env[k + 1] - env[k])
+    return crossing(t, env, below[-1], below[-1] + 1, level)
 
 
 def growth_rate(tu, env):

@@ -38,7 +38,7 @@ def carrier_phase_deg(t, v, at, step=1e-12):
     return math.degrees(cmath.phase(value))
 
 
-def _crossing(tu, env, before, after, level):
+def crossing(tu, env, before, after, level):
     share = (level - env[before]) / (env[after] - env[before])
     return tu[before] + share * (tu[after] - tu[before])
 
@@ -57,8 +57,8 @@ def rise_fall(tu, env):
         raise MeasureError("envelope never lies below 10% before its peak, the waveform starts inside the burst")
     start = below[-1]
     reached = start + 1 + np.flatnonzero(env[start + 1:top + 1] >= high)[0]
-    t_low = _crossing(tu, env, start, start + 1, low)
-    t_high = _crossing(tu, env, reached - 1, reached, high)
+    t_low = crossing(tu, env, start, start + 1, low)
+    t_high = crossing(tu, env, reached - 1, reached, high)
     rise = t_high - t_low
 
     # trailing edge
@@ -67,8 +67,8 @@ def rise_fall(tu, env):
         raise MeasureError("envelope never decays to 10% after its peak, the waveform is cut")
     end = top + 1 + below[0]
     left = top + np.flatnonzero(env[top:end] >= high)[-1]
-    t_high = _crossing(tu, env, left, left + 1, high)
-    t_low = _crossing(tu, env, end - 1, end, low)
+    t_high = crossing(tu, env, left, left + 1, high)
+    t_low = crossing(tu, env, end - 1, end, low)
     fall = t_low - t_high
 
     if rise <= 0 or fall <= 0:

@@ -29,6 +29,7 @@ xcore lp ln a ab b bb s0 s1 iref ilvl vdd 0 core
 xcoil lp ln coil
 cpad_lp lp 0 100f
 cpad_ln ln 0 100f
+* an estimate of the buffer's input load; the sign-off pulse bench carries the buffer itself
 cbuf_lp lp 0 30f
 cbuf_ln ln 0 30f
 
