@@ -4,7 +4,7 @@ BAND ?= 1
 CROSSINGS := ss_hot ff_hot_low_vdd ff_cold ss_cold_low_rc ff_hot_high_rc
 BLOCK_BENCHES := drv_tb bias_tb startup core_tb buf_tb
 
-.PHONY: setup test burst signoff crossings layout clean
+.PHONY: setup test burst signoff crossings layout netlist ctrl flow model supply energy plots clean
 
 setup: .venv/ready
 
@@ -50,6 +50,41 @@ crossings: setup layout
 
 layout: setup
 	$(PYTHON) layout/core.py
+
+# controller: transistor netlist for tx, Icarus bench, OpenROAD flow
+netlist:
+	python3 flow/netlist.py build/ctrl/ctrl.spice
+
+ctrl:
+	SIGNOFF_DIR=build/ctrl/bench bash rtl/bench.sh
+
+flow:
+	SIGNOFF_DIR=build/flow bash flow/run.sh
+
+# the model's bench on one corner and code
+model: setup layout
+	signoff sim signoff/meaflick.toml model --corner tt --at band=$(BAND) --samples 0 --out build/model
+
+# pulse bench over the supply range at tt, outside CI, and doc/supply.md
+supply: setup layout
+	@rm -rf build/supply && mkdir -p build/supply
+	@signoff --version > build/supply/version
+	@status=0; signoff sim signoff/meaflick.toml pulse --corner tt --at band=0,1,2 --at vdd=1.62,1.71,1.8,1.89,1.98 \
+	  --samples 0 -j 6 --out build/supply/run > build/supply/run.log 2>&1 || status=$$?; echo $$status > build/supply/status
+	$(PYTHON) doc/supply.py build/supply doc/supply.md
+
+# energy of each block at the three corners, outside CI, into doc/datasheet.md
+energy: setup layout
+	@rm -rf build/energy && mkdir -p build/energy
+	@signoff --version > build/energy/version
+	signoff sim signoff/meaflick.toml energy --corner tt,ss_cold,ff_hot --at band=0 --samples 0 -j 3 \
+	  --out build/energy/run > build/energy/run.log 2>&1
+	$(PYTHON) doc/energy.py build/energy/run.log
+
+# datasheet plots and results from the last sign-off run
+plots: setup
+	$(PYTHON) doc/plots.py build/signoff/meaflick
+	$(PYTHON) doc/results.py build/signoff/meaflick
 
 clean:
 	rm -rf build

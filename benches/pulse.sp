@@ -6,6 +6,7 @@ pulse: one 2 ns data pulse through the whole transmitter after the bias settles
 .include cells/meaflick.spice
 .include cells/coil.spice
 .include benches/fixture.spice
+.include benches/controls.spice
 
 vsup vsrc 0 {vdd}
 rsup vsrc vdd 1

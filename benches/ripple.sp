@@ -6,6 +6,7 @@ ripple: ten bursts at 10 MHz under 100 mVpp of 1 MHz supply ripple, after 2 us i
 .include cells/meaflick.spice
 .include cells/coil.spice
 .include benches/fixture.spice
+.include benches/controls.spice
 
 vsup vsrc 0 sin({vdd} 50m 1meg)
 rsup vsrc vdd 1

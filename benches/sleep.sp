@@ -4,6 +4,7 @@ sleep: supply current of the whole transmitter with EN low
 .include cells/meaflick.spice
 .include cells/coil.spice
 .include benches/fixture.spice
+.include benches/controls.spice
 
 vsup vsrc 0 {vdd}
 rsup vsrc vdd 1

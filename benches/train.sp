@@ -6,6 +6,7 @@ train: OOK 1 0 1 1 at 10 MHz, then ten ones at 10 MHz
 .include cells/meaflick.spice
 .include cells/coil.spice
 .include benches/fixture.spice
+.include benches/controls.spice
 
 vsup vsrc 0 {vdd}
 rsup vsrc vdd 1

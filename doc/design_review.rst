@@ -55,13 +55,13 @@ The plan was reviewed before design work by reading and hand calculation, and ag
    * - R9
      - DATA is asynchronous to CLK, so a band change or EN_REQ fall during a burst cut it short and retuned the bank in the decay.
      - risk
-     - drv holds READY and EN in a latch that is transparent while DATA is low, so a started burst runs its full width. The controller's part waits for rtl/ctrl.sv.
-     - tx with DATA 1 ns before the band edge and before the EN_REQ fall: main_tt met. The controller bench cases are not built yet.
+     - drv holds READY and EN in a latch that is transparent while DATA is low, so a started burst runs its full width. rtl/ctrl.sv lowers READY one clock before BAND moves and raises it 4 clocks after, and one hold-off counter loads the larger of its remaining count and the new wait.
+     - tx with the controller's Yosys netlist as transistors, DATA 1 ns before the band edge and before the EN_REQ fall: main_tt, 0 errors. ctrl_bench covers the band change during the wake-up wait, READY low a clock before BAND, EN_REQ low during a hold-off and code 3, with 0 failures, and tests/faults/ready_with_band.patch is caught by it.
    * - R10
      - tx is the longest run.
      - minor
      - tx kept short, and CI records its wall time.
-     - tx simulates 5.1 us, not under 4 us: two wake-ups of 64 clocks at 32 MHz take 4 us alone. Its wall time is in the CI log. Open as written.
+     - tx simulates 5.2 us, not under 4 us: two wake-ups of 64 clocks at 32 MHz take 4 us alone. With the controller as transistors it ran in 725 s on one thread at tt (`signoff sim` of tx). Open as written.
    * - R11
      - With MIM at 37.5% of the tank at code 0, fc_b0 keeps under 1% of margin at the extremes.
      - minor
@@ -92,6 +92,11 @@ The plan was reviewed before design work by reading and hand calculation, and ag
      - blocking
      - The codes centred on the extracted core at tt (signoff/core.toml row fc_tank_b1, then the pulse bench on the extracted core).
      - fc_bN on the extracted core. Now 3.790, 4.188 and 4.537 GHz at tt, and least margins to a limit of 3.4%, 2.3% and 0.4% of the centre, each at ff_hot. Met.
+   * - L6
+     - The kit's res_high_po cards were read as carrying isnoisy=0, which would leave every poly resistor out of .noise.
+     - risk
+     - The model's noise deck checks that a lone poly resistor across 1 pF gives kT/C and fails outside 10%.
+     - model bench. On this installation the card in use (continuous/models_resistors.spice) is noisy: 64.34 uV against 64.36 uV for kT/C, and the tank's .noise total is within 3% of kT/C on the decay capacitance at every corner. Nothing is added by hand. Closed.
    * - L7
      - The main job ended with an ignored error for a new user.
      - minor

@@ -9,8 +9,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-START = "<!-- results: written by doc/results.py -->"
-END = "<!-- end of results -->"
+BLOCKS = ("results", "characteristics", "model", "technique")
 CROSSINGS = Path("doc/crossings.md")
 LIMITS = Path("signoff/meaflick.limits.toml")
 
@@ -26,8 +25,9 @@ def table(run):
               if extracted else "on the schematic netlists with estimated wire loads")
     lines = [
         f"From `signoff run signoff/meaflick.toml` (signoff {report['version']}, verdict {report['verdict']}),"
-        f" simulated {source}; no figure here comes from the model. Worst is the worst value over the corners and"
-        " samples that the row covers.",
+        f" simulated {source}. model_bw and psd_mask compare the model with the transistors, ctrl_bench and ctrl_reset"
+        " come from Icarus, and the flow rows from OpenROAD. Worst is the worst value over the corners and samples"
+        " that the row covers.",
         "",
         *rows,
     ]
@@ -35,7 +35,110 @@ def table(run):
     if goals:
         lines += ["", "| Goal | Limit | Value |", "|---|---|---|"]
         lines += [f"| {name} (greatest over least peak output) | at most 1.4125 (3 dB) | {value:.4g} |" for name, value in goals.items()]
-    lines += ["", *margins(run), "", *technique(run), "", crossings()]
+    return "\n".join(lines)
+
+
+CONFIG = Path("signoff/meaflick.toml")
+CORNERS = ("tt", "ss_cold", "ff_hot")
+PER_CODE = [
+    ("Centre frequency", "fc_b{}", "GHz", "extracted core"),
+    ("-10 dB bandwidth", "bw_b{}", "MHz", "extracted core"),
+    ("Lower -10 dB edge", "flo_b{}", "GHz", "extracted core"),
+    ("Sidelobe suppression", "sls_b{}", "dB", "extracted core"),
+    ("Rise-to-fall ratio, 10 to 90%", "rf_b{}", "", "extracted core"),
+    ("Peak differential output", "vpp_b{}", "mVpp", "extracted core"),
+]
+SINGLE = [
+    ("Centre-frequency spread under 100 mVpp ripple", "ripple_fc", "%", "extracted core"),
+    ("Peak spread under 100 mVpp ripple", "ripple_vpp", "dB", "extracted core"),
+    ("Energy per pulse at 10 MHz", "energy", "pJ", "extracted core"),
+    ("Bias settling to 1% after EN or power-up", "startup", "us", "schematic (bias)"),
+    ("Supply current with EN low", "sleep", "uA", "extracted core"),
+    ("Buffer reference IBUF", "ibuf", "uA", "schematic (bias)"),
+    ("Open-loop gain A_OL", "a_ol", "", "extracted core"),
+    ("Fall with SW1 over fall with SW1 open", "sw1_share", "", "extracted core"),
+    ("Tail mirror Vds - Vdsat in the burst", "tail_margin", "mV", "extracted core"),
+    ("Tank common mode error at tail-on", "cm_settle", "mV", "extracted core"),
+    ("Model -10 dB bandwidth error", "model_bw", "%", "model against extracted core"),
+    ("10 MHz train line margin to -41.3 dBm/MHz", "psd_mask", "dB", "model"),
+    ("10 MHz train line margin to -41.3 dBm/MHz", "psd_mask_tran", "dB", "extracted core"),
+    ("Controller slack, slow corner, 5% derate", "flow_slow", "ns", "routed layout"),
+    ("Controller slack, fast corner, 5% derate", "flow_fast", "ns", "routed layout"),
+]
+
+
+def limit_text(spec):
+    parts = []
+    if "min" in spec:
+        parts.append(f"at least {spec['min']:g}")
+    if "max" in spec:
+        parts.append(f"at most {spec['max']:g}")
+    return ", ".join(parts) + (" (stretch)" if spec.get("stretch") else "")
+
+
+def characteristics(run):
+    specs = {row["name"]: row for row in tomllib.loads(LIMITS.read_text())["spec"]}
+    specs.update({row["name"]: row for row in tomllib.loads(CONFIG.read_text()).get("spec", [])})
+    values = {}
+    for entry in csv.DictReader((run / "spec" / "values.csv").open()):
+        if entry["value"] != "":
+            values.setdefault(entry["row"], []).append((entry["where"].split()[0], float(entry["value"])))
+
+    def line(label, row, unit, source):
+        found = values.get(row)
+        if not found:
+            sys.exit(f"{run}/spec/values.csv has no values for {row}")
+        typical = [value for corner, value in found if corner == "tt"]
+        numbers = [value for _, value in found]
+        typ = f"{sum(typical) / len(typical):.4g}" if typical else "not run"
+        corners = sorted({corner for corner, _ in found}, key=lambda name: CORNERS.index(name) if name in CORNERS else 9)
+        return (f"| {label} | {row} | {min(numbers):.4g} | {typ} | {max(numbers):.4g} | {unit} |"
+                f" {limit_text(specs[row])} | {', '.join(corners)} | {source} |")
+
+    lines = [f"Minimum, typical (tt) and maximum over the corners and codes that each row covers, from the sign-off run"
+             f" of the results below. Mismatch samples are left out here and shown with their rows under Results.", "",
+             "| Parameter | Row | Min | Typ | Max | Unit | Limit | Corners | Source |", "|---|---|---|---|---|---|---|---|---|"]
+    for label, pattern, unit, source in PER_CODE:
+        for code in range(3):
+            lines.append(line(f"{label}, code {code}", pattern.format(code), unit, source))
+    for label, row, unit, source in SINGLE:
+        lines.append(line(label, row, unit, source))
+    return "\n".join(lines)
+
+
+def model_figures(run, corner, code):
+    for name in (f"{corner}_band_{code}", f"{corner}_band_{code}.0"):
+        path = run / "spec" / "model" / name / "command.log"
+        if path.is_file():
+            return figures(path)
+    sys.exit(f"{run}: no model run at {corner} code {code}")
+
+
+def model(run):
+    lines = ["## Model", "",
+             "The model (model/) builds each burst from the start-up and decay equations of \"Energy-Efficient"
+             " Low-Complexity CMOS Pulse Generator for Multiband UWB Impulse Radio\" (Section III). The envelope grows"
+             " as exp(t (A_OL - 1) / (2 R_T C)) from the kick's swing to the clamp's level while the tail runs, and"
+             " decays as exp(-t / (2 R_D C)), on a carrier at 1 / (2 pi sqrt(L C)), through the buffer's fitted"
+             " compression into the antenna. The model bench fits A_OL, R_T, R_D, C, the kick and the level from"
+             " block runs of the extracted core at the same corner and code, and compares its -10 dB bandwidth with"
+             " one transistor burst of the whole transmitter in the same run. The figures are from the sign-off run"
+             " of the results below. Pushing and peak against supply come from the block runs at two supplies, and"
+             " the jitter is an estimate (see below).", "",
+             "| Corner | Code | A_OL | R_T (ohm) | R_D (ohm) | C (pF) | Kick (mV) | Level (mV) | bw model (MHz) |"
+             " bw transistors (MHz) | bw error (%) | Line margin, model (dB) | Line margin, transistors (dB) |"
+             " Pushing (MHz/V) | Peak (dB/V) | Jitter estimate (fs) |",
+             "|---" * 16 + "|"]
+    keys = ["a_ol", "rt_ohm", "rd_ohm", "c_pf", "kick_mv", "level_mv", "bw_model_mhz", "bw_tran_mhz", "bw_err_pct",
+            "psd_margin_db", "psd_tran_margin_db", "pushing_mhz_per_v", "peak_db_per_v", "jitter_fs_estimate"]
+    for corner in CORNERS:
+        for code in range(3):
+            found = model_figures(run, corner, code)
+            try:
+                cells = [found[key] for key in keys]
+            except KeyError as missing:
+                sys.exit(f"{run}: the model at {corner} code {code} lacks {missing}")
+            lines.append(f"| {corner} | {code} | " + " | ".join(f"{value:.0f}" if abs(value) >= 100 else f"{value:.3g}" for value in cells) + " |")
     return "\n".join(lines)
 
 
@@ -102,16 +205,20 @@ def crossings():
     return (f"Crossings (doc/crossings.md, `make crossings`, outside CI): {summary[0]}")
 
 
-def replace(path, text):
+def replace(path, block, text):
+    start, end = f"<!-- {block}: written by doc/results.py -->", f"<!-- end of {block} -->"
     old = path.read_text()
-    pattern = re.compile(re.escape(START) + ".*?" + re.escape(END), re.S)
+    pattern = re.compile(re.escape(start) + ".*?" + re.escape(end), re.S)
     if not pattern.search(old):
-        sys.exit(f"{path} has no results markers")
-    path.write_text(pattern.sub(lambda _: f"{START}\n{text}\n{END}", old))
+        sys.exit(f"{path} has no {block} markers")
+    path.write_text(pattern.sub(lambda _: f"{start}\n{text}\n{end}", old))
 
 
 if __name__ == "__main__":
     run = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/meaflick")
-    text = table(run)
-    for name in ("README.md", "doc/datasheet.md"):
-        replace(Path(name), text)
+    results = table(run)
+    replace(Path("README.md"), "results", results)
+    replace(Path("doc/datasheet.md"), "results", results)
+    replace(Path("doc/datasheet.md"), "characteristics", characteristics(run))
+    replace(Path("doc/datasheet.md"), "model", model(run))
+    replace(Path("doc/datasheet.md"), "technique", "\n".join([*margins(run), "", *technique(run), "", crossings()]))

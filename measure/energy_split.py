@@ -1,0 +1,23 @@
+from measure.bench import main, run_folder
+from measure.energy import energy_per_pulse_pj
+from measure.waves import read_wrdata
+
+FIRST = 1.5e-6
+PERIOD = 100e-9
+BLOCKS = ("drv", "bias", "core", "buf")
+
+
+def figures():
+    names = ["vdd", "i(vsup)"] + [f"i(vm_{block})" for block in BLOCKS]
+    waves = read_wrdata(run_folder() / "energy.txt", names)
+    t, vdd = waves["time"], waves["vdd"]
+    start = FIRST - 10e-9
+
+    found = {"epp_pj": energy_per_pulse_pj(t, -waves["i(vsup)"], vdd, start, 10, PERIOD)}
+    for block in BLOCKS:
+        found[f"epp_{block}_pj"] = energy_per_pulse_pj(t, waves[f"i(vm_{block})"], vdd, start, 10, PERIOD)
+    return found
+
+
+if __name__ == "__main__":
+    main(figures)

@@ -1,26 +1,27 @@
 # Meaflick
 
-Meaflick is a duty-cycled impulse-radio UWB pulse generator for the transmit path of a wearable medical patch, on SKY130. Every 2 ns data pulse becomes one near-triangular RF burst at 3.8, 4.2 or 4.6 GHz into a 100 ohm differential antenna, drawn from a 1.8 V rail (1.62 to 1.98 V, 0 to 85 C) that the patch's sensor-hub core also uses. The burst comes from a dual-switch gated LC oscillator, as in "Energy-Efficient Low-Complexity CMOS Pulse Generator for Multiband UWB Impulse Radio" (Sections III and IV). The rise is the envelope's growth at the open-loop gain A_OL under the gated tail (SW2), which a constant-gm bias holds; the fall is set by SW1's on-resistance across the tank; a replica-biased PMOS clamp across the tank sets the level. No shaping filter follows. A kick capacitor into LP alone gives every burst the same start, so successive bursts are coherent.
+Meaflick is a duty-cycled impulse-radio UWB pulse generator for the transmit path of a wearable medical patch, on SKY130. Every 2 ns data pulse becomes one near-triangular RF burst at 3.8, 4.2 or 4.6 GHz into a 100 ohm differential antenna, drawn from a 1.8 V rail (1.62 to 1.98 V, 0 to 85 C) that the patch's sensor-hub core also uses. The burst comes from a dual-switch gated LC oscillator, as in "Energy-Efficient Low-Complexity CMOS Pulse Generator for Multiband UWB Impulse Radio" (Sections III and IV). The rise is the envelope's growth at the open-loop gain A_OL under the gated tail (SW2), which a constant-gm bias holds; the fall is set by SW1's on-resistance across the tank; a replica-biased PMOS clamp across the tank sets the level. No shaping filter follows. A kick capacitor into LP alone gives every burst the same start, so successive bursts are coherent. A controller in sky130_fd_sc_hd cells (rtl/ctrl.sv) sequences enable, band changes and the 64-clock wake-up wait for the hub, and a Python model (model/) fitted to block runs gives the envelope, supply pushing, a jitter estimate and the spectral lines of a 10 MHz train.
 
 ```
  DATA ---+                +------------------ core (drawn) ----------------------+
  READY --+  +-----+ A AB  | tail:  SW1 (poly and switches behind MIM coupling),    |   LP
  EN ------->| drv |------>|        kick, band-switched tail mirror, SW2 (tail and |<=====> coil
  BAND1:0 -->|     | B BB  |        header), decay capacitors                      |   LN    2 nH, Q 10
-            |     |------>| pair:  LVT NMOS and PMOS cross-coupled pairs,         |
-            |     | S0 S1 |        2-bit cap_mim_m3_1 bank (S0, S1)               |
-            +-----+------>| level: common-mode replica and hold, level clamp      |
-               | BUF_EN   +-------------------------------------------------------+
-               v                 ^ IREF ^ ILVL                | LP LN
-           +------+   IBUF    +------+                    +------+ OUTP  100 ohm
-           | buf  |<----------| bias |                    | buf  |=======> differential
-           +------+           +------+                    +------+ OUTN  antenna
+    ^       |     |------>| pair:  LVT NMOS and PMOS cross-coupled pairs,         |
+    |       |     | S0 S1 |        2-bit cap_mim_m3_1 bank (S0, S1)               |
+    |       +-----+------>| level: common-mode replica and hold, level clamp      |
+    |          | BUF_EN   +-------------------------------------------------------+
+ +------+      v                 ^ IREF ^ ILVL                | LP LN
+ | ctrl |  +------+   IBUF    +------+                    +------+ OUTP  100 ohm
+ +------+  | buf  |<----------| bias |                    | buf  |=======> differential
+  ^ CLK    +------+           +------+                    +------+ OUTN  antenna
+  ^ RST_N EN_REQ BAND_REQ1:0
 ```
 
 ## Results
 
 <!-- results: written by doc/results.py -->
-From `signoff run signoff/meaflick.toml` (signoff 1.6c, verdict OPEN), simulated with the core extracted from its drawn layout (capacitance only) and drv, bias and buf as schematics with estimated wire loads, so signoff calls every row's netlist a schematic; no figure here comes from the model. Worst is the worst value over the corners and samples that the row covers.
+From `signoff run signoff/meaflick.toml` (signoff 1.6c, verdict OPEN), simulated with the core extracted from its drawn layout (capacitance only) and drv, bias and buf as schematics with estimated wire loads, so signoff calls every row's netlist a schematic. model_bw and psd_mask compare the model with the transistors, ctrl_bench and ctrl_reset come from Icarus, and the flow rows from OpenROAD. Worst is the worst value over the corners and samples that the row covers.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -63,12 +64,12 @@ From `signoff run signoff/meaflick.toml` (signoff 1.6c, verdict OPEN), simulated
 | OOK train at 10 MHz: slots in error | at most 0 | 0 |  | tt band=0 | 0 | 0 | met on the schematic |
 | Whole IP with its logic, long sequence: slots in error | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Bias reference settled to 1% after enable and after power-up | at most 1 | 0.9755 | us | ss_cold | 0.8785 | 0.9755 | met on the schematic |
-| Model -10 dB bandwidth against the transistors | at most 10 |  | % |  |  |  | not measured |
-| Controller self-checking bench: failures | at most 0 |  |  |  |  |  | not measured |
-| Controller reset test: unknown outputs after reset | at most 0 |  |  |  |  |  | not measured |
-| Controller place and route: routing violations | at most 0 |  |  |  |  |  | not measured |
-| Controller worst setup or hold slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Controller worst setup or hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Model -10 dB bandwidth against the transistors | at most 10 | 3.6376 | % | ff_hot band=2 | 0.23854 | 3.6376 | met on the schematic |
+| Controller self-checking bench: failures | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Controller reset test: unknown outputs after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Controller place and route: routing violations | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Controller worst setup or hold slack, slow corner, 5% derate | at least 0 | 0.6456 | ns | tt | 0.6456 | 0.6456 | met |
+| Controller worst setup or hold slack, fast corner, 5% derate | at least 0 | 0.1643 | ns | tt | 0.1643 | 0.1643 | met |
 | Supply current with enable low, fast corner at 85 C | at most 1 | 0.055344 | uA | ff_hot | 0.055344 | 0.055344 | met on the schematic (stretch) |
 | Open-loop gain fitted from the envelope's growth, core with its bias | at least 2 | 2.4938 |  | ss_cold band=0 | 2.4938 | 3.8075 | met on the schematic |
 | Fall with SW1 over fall with SW1 held open (SW1 at least a third of the decay conductance) | at most 0.6666 | 0.65256 |  | ss_cold band=0 | 0.55807 | 0.65256 | met on the schematic |
@@ -77,39 +78,17 @@ From `signoff run signoff/meaflick.toml` (signoff 1.6c, verdict OPEN), simulated
 | Buffer reference current within 10% of 10 uA | at least 9, at most 11 | 9.2931 | uA | ss_cold | 9.2931 | 10.402 | met on the schematic |
 | Buffer reference at 0 C with low resistors, within 10% of 10 uA | at least 9, at most 11 | 11.89 | uA | ff_hot temp=0 | 11.89 | 11.89 | missed on the schematic |
 | Buffer reference at 85 C with high resistors, within 10% of 10 uA | at least 9, at most 11 | 8.1512 | uA | ss_cold temp=85 | 8.1512 | 8.1512 | missed on the schematic |
+| Model: highest 10 MHz line under -41.3 dBm/MHz | at least 0 | 0.64369 | dB | ff_hot band=0 | 0.64369 | 12.444 | met on the schematic |
+| Transistor burst: highest 10 MHz line under -41.3 dBm/MHz | at least 0 | 0.55215 | dB | ff_hot band=0 | 0.55215 | 11.515 | met on the schematic |
 
 | Goal | Limit | Value |
 |---|---|---|
 | vpp_spread_b0 (greatest over least peak output) | at most 1.4125 (3 dB) | 2.193 |
 | vpp_spread_b1 (greatest over least peak output) | at most 1.4125 (3 dB) | 1.797 |
 | vpp_spread_b2 (greatest over least peak output) | at most 1.4125 (3 dB) | 1.561 |
-
-The extracted core's centre frequencies at each corner, with the least margin to a limit:
-
-| Centre frequency | Limits (GHz) | tt (GHz) | ss_cold (GHz) | ff_hot (GHz) | Least margin |
-|---|---|---|---|---|---|
-| code 0 | 3.61 to 3.99 | 3.790 | 3.755 | 3.741 | 3.4% of 3.8 GHz |
-| code 1 | 3.99 to 4.41 | 4.188 | 4.196 | 4.088 | 2.3% of 4.2 GHz |
-| code 2 | 4.37 to 4.83 | 4.537 | 4.629 | 4.386 | 0.4% of 4.6 GHz |
-
-The technique at each corner, from core_tb (the core with its bias and drivers) and the pulse bench in the same run. A_OL is fitted from the envelope's growth, the fall ratio is the 90 to 10% fall with SW1 over the fall with SW1 held open, and the tail margin is the mirror's Vds - Vdsat in the burst.
-
-| Corner | Code | A_OL | Rise (ns) | Fall (ns) | Fall, SW1 open (ns) | Fall ratio | Tail margin (mV) | Tank (mVpp) | Output (mVpp) | env_gate | cm_err (mV) |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 3.02 | 1.08 | 0.743 | 1.22 | 0.611 | 222 | 1642 | 296 | 0.995 | 84.6 |
-| tt | 1 | 3.14 | 0.997 | 0.697 | 1.2 | 0.58 | 296 | 1499 | 296 | 0.989 | 117 |
-| tt | 2 | 3.14 | 1.01 | 0.664 | 1.19 | 0.558 | 349 | 1378 | 287 | 0.997 | 139 |
-| ss_cold | 0 | 2.49 | 1.23 | 0.865 | 1.33 | 0.653 | 11.8 | 731 | 157 | 0.975 | 135 |
-| ss_cold | 1 | 2.52 | 1.26 | 0.831 | 1.33 | 0.624 | 76.7 | 824 | 187 | 0.929 | 156 |
-| ss_cold | 2 | 2.54 | 1.29 | 0.808 | 1.35 | 0.6 | 126 | 990 | 208 | 0.955 | 173 |
-| ff_hot | 0 | 3.7 | 0.908 | 0.755 | 1.25 | 0.605 | 333 | 1956 | 343 | 0.955 | 81.2 |
-| ff_hot | 1 | 3.81 | 0.839 | 0.704 | 1.23 | 0.571 | 418 | 1765 | 335 | 0.997 | 92.5 |
-| ff_hot | 2 | 3.71 | 0.9 | 0.672 | 1.16 | 0.58 | 452 | 1596 | 325 | 0.981 | 98.9 |
-
-Crossings (doc/crossings.md, `make crossings`, outside CI): 4 of 8 rows fail at one crossing or more: ibuf, startup, core_fall_ratio, core_tail_margin.
 <!-- end of results -->
 
-The core is drawn (layout/core.py, doc/core.png) and `signoff run signoff/core.toml` passes DRC in Magic and KLayout, LVS and its row; signoff/meaflick.toml simulates the extracted core with the other blocks as schematics. The rows still open, and every part not yet built (the controller with its flow, the model, and the planted faults of the model and the logic), are listed in `signoff/pending`, which CI prints. The datasheet is doc/datasheet.md, the review table doc/design_review.rst, the design failures doc/failures.md and the crossings doc/crossings.md.
+The core is drawn (layout/core.py, doc/core.png) and `signoff run signoff/core.toml` passes DRC in Magic and KLayout, LVS and its row. signoff/meaflick.toml simulates the extracted core with the other blocks as schematics, runs the model, the controller's Icarus bench and its OpenROAD flow, and plants four faults (two in circuits, one in the layout, one in the logic). The rows still open are listed in `signoff/pending` with their best figures, and CI prints it. The datasheet is doc/datasheet.md, the review table doc/design_review.rst, the design failures doc/failures.md, the crossings doc/crossings.md and the supply sweep doc/supply.md.
 
 ## Use
 
@@ -118,12 +97,17 @@ Two commands do all the set-up that the project needs on a machine with the tool
 | Command | What it does |
 |---|---|
 | `make burst` | The main job: one 2 ns burst through the whole transmitter at tt on code 1 (`BAND=0` or `BAND=2` for the others). It prints the figures and writes doc/burst.png, the differential output and its energy spectral density. |
-| `make test` | The tests of the measurement code (pytest). |
+| `make test` | The tests of the measurements, the model, the controller's bench and netlist, and the flow's report reader (pytest). |
 | `make layout` | Draws the core into build/gds/core.gds and doc/core.png. |
+| `make netlist` | Synthesises rtl/ctrl.sv with Yosys into build/ctrl/ctrl.spice, which sign-off compares with cells/ctrl.spice. |
+| `make ctrl` | The controller's Icarus testbench and reset test. |
+| `make flow` | The stock OpenROAD flow for the controller on sky130hd, timed at the slow and fast corners. |
+| `make model` | The model bench at tt on code `BAND`. |
 | `make signoff` | Draws the core, then `signoff run` on every configuration in signoff/, as CI does. |
-| `make crossings` | Each block bench at the five crossings, outside CI, and doc/crossings.md. |
+| `make plots` | The datasheet's plots and result tables from the last sign-off run. |
+| `make crossings`, `make supply`, `make energy` | Runs outside CI, recorded in doc/crossings.md, doc/supply.md and the datasheet's energy table. |
 
-The project needs ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3 with venv, GNU make, and `signoff`, the sign-off command of this workplace. Only a run of `signoff` that ends in SIGNOFF PASS is signed off. CI (`.ci/run`) runs the tests and `signoff run` on each configuration, fails on SIGNOFF FAIL, and prints signoff/pending and its own wall time.
+The project needs ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3 with venv, GNU make, Icarus Verilog, Yosys (with read_slang), OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, and `signoff`, the sign-off command of this workplace. Only a run of `signoff` that ends in SIGNOFF PASS is signed off. CI (`.ci/run`) runs the tests and `signoff run` on each configuration, fails on SIGNOFF FAIL, and prints signoff/pending and its own wall time.
 
 doc/burst.png is written by `make burst` and committed with it.
 
@@ -133,11 +117,14 @@ doc/burst.png is written by `make burst` and committed with it.
 
 | Folder | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit a file: drv, core (pair, tail, level), bias, buf, the coil model and the top level meaflick |
-| benches/ | the sign-off benches (pulse, ripple, train, tx, startup, sleep) and the block benches in benches/blocks/ |
-| measure/ | the spectrum, envelope, energy and slot measurements and the bench post scripts |
+| cells/ | one SPICE subcircuit a file: drv, core (pair, tail, level), bias, buf, the coil model, the top level meaflick, and ctrl.spice (generated by flow/netlist.py, not edited) |
+| benches/ | the sign-off benches (pulse, ripple, train, tx, startup, sleep, energy) and the block benches in benches/blocks/ |
+| measure/ | the spectrum, envelope, energy, line PSD and slot measurements and the bench post scripts |
+| model/ | the envelope model and its command bench |
+| rtl/ | the controller (ctrl.sv), its testbench and reset test (rtl/tb/) and the command bench rtl/bench.sh |
+| flow/ | the OpenROAD flow configuration, constraints and timing scripts of the controller, and the netlist writer |
 | tests/ | pytest tests of the measurements, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | layout/ | layout/core.py, the gdstk script of the drawn core |
 | crossings/ | the configuration of the crossings run |
 | signoff/ | the locked limits (a copy, never edited), the configurations meaflick and core, and the pending list |
-| doc/ | datasheet, review table, failures, the results generator and plots |
+| doc/ | datasheet, review table, failures, the result, energy, supply and plot generators, and the plots |

@@ -58,6 +58,10 @@ Figures in this section come from `signoff run signoff/meaflick.toml` with the c
 
 **The buffer's reference diode drawn ten times wide is caught.** tests/faults/buffer_reference_decimal_slip.patch gives 38 mVpp on code 1 at ss_cold (`signoff sim` of the pulse bench on the patched copy, extracted core, no mismatch samples), against 150 mVpp needed.
 
+**SW1's base segment on the segment gate is caught by sw1_share.** tests/faults/sw1_base_on_segment_gate.patch wires XS1B's gate to a_s0 in the netlist and the drawing, so on code 2 SW1 never closes. At tt on code 2 the fall ratio goes from 0.558 to 0.930 (0.6666 allowed), and the model's fitted R_D from 279 to 542 ohm (`signoff sim` of core_tb and of the model bench on a patched copy, extracted core). The model still follows the transistors under the fault (bw_err_pct 0.89%), so the fault is caught by the row on the circuit, not by model_bw.
+
+**READY raised with BAND is caught by the controller bench.** tests/faults/ready_with_band.patch drops the band request from READY's next state, so READY falls a clock late, together with the BAND move. rtl/bench.sh reports 466 failures with it and 0 without.
+
 ## Buffer
 
 **Buffer current 1.7 times its design.** A 1 um diode against 5 um output fingers mirrored 5.2 mA where 3 mA was meant, because narrow devices carry less current per um. The diode and the sinks now use the same 1 um finger, and the ratio (112 fingers a side from one) was set for 2.7 to 3 mA in the burst. The current still rises by about 10% after the tail opens, when the tank's common mode returns to its idle level and the sinks see more Vds.
@@ -95,3 +99,13 @@ Figures in this section come from `signoff run signoff/meaflick.toml` with the c
 **Six-minute bench runs.** A transient step of 1 or 2 ps also sets the largest step, so 1.5 us of idle took minutes. The RF benches now give a largest step of 1 ns and `reltol=1e-4 trtol=1`, which kept the code 2 centre within 0.1% of a 2 ps run (4.610 against 4.612 GHz) in a seventh of the time.
 
 **Every slot in error at ss_cold.** The data-to-burst latency at ss_cold is about 1 ns, so 1 ns after the data edge the output envelope was only 2.4 mV, under the 20 mV that first counted a burst as present. A fixed 1 mV threshold then passed every slot but could not see a runt. A one now counts when its peak is at least half the median peak of the run's ones and a zero when it is under 1% of it, and the carrier phase is read at the envelope peak with the carrier's own advance from the data edge taken off.
+
+## Controller and model
+
+**The controller's clock edges made tx run past its time-out.** With the Yosys netlist on the IP's rail behind the 1 ohm and trtol=1, tx at tt did not finish in 30 minutes. A 1.3 us cut of the deck took 505 s against 91 s with the clock stopped, 349 s with the controller on the hub's rail and 278 s with the default trtol. Every clock edge costs hundreds of steps on the whole IP's matrix. The controller now sits on the hub's rail, as in the patch, and tx keeps the default trtol. It runs in 725 s at tt with 0 slot errors (`signoff sim` of tx).
+
+**The first tx slots after the controller lay out of order.** Moving every event three clocks later, so that reset releases after the supply ramp, put the disable edge (2.875 us) before a slot at 2.9 us, and ngspice warned of non-increasing PWL points. The code 2 slots moved to 2.7 and 2.8 us.
+
+**The model's block fit missed code 0 by 8.25% with ideal drives.** The model's block deck first drove A, AB, B and BB through kit buffers with fixed delays. At code 0 the kick reached the tank while SW1's segments were still closing, so the block's envelope left the transmitter's, and bw_err_pct was 8.25% at tt. The block deck now replays the switch drives recorded in the transistor burst of the same run, and the error is 0.24 to 3.64% over the corners and codes (model bench runs in build/h_model, outside CI).
+
+**One carrier frequency missed the ss_cold code 2 bandwidth by 8.8%.** The decay rings about 5% above the burst (4.75 against 4.51 GHz at ss_cold on code 2) because the decay capacitors replace the pair's gate charge. The model switches its carrier at tail-off with no phase step, and the error fell to 0.5%.
