@@ -68,24 +68,28 @@ XMAN4 ab_n a_n VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.5
 XMAP4 ab_n a_n VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ fanout 3 into AB driver
 XMAN5 AB ab_n VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 100 fF, fall 59 ps at tt
 XMAP5 AB ab_n VDD VDD sky130_fd_pr__pfet_01v8_hvt w=34 l=0.15 ad=9.86 as=9.86 pd=68.58 ps=68.58 $ 100 fF, rise 69 ps at tt
-XMAN6 a_dly a_n VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ low threshold, early trip
-XMAP6 a_dly a_n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low threshold, early trip
-XMAN7 a_off a_dly VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sets t_a_b, 118 ps at tt
-XMAP7 a_off a_dly VDD VDD sky130_fd_pr__pfet_01v8_hvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ sets t_a_b, 118 ps at tt
+XMAN6 a_dly a_n VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ low threshold, early trip; 2.5 times for a_off and a_off2
+XMAP6 a_dly a_n VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ low threshold, early trip; 2.5 times for a_off and a_off2
+XMAN8 a_off2 a_dly VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of a_off for the header nand
+XMAP8 a_off2 a_dly VDD VDD sky130_fd_pr__pfet_01v8_hvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 70 fF of header nand, rises with a_off
+XMAN7 a_off a_dly VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sets t_a_b, 149 ps at tt in drv_tb
+XMAP7 a_off a_dly VDD VDD sky130_fd_pr__pfet_01v8_hvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ sets t_a_b, 149 ps at tt in drv_tb
 
 * sw2 drive, b_n = go nand a_off
-* BB = go nand B, so the header closes after the tail and opens a gate ahead of it,
-* and the pmos pair never drives the tank without the tail
+* BB = go nand a_off2, a gate in parallel with b_n, so the header closes a gate ahead of the
+* tail and opens a gate ahead of it. With the header closing after the tail, the tail ran with
+* the pmos pair unsupplied for 60 to 100 ps and pulled the tank's common mode down by up to
+* 170 mV at the burst's start.
 XMBN1 b_n a_off b_x VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 200 fF of B driver and taps
 XMBN2 b_x go VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 200 fF of B driver and taps
 XMBP1 b_n a_off VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static only, off the timing path
 XMBP2 b_n go VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ burst end, B off first
 XMBN3 B b_n VSS VSS sky130_fd_pr__nfet_01v8 w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 330 fF of SW2 and BB nand, edges 92 ps at tt in drv_tb
 XMBP3 B b_n VDD VDD sky130_fd_pr__pfet_01v8_hvt w=108 l=0.15 ad=31.32 as=31.32 pd=216.58 ps=216.58 $ 330 fF of SW2 and BB nand
-XMBN4 BB B bb_x VSS sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=2 ad=6.96 as=6.96 pd=52 ps=52 $ 400 fF header gate, latest input on top
+XMBN4 BB a_off2 bb_x VSS sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=2 ad=6.96 as=6.96 pd=52 ps=52 $ 400 fF header gate, latest input on top
 XMBN5 bb_x go VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=2 ad=6.96 as=6.96 pd=52 ps=52 $ 400 fF header gate
 XMBP4 BB go VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=2 ad=5.8 as=5.8 pd=44 ps=44 $ burst end, a gate ahead of B
-XMBP5 BB B VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static only, off the timing path
+XMBP5 BB a_off2 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static only, off the timing path
 
 * buffer enable stretch
 * stretch charges at once through XMSP1 and decays through XRS1 after go falls,

@@ -16,7 +16,7 @@ The plan was reviewed before design work by reading and hand calculation, and ag
      - A complementary pair on a mirror and SW2 does not fit 1.57 V at ss_cold with standard-Vt devices (Vtn + abs(Vtp) is 1.3 to 1.45 V), so the mirror falls into triode.
      - blocking
      - Pair in nfet_01v8_lvt and pfet_01v8_lvt, mirror and SW2 sized for the stack.
-     - project row tail_margin (core_tb tail_margin_mv), at least 50 mV. Now 222 to 349 mV at tt and 77 and 126 mV on codes 1 and 2 at ss_cold, but 11.8 mV on code 0 at ss_cold. Open, listed.
+     - project row tail_margin (core_tb tail_margin_mv), at least 50 mV. Now 231 to 338 mV at tt and 73 and 105 mV on codes 1 and 2 at ss_cold, but 14.7 mV on code 0 at ss_cold. Open, listed.
    * - R2
      - A 30 mV kick needs 2 ns to grow to the limit at tt and reaches only 0.35 V in the gate at ss_cold.
      - blocking
@@ -36,7 +36,7 @@ The plan was reviewed before design work by reading and hand calculation, and ag
      - Between bursts the tank idles near VDD, so each burst first slews its common mode by about 0.8 V, and the idle level creeps with idle time.
      - risk
      - Two 10 uA sinks, switched by BB, hold the idle common mode near 1.54 V, and ripple starts after 2 us of idle. A PMOS replica at the burst level was not used, because the PMOS pair would then draw its burst current between bursts.
-     - project row cm_settle (pulse cm_err_mv), at most 50 mV, and ripple_vpp. The sinks were replaced by a PMOS replica of the burst's common mode (cmr) with the header half of SW2, so the PMOS pair has no supply between bursts. Now cm_settle 81 to 173 mV and ripple_vpp 3.74 dB at ss_cold on code 0. Open, listed.
+     - project row cm_settle (pulse cm_err_mv), at most 50 mV, and ripple_vpp. The sinks were replaced by a PMOS replica of the burst's common mode (cmr) with the header half of SW2, so the PMOS pair has no supply between bursts. With the header closing a gate ahead of the tail and a balanced kick (D2), cm_settle is 0.18 to 33.5 mV and met; ripple_vpp is 4.09 dB at ss_cold on code 0, open, listed.
    * - R6
      - With one SW1 the rise-to-fall ratio on code 2 is 0.62 at tt and 0.52 at ff_hot.
      - blocking
@@ -81,7 +81,7 @@ The plan was reviewed before design work by reading and hand calculation, and ag
      - The tail mirror had 6 mV of margin at ss_cold on code 0, so the tail current followed the supply.
      - blocking
      - SW2 split into the tail switch and a header, the mirror and switches sized against the stack.
-     - tail_margin and ripple_vpp. Now 11.8 mV and 3.74 dB at ss_cold on code 0. Open, listed.
+     - tail_margin and ripple_vpp. Now 14.7 mV and 4.09 dB at ss_cold on code 0. Open, listed.
    * - L4
      - The slot check could not see a runt, and read the phase where the envelope was 2.4 mV.
      - risk
@@ -161,7 +161,7 @@ The level clamp, the header and the MIM-coupled SW1 were added without a plan th
      - The tail mirror's margin at the ripple trough and at ss, 85 C, 1.62 V is under 50 mV.
      - blocks a row
      - None yet (see D3 and D7).
-     - tail_margin and the crossings. Now 11.8 mV at ss_cold on code 0, 39 mV at ss, 85 C and -11 mV at ss, 0 C with low passives. Open, listed.
+     - tail_margin and the crossings. Now 14.7 mV at ss_cold on code 0; the crossings are in doc/crossings.md. Open, listed.
    * - F7
      - env_gate is taken against the burst's own peak, not against the clamp's level from a long-gate run.
      - risk
@@ -171,7 +171,7 @@ The level clamp, the header and the MIM-coupled SW1 were added without a plan th
 Review of the drawn core
 ------------------------
 
-The drawn core was read by one reviewer who had no part in its design, given the specification, the plan, the earlier review, the cell netlists and the recorded waveforms of the sign-off run with the extracted core (pulse and ripple at every corner and code), by hand calculation and short scripts over those waveforms, with no new simulation. Its seven cases are below. None is fixed yet, and each stands in signoff/pending. The reviewer found the first burst after 2 us of idle on the ripple curve (84 mV against 86 mV at the same phase later), the extracted fcs coupling (7.1 fF to LP, 3.5 fF to LN) harmless, the ILVL couplings cancelled in their mirrors, and the kick node recovered within the 100 ns period.
+The drawn core was read by one reviewer who had no part in its design, given the specification, the plan, the earlier review, the cell netlists and the recorded waveforms of the sign-off run with the extracted core (pulse and ripple at every corner and code), by hand calculation and short scripts over those waveforms, with no new simulation. Its seven cases are below. D2 is fixed and its row met; the other six stand in signoff/pending. The reviewer found the first burst after 2 us of idle on the ripple curve (84 mV against 86 mV at the same phase later), the extracted fcs coupling (7.1 fF to LP, 3.5 fF to LN) harmless, the ILVL couplings cancelled in their mirrors, and the kick node recovered within the 100 ns period.
 
 .. list-table::
    :header-rows: 1
@@ -191,7 +191,7 @@ The drawn core was read by one reviewer who had no part in its design, given the
      - At ss_cold on code 2 the common mode is 68 mV low 0.1 ns before the tail closes and 134 mV low when it closes. The decay MOS capacitors inject about 42 fC a node when fcs falls (about 54 mV on code 2), the kick is half common mode because its balance capacitor goes to VSS (16 to 28 mV), and SW1's switch charge adds about 21 mV.
      - blocks cm_settle
      - Replace the MOS capacitors with switched MIM, or drop them, and drive the LN balance capacitor with the complementary edge.
-     - pulse at ss_cold on code 2 with fcs held at VDD as a comparison, then cm_settle. Open.
+     - pulse at ss_cold on code 2 with fcs held at VDD as a comparison, then cm_settle. Done: with fcs held the figure fell only from 173 to 149 mV; saved waveforms showed the header closing 60 to 100 ps after the tail as the larger cause. BB now closes the header a gate ahead of the tail and the kick's LN capacitor is driven from AB, and cm_settle is 0.18 to 33.5 mV in the sign-off run (doc/failures.md). The decay capacitors and SW1's charge remain, inside the limit.
    * - D3
      - At ss_cold on code 0 the envelope grows 1.6 times in the first 0.5 ns after the tail closes where the later rate gives 2.6, because the mirror is likely in triode while the common mode sits 130 mV low. tail_margin skips the first 0.3 ns and A_OL is fitted between 20 and 50% of the peak, so neither figure sees it.
      - blocks ripple_vpp at ss_cold and the spread

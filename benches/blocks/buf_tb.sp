@@ -10,8 +10,8 @@ rsup vsrc vdd 1
 va ain 0 pulse({vdd} 0 {t0} 100p 100p {tw+tab+tba} 100n)
 vab abin 0 pulse(0 {vdd} {t0} 100p 100p {tw+tab+tba} 100n)
 vb bin 0 pulse(0 {vdd} {t0+tab} 100p 100p {tw} 100n)
-* the header (BB) inside the tail pulse, as drv makes it
-vbb bbin 0 pulse({vdd} 0 {t0+tab+60p} 100p 100p {tw-90p} 100n)
+* the header (BB) closing 60 ps ahead of the tail and opening 30 ps ahead of it, as drv makes it
+vbb bbin 0 pulse({vdd} 0 {t0+tab-60p} 100p 100p {tw+30p} 100n)
 vs0 s0in 0 {s0lev}
 vs1 s1in 0 {s1lev}
 xba ain 0 0 vdd vdd a sky130_fd_sc_hd__buf_4

@@ -13,7 +13,8 @@ ven en_in 0 pulse(0 {vdd} {t_en} {edge} {edge} 1 2)
 xben en_in 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 xbias en iref ibuf ilvl vdd 0 bias
 
-* switch drives through kit buffers, with the header (BB) inside the tail pulse (B) as drv makes it
+* switch drives through kit buffers, with the header (BB) closing 60 ps ahead of the tail (B) and
+* opening 30 ps ahead of it, as drv makes it at tt (drv_tb header_lag_ps -56, header_lead_ps 32)
 * burst 1: SW1 closes tba after the tail opens; burst 2: SW1 stays open for t_open
 va ain 0 pwl(0 {vdd} {t0} {vdd} {t0+edge} 0 {t0+tab+tw+tba} 0 {t0+tab+tw+tba+edge} {vdd}
 + {t1} {vdd} {t1+edge} 0 {t1+tab+tw+t_open} 0 {t1+tab+tw+t_open+edge} {vdd})
@@ -21,8 +22,8 @@ vab abin 0 pwl(0 0 {t0} 0 {t0+edge} {vdd} {t0+tab+tw+tba} {vdd} {t0+tab+tw+tba+e
 + {t1} 0 {t1+edge} {vdd} {t1+tab+tw+t_open} {vdd} {t1+tab+tw+t_open+edge} 0)
 vb bin 0 pwl(0 0 {t0+tab} 0 {t0+tab+edge} {vdd} {t0+tab+tw} {vdd} {t0+tab+tw+edge} 0
 + {t1+tab} 0 {t1+tab+edge} {vdd} {t1+tab+tw} {vdd} {t1+tab+tw+edge} 0)
-vbb bbin 0 pwl(0 {vdd} {t0+tab+60p} {vdd} {t0+tab+60p+edge} 0 {t0+tab+tw-30p} 0 {t0+tab+tw-30p+edge} {vdd}
-+ {t1+tab+60p} {vdd} {t1+tab+60p+edge} 0 {t1+tab+tw-30p} 0 {t1+tab+tw-30p+edge} {vdd})
+vbb bbin 0 pwl(0 {vdd} {t0+tab-60p} {vdd} {t0+tab-60p+edge} 0 {t0+tab+tw-30p} 0 {t0+tab+tw-30p+edge} {vdd}
++ {t1+tab-60p} {vdd} {t1+tab-60p+edge} 0 {t1+tab+tw-30p} 0 {t1+tab+tw-30p+edge} {vdd})
 vbe bein 0 pwl(0 0 {t0-edge} 0 {t0} {vdd} {t0+tab+tw+3n} {vdd} {t0+tab+tw+3n+edge} 0
 + {t1-edge} 0 {t1} {vdd} {t1+tab+tw+3n} {vdd} {t1+tab+tw+3n+edge} 0)
 vs0 s0in 0 {s0lev}

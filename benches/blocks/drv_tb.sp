@@ -81,7 +81,7 @@ let t_a_b_ps = (b_r - a_f)*1e12
 let t_b_a_ps = (a_r - b_f)*1e12
 let skew_a_ab_ps = max(abs(ab_r - a_f), abs(ab_f - a_r))*1e12
 let skew_b_bb_ps = max(abs(bb_f - b_r), abs(bb_r - b_f))*1e12
-* the header closes after the tail and opens before it
+* the header closes and opens a gate ahead of the tail, so header_lag_ps is negative
 let header_lag_ps = (bb_f - b_r)*1e12
 let header_lead_ps = (b_f - bb_r)*1e12
 let t_bufen_lead_ps = (a_f - en_r)*1e12
@@ -130,7 +130,8 @@ meas tran isleep avg i(vsup) from=1.2u to=1.3u > /dev/null
 let idd_sleep_na = -isleep*1e9
 
 * order and overlap
-let errors = errors + (header_lag_ps lt 0) + (header_lead_ps lt 0)
+* the header closes after SW1 opens and before the tail, and opens before the tail
+let errors = errors + (bb_f lt a_f) + (header_lag_ps gt 0) + (header_lead_ps lt 0)
 let errors = errors + (abs(width_b_ready_ns - width_b_ns) gt 0.05)
 let errors = errors + (t_bufen_lead_ps lt 0)
 let both_on = (v(a) gt v50) * (v(b) gt v50)

@@ -61,9 +61,9 @@ The controller (rtl/ctrl.sv, on the hub's clock and rail):
 
 ## Operation
 
-A burst starts when DATA rises while READY and EN are high. drv holds READY and EN in a latch that is transparent while DATA is low, so a burst whose DATA rose with both high runs its full width, and DATA that is already high when READY rises never starts one. In a burst, A falls first and opens SW1, and a local inverter on AB drives the kick capacitor into LP. B rises 128 to 219 ps after A and closes the tail switch, and BB falls 52 to 88 ps after B and turns on the header that supplies the PMOS pair. When DATA falls, BB rises 31 to 43 ps ahead of B, B falls, and A follows 26 to 48 ps later. BUF_EN rises 12 to 31 ps ahead of A and falls 1.87 to 2.56 ns after the burst, so the buffer passes the decay. These times are from the drv_tb bench at tt, ss_cold and ff_hot (`signoff sim signoff/meaflick.toml drv_tb`, schematic).
+A burst starts when DATA rises while READY and EN are high. drv holds READY and EN in a latch that is transparent while DATA is low, so a burst whose DATA rose with both high runs its full width, and DATA that is already high when READY rises never starts one. In a burst, A falls first and opens SW1; a local inverter on AB steps LP down through one kick capacitor while AB itself steps LN up through the other, so the kick is differential and leaves the common mode alone. BB falls 45 to 87 ps ahead of B, after SW1 has opened, and turns on the header that supplies the PMOS pair, so the pair is supplied when the tail draws its first current. B rises 123 to 212 ps after A and closes the tail switch. When DATA falls, BB rises 28 to 36 ps ahead of B, B falls, and A follows 34 to 61 ps later. BUF_EN rises 14 to 35 ps ahead of A and falls 1.87 to 2.55 ns after the burst, so the buffer passes the decay. These times are from the drv_tb bench at tt, ss_cold and ff_hot (`signoff sim signoff/meaflick.toml drv_tb`, schematic).
 
-In the burst the cross-coupled pair grows the kick at A_OL until the level clamp across LP and LN takes the excess drive. The clamp's threshold is ILVL times a poly resistor above cmr, a replica of the burst's common mode, so it follows neither the tail current nor the growth rate. When the tail opens, the header also opens, so the pair neither drives the tank nor pulls its common mode, and SW1 (poly through NMOS switches between two MIM-coupled nodes) carries 35 to 44% of the decay conductance. Two PMOS MOS capacitors on LP and LN, inverted while the tail is open, stand in for the pair's gate charge, so the decay rings near the burst's frequency.
+In the burst the cross-coupled pair grows the kick at A_OL until the level clamp across LP and LN takes the excess drive. The clamp's threshold is ILVL times a poly resistor above cmr, a replica of the burst's common mode, so it follows neither the tail current nor the growth rate. When the tail opens, the header has opened a gate before it, so the pair neither drives the tank nor pulls its common mode, and SW1 (poly through NMOS switches between two MIM-coupled nodes) carries 35 to 44% of the decay conductance. Two PMOS MOS capacitors on LP and LN, inverted while the tail is open, stand in for the pair's gate charge, so the decay rings near the burst's frequency.
 
 Between bursts the tail, the header and the buffer are off and SW1 is on. Four small switches tie LP and LN to cmr, so each burst starts from the burst's own common mode.
 
@@ -188,7 +188,7 @@ The jitter is an estimate, because ngspice has no periodic noise analysis and it
 
 ## Layout
 
-layout/core.py draws the core alone with gdstk into build/gds/core.gds: the pair as a common-centroid arrangement with dummies, the tail mirror with dummies, SW1's segments and the tail switch beside the tail node, the bank's MIM units symmetric about LP and LN, the kick capacitor with its balance, and the level block. `signoff run signoff/core.toml` checks it (DRC in Magic and KLayout, LVS, capacitance extraction and the tank frequency on code 1).
+layout/core.py draws the core alone with gdstk into build/gds/core.gds: the pair as a common-centroid arrangement with dummies, the tail mirror with dummies, SW1's segments and the tail switch beside the tail node, the bank's MIM units symmetric about LP and LN, the two kick capacitors (LP from the kick inverter, LN from AB), and the level block. `signoff run signoff/core.toml` checks it (DRC in Magic and KLayout, LVS, capacitance extraction and the tank frequency on code 1).
 
 ![drawn core](core.png)
 
@@ -196,7 +196,7 @@ layout/core.py draws the core alone with gdstk into build/gds/core.gds: the pair
 
 | Cell | Contents |
 |---|---|
-| drv | DATA latch, non-overlapping drives for SW1 and SW2, BB = NAND(go, B) for the header, BUF_EN stretch, band decode |
+| drv | DATA latch, non-overlapping drives for SW1 and SW2, BB = NAND(go, a_off) for the header, a gate ahead of B, BUF_EN stretch, band decode |
 | core: pair | LVT cross-coupled NMOS (130/0.15 um) and PMOS (110/0.35 um), fixed MIM, 2-bit MIM bank |
 | core: tail | SW1 (three poly segments with NMOS switches behind 17 um MIMs), kick, tail mirror with two band segments (76, 18 and 24 fingers of 4 um against two), tail switch, header, decay capacitors |
 | core: level | common-mode replica (cmr) and idle hold, level clamp (120 um PMOS) with its replica, ILVL mirrors |

@@ -44,11 +44,11 @@ Figures in this section come from `signoff run signoff/meaflick.toml` with the c
 
 **Sidelobes under 20 dB at ff_hot.** With the extracted core the sign-off run gives 19.46, 18.85 and 19.78 dB on codes 0, 1 and 2 at ff_hot (20 dB needed); tt has 21.4 to 23.2 dB and ss_cold 25.1 to 33.6 dB. At ff_hot the pair drives hardest and the buffer limits harder (see Buffer), which flattens the envelope's top. Three attempts: (1) the first clamp and buffer, 16.6 to 19.3 dB; (2) the tail current 1.25 times larger, for a faster rise, 16 to 17 dB, because the tank reached the clamp earlier and spent longer at the flat top; (3) the clamp threshold and the trim current in three variants, 19.1 to 20.0 dB, none at or over 20 dB on all three codes. The row stays open in signoff/pending with its best figure; the likely fix is a clamp that holds the level over the corners (see "The clamp is too soft").
 
-**Ripple pushes the output at ss_cold by up to 3.7 dB.** The ripple bench gives 3.74, 2.02 and 1.46 dB at ss_cold on codes 0, 1 and 2 and 0.32 to 0.34 dB at ff_hot (1 dB allowed). At ss_cold the tank does not reach the clamp within the gate, so its level follows the supply through the tail mirror, whose margin is 12 mV there (next entry). Attempts are recorded in signoff/pending with the first core: 1.76 dB (first core), 1.50 dB (tail 1.25 times), 1.44 dB (mirror at l = 1 um). The drawn core gives 3.74 dB.
+**Ripple pushes the output at ss_cold by up to 3.7 dB.** The ripple bench gives 3.74, 2.02 and 1.46 dB at ss_cold on codes 0, 1 and 2 and 0.32 to 0.34 dB at ff_hot (1 dB allowed). At ss_cold the tank does not reach the clamp within the gate, so its level follows the supply through the tail mirror, whose margin is 12 mV there (next entry). Attempts are recorded in signoff/pending with the first core: 1.76 dB (first core), 1.50 dB (tail 1.25 times), 1.44 dB (mirror at l = 1 um). The drawn core gave 3.74 dB; with the header closing ahead of the tail and the kick balanced (the common-mode entry below) the sign-off run gives 4.09, 2.45 and 2.02 dB. Holding the gate width over the supply (design review D4) and the mirror's headroom (F4) are the open causes.
 
-**Tail margin at ss_cold.** The tail mirror has 11.8 mV of Vds - Vdsat at ss_cold on code 0 (77 and 126 mV on codes 1 and 2, 222 mV or more at tt and ff_hot) (core_tb.tail_margin_mv, from a replica of its Vdsat), 50 mV needed. The header PMOS, the PMOS pair's vgs and the NMOS pair's vgs at a 0.9 V common mode leave under 0.2 V for SW2 and the mirror at 1.62 V. A mirror 1.5 times wider gave +26 mV on the first core but cut code 0's output under 150 mVpp. Open.
+**Tail margin at ss_cold.** The tail mirror had 11.8 mV of Vds - Vdsat at ss_cold on code 0 (77 and 126 mV on codes 1 and 2, 222 mV or more at tt and ff_hot) (core_tb.tail_margin_mv, from a replica of its Vdsat, taken from 0.3 ns after B rises until B falls through half its swing), 50 mV needed. The header PMOS, the PMOS pair's vgs and the NMOS pair's vgs at a 0.9 V common mode leave under 0.2 V for SW2 and the mirror at 1.62 V. Attempt 1 (first core): a mirror 1.5 times wider gave +26 mV but cut code 0's output under 150 mVpp. Attempt 2: the header closing a gate ahead of the tail (see the common-mode entry) gives 14.7 mV in the sign-off run (73 and 105 mV on codes 1 and 2). Saving the mirror's drain and the replica's Vdsat in core_tb at ss_cold on code 0 shows 57 mV in the body of the burst, until B has fallen to 90% of its swing; the figure's minimum falls in the last 40 ps of the window, where B falls to half and SW2, at half its gate drive, drops several times its full-drive 10 mV. Attempt 3: SW2 twice as wide (300 um) gives 69 mV to B's 90% point but 4.3 mV over the window, because the buffer driving B in core_tb slows under the doubled gate, and 16.1 mV with the header twice as wide as well (75 mV to B's 90% point); neither is kept. The 57 mV body figure and attempt 3 ran core_tb through `signoff sim` with the extracted core of the earlier drawing, the header timing of attempt 2 and, for attempt 3, the extra SW2 and header fingers added to that netlist. Open, listed with 14.7 mV.
 
-**Common mode off by 81 to 173 mV at the burst's end.** The pulse bench's cm_err_mv is 81 to 173 mV over the nine code and corner points (50 mV allowed), worst at ss_cold on code 2. The reading review of the waveforms (design review D2) puts it on the decay MOS capacitors' charge when fcs falls (about 54 mV on code 2), the kick's common-mode half (16 to 28 mV) and SW1's switch charge (about 21 mV). Open.
+**Common mode off by 81 to 173 mV at the burst's start.** The pulse bench's cm_err_mv (the tank's common mode 0.1 ns after the tail closes against its value late in the burst) was 81 to 173 mV over the nine code and corner points (50 mV allowed), worst at ss_cold on code 2. The reading review (design review D2) put it on the decay MOS capacitors' charge when fcs falls, the kick's common-mode half and SW1's switch charge. Saving the header, the tail node, the mirror's drain, fcs and the kick node in the pulse bench at ss_cold on code 2 and tt on code 1 showed a larger cause: BB, a NAND of B, fell 60 to 100 ps after B, so the tail drew its first current with the PMOS pair unsupplied (top_node at 1.1 V) and pulled the common mode down by about 70 mV, and the header then closed into a discharged top_node and overshot. With fcs held at VDD as a comparison the figure fell only from 173 to 149 mV (ss_cold, code 2) and from 117 to 87 mV (tt, code 1), so the decay capacitors carry 24 to 30 mV. These comparisons ran `signoff sim` of the pulse bench on a configuration whose core was the extracted netlist of the drawn core with the change edited in, no mismatch samples. Attempt 1: BB became a NAND of go and a copy of a_off, in parallel with b_n, so the header closes a gate ahead of the tail (drv_tb header_lag_ps -56 at tt): 4.4 to 54 mV over the nine points, ss_cold on code 2 still over. Attempt 2: the kick's LN capacitor was moved from VSS to AB and both kick capacitors halved to 2.475 um, so LP steps down and LN steps up together and the kick leaves the common mode alone: 1.3 to 35 mV in that comparison. Both are in the product and the drawing; the sign-off run on the extracted core gives 0.18 to 33.5 mV, worst at ss_cold on code 2 (`signoff run signoff/meaflick.toml`). The extra inverter for a_off's copy loaded a_dly and moved t_a_b from 154 to 180 ps at tt, which shortened the tail pulse; a_dly's inverter is 2.5 times wider, and t_a_b is 149 ps. The decay capacitors and SW1's switch charge still pull the common mode down at the start, inside the 50 mV.
 
 ## Faults
 
@@ -66,7 +66,7 @@ Figures in this section come from `signoff run signoff/meaflick.toml` with the c
 
 **Buffer current 1.7 times its design.** A 1 um diode against 5 um output fingers mirrored 5.2 mA where 3 mA was meant, because narrow devices carry less current per um. The diode and the sinks now use the same 1 um finger, and the ratio (112 fingers a side from one) was set for 2.7 to 3 mA in the burst. The current still rises by about 10% after the tail opens, when the tank's common mode returns to its idle level and the sinks see more Vds.
 
-**Output under 150 mVpp at ss_cold.** With the final bias (IBUF -7.1% at ss_cold) the sign-off run gave 135 and 147 mVpp on codes 0 and 1 at ss_cold. The buffer is linear there, so its output follows its gain and the tank, not its current. The degeneration went from 400 to 250 ohm and the sinks from 112 to 124 fingers a side, which gives 156 to 185 mVpp at ss_cold. The stronger limiting at ff_hot took sls_b1 there from 20.4 to 19.3 dB. A middle value of 320 ohm gave 20.2 dB on code 1 at ff_hot but 149.0 mVpp on code 0 at ss_cold, so 250 ohm was kept and sls_b1 is listed.
+**Output under 150 mVpp at ss_cold.** With the final bias (IBUF -7.1% at ss_cold) the sign-off run gave 135 and 147 mVpp on codes 0 and 1 at ss_cold. The buffer is linear there, so its output follows its gain and the tank, not its current. The degeneration went from 400 to 250 ohm and the sinks from 112 to 124 fingers a side, which gives 156 to 185 mVpp at ss_cold. The stronger limiting at ff_hot took sls_b1 there from 20.4 to 19.3 dB. A middle value of 320 ohm gave 20.2 dB on code 1 at ff_hot but 149.0 mVpp on code 0 at ss_cold, so 250 ohm was kept and sls_b1 is listed. With the header and kick changes of the common-mode entry, code 0 at ss_cold rose to 161 mVpp, so the degeneration was tried again 1.2 and 1.4 times longer (l = 0.50 and 0.58 um against 0.42): sls at ff_hot went from 19.51, 18.81 and 19.88 dB to 19.58, 18.87 and 19.96 dB and to 19.65, 18.92 and 20.03 dB, with code 0 at ss_cold at 160 and 159 mVpp (`signoff sim` of the pulse bench with the changed buffer, extracted core). The buffer's limiting sets little of the sidelobe level now; the clamp's flat top sets most of it, so l = 0.42 um was kept.
 
 ## Drive logic
 
@@ -92,7 +92,7 @@ Figures in this section come from `signoff run signoff/meaflick.toml` with the c
 
 **mult on the kit PNP is ignored.** The PNP model drops mult, so every emitter is a separate instance.
 
-**IBUF outside 10% where resistor process does not follow temperature.** IBUF moves +18.9% at ff, 0 C, low resistors and 1.98 V, and -18.5% at ss, 85 C, high resistors and 1.62 V. The resistor's own corners move it by about 14% at one temperature, so no temperature shaping meets 10% at both crossings. The PTAT share (0.3) was chosen to hold the three locked corners within 10% (-7.1% and +4.0%). Open, listed in signoff/pending.
+**IBUF outside 10% where resistor process does not follow temperature.** IBUF moves +18.9% at ff, 0 C, low resistors and 1.98 V, and -18.5% at ss, 85 C, high resistors and 1.62 V. The resistor's own corners move it by about 14% at one temperature, so no temperature shaping meets 10% at both crossings. The PTAT share (0.3) was chosen to hold the three locked corners within 10% (-7.1% and +4.0%). Three PTAT shares were run through bias_tb at the five points (`signoff sim` with the share's copy of the bias cell, schematic, no mismatch samples): a share of 0.1 gives 9.92, 9.61 and 9.38 uA at tt, ss_cold and ff_hot and 12.19 and 7.40 uA at the cold and hot crossings; 0.3 (the cell) gives 10.0, 9.29 and 10.4 uA and 11.89 and 8.15 uA; 0.5 gives 10.07, 8.97 and 11.42 uA and 11.59 and 8.90 uA, where temperature nearly cancels and ss_cold already falls under 9 uA. With temperature cancelled the resistor and MOS corners alone still span 8.9 to 11.6 uA, a ratio of 1.30 against the 1.22 that 9 to 11 uA allows, so no share meets both crossings and the locked corners; a current that does not go as 1/R (a trimmed reference) would. Open, listed in signoff/pending with 0.3 kept.
 
 ## Benches and measurements
 
