@@ -149,11 +149,11 @@ From `make energy` (signoff 1.6c): the energy bench, ten bursts on code 0 at 10 
 
 | Block | Budget (pJ) | tt (pJ) | ss_cold (pJ) | ff_hot (pJ) |
 |---|---|---|---|---|
-| drv, with the switch gates it drives | 5 | 7.8 | 6.2 | 10.0 |
+| drv, with the switch gates it drives | 5 | 8.0 | 6.4 | 10.3 |
 | bias, buffer reference and ILVL | 5 | 8.6 | 6.6 | 11.9 |
-| core: tail with its kick, pair, level | 14 | 14.9 | 9.1 | 22.3 |
-| buf | 27 | 23.4 | 13.9 | 28.3 |
-| total at the IP's supply pins | 65 | 54.6 | 35.7 | 72.5 |
+| core: tail with its kick, pair, level | 14 | 14.9 | 9.1 | 22.4 |
+| buf | 27 | 23.5 | 13.9 | 28.4 |
+| total at the IP's supply pins | 65 | 55.0 | 36.0 | 72.9 |
 <!-- end of energy -->
 
 ## Spectrum and emission
@@ -184,7 +184,7 @@ The model (model/) builds each burst from the start-up and decay equations of "E
 | ff_hot | 2 | 3.54 | 481 | 249 | 0.656 | 38.6 | 783 | 791 | 763 | 3.64 | 1.85 | 1.59 | -74 | 3.36 | 81.3 |
 <!-- end of model -->
 
-The jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. A burst's start phase is set by the kick's initial swing against the tank's noise, so the phase error is about v_noise / V_kick and the jitter is that over 2 pi fc. v_noise is the differential noise of the idle core (SW1 on, tail off) from a .noise run over 0.96 to 10.6 GHz, 66 to 87 uV. The kit's poly resistors make noise in this installation (a lone res_high_po across 1 pF gives 64.34 uV against 64.36 uV for kT/C, checked in every model run), so no 4kT/R is added by hand. The estimate is largest at ss_cold, where the kick is smallest. Pushing is taken from a burst after a 0.1 V supply step in the block run and differs by about 1.3 MHz from a fresh run at the higher supply, so it is good to about 15 MHz/V. doc/supply.md gives the pulse bench over five supplies at tt (-58 to -100 MHz/V).
+The jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. A burst's start phase is set by the kick's initial swing against the tank's noise, so the phase error is about v_noise / V_kick and the jitter is that over 2 pi fc. v_noise is the differential noise of the idle core (SW1 on, tail off) from a .noise run over 0.96 to 10.6 GHz, 66 to 87 uV. The kit's poly resistors make noise in this installation (a lone res_high_po across 1 pF gives 64.34 uV against 64.36 uV for kT/C, checked in every model run), so no 4kT/R is added by hand. The estimate is largest at ss_cold, where the kick is smallest. Pushing is taken from a burst after a 0.1 V supply step in the block run and differs by about 1.3 MHz from a fresh run at the higher supply, so it is good to about 15 MHz/V. doc/supply.md gives the pulse bench over five supplies at tt (-53 to -99 MHz/V).
 
 ## Layout
 
