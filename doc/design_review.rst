@@ -20,8 +20,8 @@ The plan was reviewed before design work by reading and hand calculation, and ag
    * - R2
      - A 30 mV kick needs 2 ns to grow to the limit at tt and reaches only 0.35 V in the gate at ss_cold.
      - blocking
-     - A kick of about 100 mV (0.1 to 0.15 of the limit) from a local inverter into LP alone.
-     - pulse env_gate, at least 0.9 at every corner. Now 0.95 to 1.0. Met.
+     - A kick of about 100 mV (0.1 to 0.15 of the limit) from a local inverter into LP alone; since D2, half of it from the inverter into LP and half from AB into LN.
+     - pulse env_gate, at least 0.9 at every corner. Now 0.91 to 1.0. Met.
    * - R3
      - The current-limited tank swing moves 5 to 8 dB between ss_cold and ff_hot.
      - blocking
@@ -66,7 +66,7 @@ The plan was reviewed before design work by reading and hand calculation, and ag
      - With MIM at 37.5% of the tank at code 0, fc_b0 keeps under 1% of margin at the extremes.
      - minor
      - MIM under 35% of the tank at code 0, each code centred within 0.5% at tt.
-     - fc_b0 at ss_cold and ff_hot. On the extracted core fc_b0 is 3.741 to 3.790 GHz (3.4% of 3.8 GHz above its lower limit at ff_hot), and MIM is a smaller share of the tank since the fixed MIM went to 2 x 2 um. Met.
+     - fc_b0 at ss_cold and ff_hot. On the extracted core fc_b0 is 3.751 to 3.802 GHz (3.9% above its lower limit of 3.61 GHz at ff_hot), and MIM is a smaller share of the tank since the fixed MIM went to 2 x 2 um. Met.
    * - L1
      - The first cut did not use the technique: the envelope charged toward the tail's current limit and the fall rode on the coil's Q (with SW1 removed, 1.26 against 1.20 ns).
      - blocking
@@ -121,7 +121,7 @@ The plan was reviewed before design work by reading and hand calculation, and ag
      - A growth-set level multiplies every supply term by the growth over the gate, 1.42 dB against 1 dB.
      - blocking
      - A clamp reached with margin, referenced to a current that rejects the supply.
-     - ripple_vpp. Now 0.32 to 0.34 dB at ff_hot, where the clamp holds, and 1.46 to 3.74 dB at ss_cold, where it is not reached. Open, listed.
+     - ripple_vpp. Now 0.32 to 0.34 dB at ff_hot, where the clamp holds, and 2.02 to 4.09 dB at ss_cold, where it is not reached. Open, listed.
    * - A5
      - A per-die code leaves 0.2 dB for everything but drift.
      - risk

@@ -1,6 +1,6 @@
 # Meaflick
 
-Meaflick is a duty-cycled impulse-radio UWB pulse generator for the transmit path of a wearable medical patch, on SKY130. Every 2 ns data pulse becomes one near-triangular RF burst at 3.8, 4.2 or 4.6 GHz into a 100 ohm differential antenna, drawn from a 1.8 V rail (1.62 to 1.98 V, 0 to 85 C) that the patch's sensor-hub core also uses. The burst comes from a dual-switch gated LC oscillator, as in "Energy-Efficient Low-Complexity CMOS Pulse Generator for Multiband UWB Impulse Radio" (Sections III and IV). The rise is the envelope's growth at the open-loop gain A_OL under the gated tail (SW2), which a constant-gm bias holds; the fall is set by SW1's on-resistance across the tank; a replica-biased PMOS clamp across the tank sets the level. No shaping filter follows. A kick capacitor into LP alone gives every burst the same start, so successive bursts are coherent. A controller in sky130_fd_sc_hd cells (rtl/ctrl.sv) sequences enable, band changes and the 64-clock wake-up wait for the hub, and a Python model (model/) fitted to block runs gives the envelope, supply pushing, a jitter estimate and the spectral lines of a 10 MHz train.
+Meaflick is a duty-cycled impulse-radio UWB pulse generator for the transmit path of a wearable medical patch, on SKY130. Every 2 ns data pulse becomes one near-triangular RF burst at 3.8, 4.2 or 4.6 GHz into a 100 ohm differential antenna, drawn from a 1.8 V rail (1.62 to 1.98 V, 0 to 85 C) that the patch's sensor-hub core also uses. The burst comes from a dual-switch gated LC oscillator, as in "Energy-Efficient Low-Complexity CMOS Pulse Generator for Multiband UWB Impulse Radio" (Sections III and IV). The rise is the envelope's growth at the open-loop gain A_OL under the gated tail (SW2), which a constant-gm bias holds; the fall is set by SW1's on-resistance across the tank; a replica-biased PMOS clamp across the tank sets the level. No shaping filter follows. Two kick capacitors, one stepping LP down from a local inverter and one stepping LN up from AB as SW1 opens, give every burst the same differential start without moving the tank's common mode, so successive bursts are coherent. A controller in sky130_fd_sc_hd cells (rtl/ctrl.sv) sequences enable, band changes and the 64-clock wake-up wait for the hub, and a Python model (model/) fitted to block runs gives the envelope, supply pushing, a jitter estimate and the spectral lines of a 10 MHz train.
 
 ```
  DATA ---+                +------------------ core (drawn) ----------------------+
@@ -25,67 +25,67 @@ From `signoff run signoff/meaflick.toml` (signoff 1.6c, verdict OPEN), simulated
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Center frequency, band 0 (3.8 GHz +-5%) | at least 3.61, at most 3.99 | 3.7407 | GHz | ff_hot band=0 | 3.7407 | 3.7901 | met on the schematic |
-| Center frequency, band 1 (4.2 GHz +-5%) | at least 3.99, at most 4.41 | 4.0878 | GHz | ff_hot band=1 | 4.0878 | 4.1965 | met on the schematic |
-| Center frequency, band 2 (4.6 GHz +-5%) | at least 4.37, at most 4.83 | 4.3863 | GHz | ff_hot band=2 | 4.3863 | 4.6293 | met on the schematic |
-| -10 dB bandwidth, band 0 | at least 500 | 723.64 | MHz | ff_hot band=0 | 723.64 | 977.89 | met on the schematic |
-| -10 dB bandwidth, band 1 | at least 500 | 741.95 | MHz | ff_hot band=1 | 741.95 | 1008.8 | met on the schematic |
-| -10 dB bandwidth, band 2 | at least 500 | 762.77 | MHz | ff_hot band=2 | 762.77 | 1033.6 | met on the schematic |
-| Lower -10 dB edge, band 0 | at least 3.1 | 3.2659 | GHz | ss_cold band=0 | 3.2659 | 3.3898 | met on the schematic |
-| Lower -10 dB edge, band 1 | at least 3.1 | 3.6921 | GHz | ss_cold band=1 | 3.6921 | 3.7655 | met on the schematic |
-| Lower -10 dB edge, band 2 | at least 3.1 | 4.0049 | GHz | ff_hot band=2 | 4.0049 | 4.1126 | met on the schematic |
-| Sidelobe suppression, band 0 | at least 20 | 19.46 | dB | ff_hot band=0 | 19.46 | 33.624 | missed on the schematic |
-| Sidelobe suppression, band 1 | at least 20 | 18.854 | dB | ff_hot band=1 | 18.854 | 26.773 | missed on the schematic |
-| Sidelobe suppression, band 2 | at least 20 | 19.781 | dB | ff_hot band=2 | 19.781 | 25.074 | missed on the schematic |
-| Sidelobe suppression of 25 dB, band 0 | at least 25 | 19.46 | dB | ff_hot band=0 | 19.46 | 33.624 | missed on the schematic (stretch) |
-| Sidelobe suppression of 25 dB, band 1 | at least 25 | 18.854 | dB | ff_hot band=1 | 18.854 | 26.773 | missed on the schematic (stretch) |
-| Sidelobe suppression of 25 dB, band 2 | at least 25 | 19.781 | dB | ff_hot band=2 | 19.781 | 25.074 | missed on the schematic (stretch) |
-| Envelope rise-to-fall ratio (10-90%), band 0 | at least 0.6, at most 1.6 | 1.415 |  | ss_cold band=0 | 0.88148 | 1.415 | met on the schematic |
-| Envelope rise-to-fall ratio (10-90%), band 1 | at least 0.6, at most 1.6 | 1.3316 |  | ss_cold band=1 | 1.0604 | 1.3316 | met on the schematic |
-| Envelope rise-to-fall ratio (10-90%), band 2 | at least 0.6, at most 1.6 | 1.4647 |  | ss_cold band=2 | 1.1284 | 1.4647 | met on the schematic |
-| Peak differential output at the antenna, band 0 | at least 150 | 156.55 | mV | ss_cold band=0 | 156.55 | 343.32 | met on the schematic |
-| Peak differential output at the antenna, band 1 | at least 150 | 186.65 | mV | ss_cold band=1 | 186.65 | 335.41 | met on the schematic |
-| Peak differential output at the antenna, band 2 | at least 150 | 208.16 | mV | ss_cold band=2 | 208.16 | 324.9 | met on the schematic |
-| Greatest peak differential output over corners, band 0 | at most 3960 | 343.32 | mV | ff_hot band=0 | 156.55 | 343.32 | met on the schematic |
-| Greatest peak differential output over corners, band 1 | at most 3960 | 335.41 | mV | ff_hot band=1 | 186.65 | 335.41 | met on the schematic |
-| Greatest peak differential output over corners, band 2 | at most 3960 | 324.9 | mV | ff_hot band=2 | 208.16 | 324.9 | met on the schematic |
-| Center frequency under mismatch, band 0 | at least 3.61, at most 3.99 | 3.7833 | GHz | tt band=0 sample 6 | 3.7833 | 3.7979 | met on the schematic |
-| Center frequency under mismatch, band 1 | at least 3.99, at most 4.41 | 4.1794 | GHz | tt band=1 sample 6 | 4.1794 | 4.1992 | met on the schematic |
-| Center frequency under mismatch, band 2 | at least 4.37, at most 4.83 | 4.5282 | GHz | tt band=2 sample 8 | 4.5282 | 4.5504 | met on the schematic |
-| -10 dB bandwidth under mismatch, band 0 | at least 500 | 789.37 | MHz | tt band=0 sample 6 | 789.37 | 822.8 | met on the schematic |
-| -10 dB bandwidth under mismatch, band 1 | at least 500 | 829.56 | MHz | tt band=1 sample 6 | 829.56 | 867.47 | met on the schematic |
-| -10 dB bandwidth under mismatch, band 2 | at least 500 | 862.49 | MHz | tt band=2 sample 6 | 862.49 | 900.49 | met on the schematic |
-| Lower -10 dB edge under mismatch, band 0 | at least 3.1 | 3.3829 | GHz | tt band=0 sample 8 | 3.3829 | 3.3951 | met on the schematic |
-| Lower -10 dB edge under mismatch, band 1 | at least 3.1 | 3.7513 | GHz | tt band=1 sample 8 | 3.7513 | 3.7712 | met on the schematic |
-| Lower -10 dB edge under mismatch, band 2 | at least 3.1 | 4.079 | GHz | tt band=2 sample 8 | 4.079 | 4.1062 | met on the schematic |
-| Center-frequency spread over ten pulses under supply ripple | at most 1 | 0.55648 | % | ss_cold band=2 | 0.17571 | 0.55648 | met on the schematic |
-| Peak-output spread over ten pulses under supply ripple | at most 1 | 3.7417 | dB | ss_cold band=0 | 0.31995 | 3.7417 | missed on the schematic |
-| Energy per pulse at 10 MHz PRF, bias and buffer included | at most 65 | 54.782 | pJ | tt band=0 | 51.409 | 54.782 | met on the schematic |
+| Center frequency, band 0 (3.8 GHz +-5%) | at least 3.61, at most 3.99 | 3.7515 | GHz | ff_hot band=0 | 3.7515 | 3.8016 | met on the schematic |
+| Center frequency, band 1 (4.2 GHz +-5%) | at least 3.99, at most 4.41 | 4.1011 | GHz | ff_hot band=1 | 4.1011 | 4.2063 | met on the schematic |
+| Center frequency, band 2 (4.6 GHz +-5%) | at least 4.37, at most 4.83 | 4.4007 | GHz | ff_hot band=2 | 4.4007 | 4.6562 | met on the schematic |
+| -10 dB bandwidth, band 0 | at least 500 | 724.65 | MHz | ff_hot band=0 | 724.65 | 980.56 | met on the schematic |
+| -10 dB bandwidth, band 1 | at least 500 | 737.13 | MHz | ff_hot band=1 | 737.13 | 1033 | met on the schematic |
+| -10 dB bandwidth, band 2 | at least 500 | 755.52 | MHz | ff_hot band=2 | 755.52 | 1090.4 | met on the schematic |
+| Lower -10 dB edge, band 0 | at least 3.1 | 3.2823 | GHz | ss_cold band=0 | 3.2823 | 3.4063 | met on the schematic |
+| Lower -10 dB edge, band 1 | at least 3.1 | 3.6898 | GHz | ss_cold band=1 | 3.6898 | 3.7877 | met on the schematic |
+| Lower -10 dB edge, band 2 | at least 3.1 | 4.0229 | GHz | ff_hot band=2 | 4.0229 | 4.1259 | met on the schematic |
+| Sidelobe suppression, band 0 | at least 20 | 19.512 | dB | ff_hot band=0 | 19.512 | 33.314 | missed on the schematic |
+| Sidelobe suppression, band 1 | at least 20 | 18.806 | dB | ff_hot band=1 | 18.806 | 30.978 | missed on the schematic |
+| Sidelobe suppression, band 2 | at least 20 | 19.881 | dB | ff_hot band=2 | 19.881 | 29.415 | missed on the schematic |
+| Sidelobe suppression of 25 dB, band 0 | at least 25 | 19.512 | dB | ff_hot band=0 | 19.512 | 33.314 | missed on the schematic (stretch) |
+| Sidelobe suppression of 25 dB, band 1 | at least 25 | 18.806 | dB | ff_hot band=1 | 18.806 | 30.978 | missed on the schematic (stretch) |
+| Sidelobe suppression of 25 dB, band 2 | at least 25 | 19.881 | dB | ff_hot band=2 | 19.881 | 29.415 | missed on the schematic (stretch) |
+| Envelope rise-to-fall ratio (10-90%), band 0 | at least 0.6, at most 1.6 | 0.8697 |  | ff_hot band=0 | 0.8697 | 1.3127 | met on the schematic |
+| Envelope rise-to-fall ratio (10-90%), band 1 | at least 0.6, at most 1.6 | 1.2999 |  | ss_cold band=1 | 1.054 | 1.2999 | met on the schematic |
+| Envelope rise-to-fall ratio (10-90%), band 2 | at least 0.6, at most 1.6 | 1.3413 |  | tt band=2 | 1.1521 | 1.3413 | met on the schematic |
+| Peak differential output at the antenna, band 0 | at least 150 | 161.34 | mV | ss_cold band=0 | 161.34 | 343.74 | met on the schematic |
+| Peak differential output at the antenna, band 1 | at least 150 | 183.71 | mV | ss_cold band=1 | 183.71 | 336.03 | met on the schematic |
+| Peak differential output at the antenna, band 2 | at least 150 | 201 | mV | ss_cold band=2 | 201 | 326.11 | met on the schematic |
+| Greatest peak differential output over corners, band 0 | at most 3960 | 343.74 | mV | ff_hot band=0 | 161.34 | 343.74 | met on the schematic |
+| Greatest peak differential output over corners, band 1 | at most 3960 | 336.03 | mV | ff_hot band=1 | 183.71 | 336.03 | met on the schematic |
+| Greatest peak differential output over corners, band 2 | at most 3960 | 326.11 | mV | ff_hot band=2 | 201 | 326.11 | met on the schematic |
+| Center frequency under mismatch, band 0 | at least 3.61, at most 3.99 | 3.7937 | GHz | tt band=0 sample 10 | 3.7937 | 3.8039 | met on the schematic |
+| Center frequency under mismatch, band 1 | at least 3.99, at most 4.41 | 4.2083 | GHz | tt band=1 sample 1 | 4.1936 | 4.2083 | met on the schematic |
+| Center frequency under mismatch, band 2 | at least 4.37, at most 4.83 | 4.5516 | GHz | tt band=2 sample 10 | 4.5516 | 4.5673 | met on the schematic |
+| -10 dB bandwidth under mismatch, band 0 | at least 500 | 770.55 | MHz | tt band=0 sample 10 | 770.55 | 799.08 | met on the schematic |
+| -10 dB bandwidth under mismatch, band 1 | at least 500 | 810.44 | MHz | tt band=1 sample 10 | 810.44 | 846.14 | met on the schematic |
+| -10 dB bandwidth under mismatch, band 2 | at least 500 | 847.5 | MHz | tt band=2 sample 10 | 847.5 | 885.73 | met on the schematic |
+| Lower -10 dB edge under mismatch, band 0 | at least 3.1 | 3.4033 | GHz | tt band=0 sample 3 | 3.4033 | 3.4102 | met on the schematic |
+| Lower -10 dB edge under mismatch, band 1 | at least 3.1 | 3.7814 | GHz | tt band=1 sample 3 | 3.7814 | 3.7945 | met on the schematic |
+| Lower -10 dB edge under mismatch, band 2 | at least 3.1 | 4.1172 | GHz | tt band=2 sample 3 | 4.1172 | 4.1352 | met on the schematic |
+| Center-frequency spread over ten pulses under supply ripple | at most 1 | 0.70942 | % | ss_cold band=1 | 0.17097 | 0.70942 | met on the schematic |
+| Peak-output spread over ten pulses under supply ripple | at most 1 | 4.0934 | dB | ss_cold band=0 | 0.31767 | 4.0934 | missed on the schematic |
+| Energy per pulse at 10 MHz PRF, bias and buffer included | at most 65 | 55.12 | pJ | tt band=0 | 51.682 | 55.12 | met on the schematic |
 | OOK train at 10 MHz: slots in error | at most 0 | 0 |  | tt band=0 | 0 | 0 | met on the schematic |
 | Whole IP with its logic, long sequence: slots in error | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Bias reference settled to 1% after enable and after power-up | at most 1 | 0.9755 | us | ss_cold | 0.8785 | 0.9755 | met on the schematic |
-| Model -10 dB bandwidth against the transistors | at most 10 | 3.6376 | % | ff_hot band=2 | 0.23854 | 3.6376 | met on the schematic |
+| Model -10 dB bandwidth against the transistors | at most 10 | 3.5576 | % | ff_hot band=2 | 0.042888 | 3.5576 | met on the schematic |
 | Controller self-checking bench: failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Controller reset test: unknown outputs after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Controller place and route: routing violations | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Controller worst setup or hold slack, slow corner, 5% derate | at least 0 | 0.6456 | ns | tt | 0.6456 | 0.6456 | met |
 | Controller worst setup or hold slack, fast corner, 5% derate | at least 0 | 0.1643 | ns | tt | 0.1643 | 0.1643 | met |
-| Supply current with enable low, fast corner at 85 C | at most 1 | 0.055344 | uA | ff_hot | 0.055344 | 0.055344 | met on the schematic (stretch) |
-| Open-loop gain fitted from the envelope's growth, core with its bias | at least 2 | 2.4938 |  | ss_cold band=0 | 2.4938 | 3.8075 | met on the schematic |
-| Fall with SW1 over fall with SW1 held open (SW1 at least a third of the decay conductance) | at most 0.6666 | 0.65256 |  | ss_cold band=0 | 0.55807 | 0.65256 | met on the schematic |
-| Tail mirror Vds - Vdsat in the burst | at least 50 | 11.839 | mV | ss_cold band=0 | 11.839 | 452.38 | missed on the schematic |
-| Tank common mode 0.1 ns after tail-on against its burst value | at most 50 | 173.49 | mV | ss_cold band=2 | 81.246 | 173.49 | missed on the schematic |
+| Supply current with enable low, fast corner at 85 C | at most 1 | 0.055325 | uA | ff_hot | 0.055325 | 0.055325 | met on the schematic (stretch) |
+| Open-loop gain fitted from the envelope's growth, core with its bias | at least 2 | 2.5684 |  | ss_cold band=0 | 2.5684 | 3.7567 | met on the schematic |
+| Fall with SW1 over fall with SW1 held open (SW1 at least a third of the decay conductance) | at most 0.6666 | 0.65489 |  | ss_cold band=0 | 0.57092 | 0.65489 | met on the schematic |
+| Tail mirror Vds - Vdsat in the burst | at least 50 | 14.709 | mV | ss_cold band=0 | 14.709 | 454.48 | missed on the schematic |
+| Tank common mode 0.1 ns after tail-on against its burst value | at most 50 | 33.534 | mV | ss_cold band=2 | 0.17661 | 33.534 | met on the schematic |
 | Buffer reference current within 10% of 10 uA | at least 9, at most 11 | 9.2931 | uA | ss_cold | 9.2931 | 10.402 | met on the schematic |
 | Buffer reference at 0 C with low resistors, within 10% of 10 uA | at least 9, at most 11 | 11.89 | uA | ff_hot temp=0 | 11.89 | 11.89 | missed on the schematic |
 | Buffer reference at 85 C with high resistors, within 10% of 10 uA | at least 9, at most 11 | 8.1512 | uA | ss_cold temp=85 | 8.1512 | 8.1512 | missed on the schematic |
-| Model: highest 10 MHz line under -41.3 dBm/MHz | at least 0 | 0.64369 | dB | ff_hot band=0 | 0.64369 | 12.444 | met on the schematic |
-| Transistor burst: highest 10 MHz line under -41.3 dBm/MHz | at least 0 | 0.55215 | dB | ff_hot band=0 | 0.55215 | 11.515 | met on the schematic |
+| Model: highest 10 MHz line under -41.3 dBm/MHz | at least 0 | 0.66374 | dB | ff_hot band=0 | 0.66374 | 12.222 | met on the schematic |
+| Transistor burst: highest 10 MHz line under -41.3 dBm/MHz | at least 0 | 0.56023 | dB | ff_hot band=0 | 0.56023 | 11.365 | met on the schematic |
 
 | Goal | Limit | Value |
 |---|---|---|
-| vpp_spread_b0 (greatest over least peak output) | at most 1.4125 (3 dB) | 2.193 |
-| vpp_spread_b1 (greatest over least peak output) | at most 1.4125 (3 dB) | 1.797 |
-| vpp_spread_b2 (greatest over least peak output) | at most 1.4125 (3 dB) | 1.561 |
+| vpp_spread_b0 (greatest over least peak output) | at most 1.4125 (3 dB) | 2.13 |
+| vpp_spread_b1 (greatest over least peak output) | at most 1.4125 (3 dB) | 1.829 |
+| vpp_spread_b2 (greatest over least peak output) | at most 1.4125 (3 dB) | 1.622 |
 <!-- end of results -->
 
 The core is drawn (layout/core.py, doc/core.png) and `signoff run signoff/core.toml` passes DRC in Magic and KLayout, LVS and its row. signoff/meaflick.toml simulates the extracted core with the other blocks as schematics, runs the model, the controller's Icarus bench and its OpenROAD flow, and plants four faults (two in circuits, one in the layout, one in the logic). The rows still open are listed in `signoff/pending` with their best figures, and CI prints it. The datasheet is doc/datasheet.md, the review table doc/design_review.rst, the design failures doc/failures.md, the crossings doc/crossings.md and the supply sweep doc/supply.md.

@@ -1,6 +1,6 @@
 # Meaflick datasheet
 
-Meaflick is the transmit pulse generator of a wearable medical patch on SKY130. Each 2 ns data pulse becomes one near-triangular RF burst at 3.8, 4.2 or 4.6 GHz in a 100 ohm differential antenna, drawn from the 1.8 V rail that the patch's sensor-hub core also uses. The burst comes from a dual-switch gated LC oscillator on an off-core 2 nH coil, as in "Energy-Efficient Low-Complexity CMOS Pulse Generator for Multiband UWB Impulse Radio" (Sections III and IV). The envelope rises by growth at the open-loop gain A_OL while the gated tail (SW2) runs, and a constant-gm bias holds A_OL over the corners. It falls with SW1's on-resistance across the tank, and a replica-biased PMOS clamp sets its level. No shaping filter follows. A kick capacitor into LP alone gives every burst the same start, so successive bursts are coherent. A small controller in sky130_fd_sc_hd cells sequences enable, band changes and the wake-up wait.
+Meaflick is the transmit pulse generator of a wearable medical patch on SKY130. Each 2 ns data pulse becomes one near-triangular RF burst at 3.8, 4.2 or 4.6 GHz in a 100 ohm differential antenna, drawn from the 1.8 V rail that the patch's sensor-hub core also uses. The burst comes from a dual-switch gated LC oscillator on an off-core 2 nH coil, as in "Energy-Efficient Low-Complexity CMOS Pulse Generator for Multiband UWB Impulse Radio" (Sections III and IV). The envelope rises by growth at the open-loop gain A_OL while the gated tail (SW2) runs, and a constant-gm bias holds A_OL over the corners. It falls with SW1's on-resistance across the tank, and a replica-biased PMOS clamp sets its level. No shaping filter follows. Two kick capacitors, one stepping LP down from a local inverter and one stepping LN up from AB as SW1 opens, give every burst the same differential start without moving the tank's common mode, so successive bursts are coherent. A small controller in sky130_fd_sc_hd cells sequences enable, band changes and the wake-up wait.
 
 Every figure below names the run that made it and whether it comes from the model, the schematic or the extracted layout. In the sign-off run the core is extracted from its drawn layout with capacitance only, and drv, bias and buf are schematics with estimated wire loads of about 5 fF on each internal node. signoff labels every row of that run "schematic", because one of its blocks is.
 
@@ -63,7 +63,7 @@ The controller (rtl/ctrl.sv, on the hub's clock and rail):
 
 A burst starts when DATA rises while READY and EN are high. drv holds READY and EN in a latch that is transparent while DATA is low, so a burst whose DATA rose with both high runs its full width, and DATA that is already high when READY rises never starts one. In a burst, A falls first and opens SW1; a local inverter on AB steps LP down through one kick capacitor while AB itself steps LN up through the other, so the kick is differential and leaves the common mode alone. BB falls 45 to 87 ps ahead of B, after SW1 has opened, and turns on the header that supplies the PMOS pair, so the pair is supplied when the tail draws its first current. B rises 123 to 212 ps after A and closes the tail switch. When DATA falls, BB rises 28 to 36 ps ahead of B, B falls, and A follows 34 to 61 ps later. BUF_EN rises 14 to 35 ps ahead of A and falls 1.87 to 2.55 ns after the burst, so the buffer passes the decay. These times are from the drv_tb bench at tt, ss_cold and ff_hot (`signoff sim signoff/meaflick.toml drv_tb`, schematic).
 
-In the burst the cross-coupled pair grows the kick at A_OL until the level clamp across LP and LN takes the excess drive. The clamp's threshold is ILVL times a poly resistor above cmr, a replica of the burst's common mode, so it follows neither the tail current nor the growth rate. When the tail opens, the header has opened a gate before it, so the pair neither drives the tank nor pulls its common mode, and SW1 (poly through NMOS switches between two MIM-coupled nodes) carries 35 to 44% of the decay conductance. Two PMOS MOS capacitors on LP and LN, inverted while the tail is open, stand in for the pair's gate charge, so the decay rings near the burst's frequency.
+In the burst the cross-coupled pair grows the kick at A_OL until the level clamp across LP and LN takes the excess drive. The clamp's threshold is ILVL times a poly resistor above cmr, a replica of the burst's common mode, so it follows neither the tail current nor the growth rate. When the tail opens, the header has opened a gate before it, so the pair neither drives the tank nor pulls its common mode, and SW1 (poly through NMOS switches between two MIM-coupled nodes) carries 35 to 43% of the decay conductance. Two PMOS MOS capacitors on LP and LN, inverted while the tail is open, stand in for the pair's gate charge, so the decay rings near the burst's frequency.
 
 Between bursts the tail, the header and the buffer are off and SW1 is on. Four small switches tie LP and LN to cmr, so each burst starts from the burst's own common mode.
 
@@ -105,37 +105,37 @@ Minimum, typical (tt) and maximum over the corners and codes that each row cover
 
 | Parameter | Row | Min | Typ | Max | Unit | Limit | Corners | Source |
 |---|---|---|---|---|---|---|---|---|
-| Centre frequency, code 0 | fc_b0 | 3.741 | 3.79 | 3.79 | GHz | at least 3.61, at most 3.99 | tt, ss_cold, ff_hot | extracted core |
-| Centre frequency, code 1 | fc_b1 | 4.088 | 4.188 | 4.196 | GHz | at least 3.99, at most 4.41 | tt, ss_cold, ff_hot | extracted core |
-| Centre frequency, code 2 | fc_b2 | 4.386 | 4.537 | 4.629 | GHz | at least 4.37, at most 4.83 | tt, ss_cold, ff_hot | extracted core |
-| -10 dB bandwidth, code 0 | bw_b0 | 723.6 | 800.7 | 977.9 | MHz | at least 500 | tt, ss_cold, ff_hot | extracted core |
-| -10 dB bandwidth, code 1 | bw_b1 | 742 | 844.9 | 1009 | MHz | at least 500 | tt, ss_cold, ff_hot | extracted core |
-| -10 dB bandwidth, code 2 | bw_b2 | 762.8 | 878.4 | 1034 | MHz | at least 500 | tt, ss_cold, ff_hot | extracted core |
-| Lower -10 dB edge, code 0 | flo_b0 | 3.266 | 3.39 | 3.39 | GHz | at least 3.1 | tt, ss_cold, ff_hot | extracted core |
-| Lower -10 dB edge, code 1 | flo_b1 | 3.692 | 3.765 | 3.765 | GHz | at least 3.1 | tt, ss_cold, ff_hot | extracted core |
-| Lower -10 dB edge, code 2 | flo_b2 | 4.005 | 4.098 | 4.113 | GHz | at least 3.1 | tt, ss_cold, ff_hot | extracted core |
-| Sidelobe suppression, code 0 | sls_b0 | 19.46 | 23.18 | 33.62 | dB | at least 20 | tt, ss_cold, ff_hot | extracted core |
-| Sidelobe suppression, code 1 | sls_b1 | 18.85 | 21.4 | 26.77 | dB | at least 20 | tt, ss_cold, ff_hot | extracted core |
-| Sidelobe suppression, code 2 | sls_b2 | 19.78 | 21.43 | 25.07 | dB | at least 20 | tt, ss_cold, ff_hot | extracted core |
-| Rise-to-fall ratio, 10 to 90%, code 0 | rf_b0 | 0.8815 | 1.236 | 1.415 |  | at least 0.6, at most 1.6 | tt, ss_cold, ff_hot | extracted core |
-| Rise-to-fall ratio, 10 to 90%, code 1 | rf_b1 | 1.06 | 1.227 | 1.332 |  | at least 0.6, at most 1.6 | tt, ss_cold, ff_hot | extracted core |
-| Rise-to-fall ratio, 10 to 90%, code 2 | rf_b2 | 1.128 | 1.347 | 1.465 |  | at least 0.6, at most 1.6 | tt, ss_cold, ff_hot | extracted core |
-| Peak differential output, code 0 | vpp_b0 | 156.6 | 296.2 | 343.3 | mVpp | at least 150 | tt, ss_cold, ff_hot | extracted core |
-| Peak differential output, code 1 | vpp_b1 | 186.7 | 295.6 | 335.4 | mVpp | at least 150 | tt, ss_cold, ff_hot | extracted core |
-| Peak differential output, code 2 | vpp_b2 | 208.2 | 287.3 | 324.9 | mVpp | at least 150 | tt, ss_cold, ff_hot | extracted core |
-| Centre-frequency spread under 100 mVpp ripple | ripple_fc | 0.1757 | not run | 0.5565 | % | at most 1 | ss_cold, ff_hot | extracted core |
-| Peak spread under 100 mVpp ripple | ripple_vpp | 0.32 | not run | 3.742 | dB | at most 1 | ss_cold, ff_hot | extracted core |
-| Energy per pulse at 10 MHz | energy | 51.41 | 53.02 | 54.78 | pJ | at most 65 | tt | extracted core |
+| Centre frequency, code 0 | fc_b0 | 3.751 | 3.802 | 3.802 | GHz | at least 3.61, at most 3.99 | tt, ss_cold, ff_hot | extracted core |
+| Centre frequency, code 1 | fc_b1 | 4.101 | 4.205 | 4.206 | GHz | at least 3.99, at most 4.41 | tt, ss_cold, ff_hot | extracted core |
+| Centre frequency, code 2 | fc_b2 | 4.401 | 4.562 | 4.656 | GHz | at least 4.37, at most 4.83 | tt, ss_cold, ff_hot | extracted core |
+| -10 dB bandwidth, code 0 | bw_b0 | 724.7 | 790.5 | 980.6 | MHz | at least 500 | tt, ss_cold, ff_hot | extracted core |
+| -10 dB bandwidth, code 1 | bw_b1 | 737.1 | 834.7 | 1033 | MHz | at least 500 | tt, ss_cold, ff_hot | extracted core |
+| -10 dB bandwidth, code 2 | bw_b2 | 755.5 | 872 | 1090 | MHz | at least 500 | tt, ss_cold, ff_hot | extracted core |
+| Lower -10 dB edge, code 0 | flo_b0 | 3.282 | 3.406 | 3.406 | GHz | at least 3.1 | tt, ss_cold, ff_hot | extracted core |
+| Lower -10 dB edge, code 1 | flo_b1 | 3.69 | 3.788 | 3.788 | GHz | at least 3.1 | tt, ss_cold, ff_hot | extracted core |
+| Lower -10 dB edge, code 2 | flo_b2 | 4.023 | 4.126 | 4.126 | GHz | at least 3.1 | tt, ss_cold, ff_hot | extracted core |
+| Sidelobe suppression, code 0 | sls_b0 | 19.51 | 23.23 | 33.31 | dB | at least 20 | tt, ss_cold, ff_hot | extracted core |
+| Sidelobe suppression, code 1 | sls_b1 | 18.81 | 21.45 | 30.98 | dB | at least 20 | tt, ss_cold, ff_hot | extracted core |
+| Sidelobe suppression, code 2 | sls_b2 | 19.88 | 21.57 | 29.42 | dB | at least 20 | tt, ss_cold, ff_hot | extracted core |
+| Rise-to-fall ratio, 10 to 90%, code 0 | rf_b0 | 0.8697 | 1.102 | 1.313 |  | at least 0.6, at most 1.6 | tt, ss_cold, ff_hot | extracted core |
+| Rise-to-fall ratio, 10 to 90%, code 1 | rf_b1 | 1.054 | 1.216 | 1.3 |  | at least 0.6, at most 1.6 | tt, ss_cold, ff_hot | extracted core |
+| Rise-to-fall ratio, 10 to 90%, code 2 | rf_b2 | 1.152 | 1.341 | 1.341 |  | at least 0.6, at most 1.6 | tt, ss_cold, ff_hot | extracted core |
+| Peak differential output, code 0 | vpp_b0 | 161.3 | 297.6 | 343.7 | mVpp | at least 150 | tt, ss_cold, ff_hot | extracted core |
+| Peak differential output, code 1 | vpp_b1 | 183.7 | 296.4 | 336 | mVpp | at least 150 | tt, ss_cold, ff_hot | extracted core |
+| Peak differential output, code 2 | vpp_b2 | 201 | 289.1 | 326.1 | mVpp | at least 150 | tt, ss_cold, ff_hot | extracted core |
+| Centre-frequency spread under 100 mVpp ripple | ripple_fc | 0.171 | not run | 0.7094 | % | at most 1 | ss_cold, ff_hot | extracted core |
+| Peak spread under 100 mVpp ripple | ripple_vpp | 0.3177 | not run | 4.093 | dB | at most 1 | ss_cold, ff_hot | extracted core |
+| Energy per pulse at 10 MHz | energy | 51.68 | 53.33 | 55.12 | pJ | at most 65 | tt | extracted core |
 | Bias settling to 1% after EN or power-up | startup | 0.8785 | 0.8785 | 0.9755 | us | at most 1 | tt, ss_cold, ff_hot | schematic (bias) |
-| Supply current with EN low | sleep | 0.05534 | not run | 0.05534 | uA | at most 1 (stretch) | ff_hot | extracted core |
+| Supply current with EN low | sleep | 0.05532 | not run | 0.05532 | uA | at most 1 (stretch) | ff_hot | extracted core |
 | Buffer reference IBUF | ibuf | 9.293 | 9.998 | 10.4 | uA | at least 9, at most 11 | tt, ss_cold, ff_hot | schematic (bias) |
-| Open-loop gain A_OL | a_ol | 2.494 | 3.101 | 3.808 |  | at least 2 | tt, ss_cold, ff_hot | extracted core |
-| Fall with SW1 over fall with SW1 open | sw1_share | 0.5581 | 0.5831 | 0.6526 |  | at most 0.6666 | tt, ss_cold, ff_hot | extracted core |
-| Tail mirror Vds - Vdsat in the burst | tail_margin | 11.84 | 289 | 452.4 | mV | at least 50 | tt, ss_cold, ff_hot | extracted core |
-| Tank common mode error at tail-on | cm_settle | 81.25 | 113.6 | 173.5 | mV | at most 50 | tt, ss_cold, ff_hot | extracted core |
-| Model -10 dB bandwidth error | model_bw | 0.2385 | 0.3979 | 3.638 | % | at most 10 | tt, ss_cold, ff_hot | model against extracted core |
-| 10 MHz train line margin to -41.3 dBm/MHz | psd_mask | 0.6437 | 3.8 | 12.44 | dB | at least 0 | tt, ss_cold, ff_hot | model |
-| 10 MHz train line margin to -41.3 dBm/MHz | psd_mask_tran | 0.5522 | 3.637 | 11.51 | dB | at least 0 | tt, ss_cold, ff_hot | extracted core |
+| Open-loop gain A_OL | a_ol | 2.568 | 3.092 | 3.757 |  | at least 2 | tt, ss_cold, ff_hot | extracted core |
+| Fall with SW1 over fall with SW1 open | sw1_share | 0.5709 | 0.5967 | 0.6549 |  | at most 0.6666 | tt, ss_cold, ff_hot | extracted core |
+| Tail mirror Vds - Vdsat in the burst | tail_margin | 14.71 | 288.1 | 454.5 | mV | at least 50 | tt, ss_cold, ff_hot | extracted core |
+| Tank common mode error at tail-on | cm_settle | 0.1766 | 17.78 | 33.53 | mV | at most 50 | tt, ss_cold, ff_hot | extracted core |
+| Model -10 dB bandwidth error | model_bw | 0.04289 | 0.3892 | 3.558 | % | at most 10 | tt, ss_cold, ff_hot | model against extracted core |
+| 10 MHz train line margin to -41.3 dBm/MHz | psd_mask | 0.6637 | 3.638 | 12.22 | dB | at least 0 | tt, ss_cold, ff_hot | model |
+| 10 MHz train line margin to -41.3 dBm/MHz | psd_mask_tran | 0.5602 | 3.474 | 11.36 | dB | at least 0 | tt, ss_cold, ff_hot | extracted core |
 | Controller slack, slow corner, 5% derate | flow_slow | 0.6456 | 0.6456 | 0.6456 | ns | at least 0 | tt | routed layout |
 | Controller slack, fast corner, 5% derate | flow_fast | 0.1643 | 0.1643 | 0.1643 | ns | at least 0 | tt | routed layout |
 <!-- end of characteristics -->
@@ -173,15 +173,15 @@ The model (model/) builds each burst from the start-up and decay equations of "E
 
 | Corner | Code | A_OL | R_T (ohm) | R_D (ohm) | C (pF) | Kick (mV) | Level (mV) | bw model (MHz) | bw transistors (MHz) | bw error (%) | Line margin, model (dB) | Line margin, transistors (dB) | Pushing (MHz/V) | Peak (dB/V) | Jitter estimate (fs) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 3.08 | 362 | 204 | 0.879 | 30.5 | 798 | 805 | 801 | 0.535 | 3.21 | 3.06 | -76.1 | 4.89 | 95.9 |
-| tt | 1 | 3.17 | 449 | 238 | 0.722 | 27.5 | 734 | 843 | 845 | 0.239 | 3.7 | 3.57 | -73.3 | 4.94 | 107 |
-| tt | 2 | 3.24 | 551 | 279 | 0.614 | 23.9 | 663 | 882 | 878 | 0.42 | 4.49 | 4.28 | -52.1 | 3.91 | 125 |
-| ss_cold | 0 | 2.58 | 347 | 213 | 0.949 | 9.3 | 413 | 984 | 978 | 0.661 | 12.4 | 11.5 | 37.1 | 30.1 | 308 |
-| ss_cold | 1 | 2.81 | 466 | 267 | 0.754 | 10.2 | 438 | 1015 | 1009 | 0.658 | 10.9 | 10.1 | -13.8 | 20.7 | 282 |
-| ss_cold | 2 | 2.92 | 610 | 330 | 0.622 | 12.9 | 475 | 1028 | 1034 | 0.492 | 10 | 9.22 | -149 | 13.1 | 224 |
-| ff_hot | 0 | 3.83 | 363 | 199 | 0.904 | 43 | 977 | 741 | 724 | 2.37 | 0.644 | 0.552 | -108 | 3.94 | 73.5 |
-| ff_hot | 1 | 3.75 | 427 | 224 | 0.758 | 42.6 | 882 | 762 | 742 | 2.73 | 1.09 | 0.94 | -92.9 | 3.43 | 74 |
-| ff_hot | 2 | 3.54 | 481 | 249 | 0.656 | 38.6 | 783 | 791 | 763 | 3.64 | 1.85 | 1.59 | -74 | 3.36 | 81.3 |
+| tt | 0 | 3.08 | 363 | 205 | 0.873 | 32.3 | 809 | 798 | 791 | 0.931 | 3.05 | 2.88 | -68.7 | 4.72 | 90.4 |
+| tt | 1 | 3.15 | 451 | 241 | 0.716 | 28.6 | 745 | 836 | 835 | 0.194 | 3.57 | 3.4 | -75.5 | 4.77 | 103 |
+| tt | 2 | 3.21 | 555 | 284 | 0.607 | 25.2 | 675 | 872 | 872 | 0.0429 | 4.3 | 4.13 | -58.4 | 3.77 | 118 |
+| ss_cold | 0 | 2.59 | 349 | 213 | 0.94 | 9.37 | 427 | 982 | 981 | 0.192 | 12.2 | 11.4 | 39.9 | 29.7 | 305 |
+| ss_cold | 1 | 2.86 | 470 | 268 | 0.751 | 8.25 | 438 | 1044 | 1033 | 1.08 | 11.4 | 10.7 | 65.1 | 23.2 | 348 |
+| ss_cold | 2 | 3.02 | 621 | 332 | 0.62 | 7.84 | 475 | 1107 | 1090 | 1.56 | 11.4 | 10.5 | -107 | 17.5 | 371 |
+| ff_hot | 0 | 3.8 | 363 | 199 | 0.899 | 41.7 | 982 | 743 | 725 | 2.52 | 0.664 | 0.56 | -111 | 4.09 | 75.7 |
+| ff_hot | 1 | 3.7 | 427 | 226 | 0.754 | 44.1 | 889 | 760 | 737 | 3.07 | 1.05 | 0.865 | -89.1 | 3.43 | 71.4 |
+| ff_hot | 2 | 3.49 | 483 | 253 | 0.652 | 42.9 | 793 | 782 | 756 | 3.56 | 1.71 | 1.46 | -68.6 | 3.34 | 73.1 |
 <!-- end of model -->
 
 The jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. A burst's start phase is set by the kick's initial swing against the tank's noise, so the phase error is about v_noise / V_kick and the jitter is that over 2 pi fc. v_noise is the differential noise of the idle core (SW1 on, tail off) from a .noise run over 0.96 to 10.6 GHz, 66 to 87 uV. The kit's poly resistors make noise in this installation (a lone res_high_po across 1 pF gives 64.34 uV against 64.36 uV for kT/C, checked in every model run), so no 4kT/R is added by hand. The estimate is largest at ss_cold, where the kick is smallest. Pushing is taken from a burst after a 0.1 V supply step in the block run and differs by about 1.3 MHz from a fresh run at the higher supply, so it is good to about 15 MHz/V. doc/supply.md gives the pulse bench over five supplies at tt (-53 to -99 MHz/V).
@@ -212,67 +212,67 @@ From `signoff run signoff/meaflick.toml` (signoff 1.6c, verdict OPEN), simulated
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Center frequency, band 0 (3.8 GHz +-5%) | at least 3.61, at most 3.99 | 3.7407 | GHz | ff_hot band=0 | 3.7407 | 3.7901 | met on the schematic |
-| Center frequency, band 1 (4.2 GHz +-5%) | at least 3.99, at most 4.41 | 4.0878 | GHz | ff_hot band=1 | 4.0878 | 4.1965 | met on the schematic |
-| Center frequency, band 2 (4.6 GHz +-5%) | at least 4.37, at most 4.83 | 4.3863 | GHz | ff_hot band=2 | 4.3863 | 4.6293 | met on the schematic |
-| -10 dB bandwidth, band 0 | at least 500 | 723.64 | MHz | ff_hot band=0 | 723.64 | 977.89 | met on the schematic |
-| -10 dB bandwidth, band 1 | at least 500 | 741.95 | MHz | ff_hot band=1 | 741.95 | 1008.8 | met on the schematic |
-| -10 dB bandwidth, band 2 | at least 500 | 762.77 | MHz | ff_hot band=2 | 762.77 | 1033.6 | met on the schematic |
-| Lower -10 dB edge, band 0 | at least 3.1 | 3.2659 | GHz | ss_cold band=0 | 3.2659 | 3.3898 | met on the schematic |
-| Lower -10 dB edge, band 1 | at least 3.1 | 3.6921 | GHz | ss_cold band=1 | 3.6921 | 3.7655 | met on the schematic |
-| Lower -10 dB edge, band 2 | at least 3.1 | 4.0049 | GHz | ff_hot band=2 | 4.0049 | 4.1126 | met on the schematic |
-| Sidelobe suppression, band 0 | at least 20 | 19.46 | dB | ff_hot band=0 | 19.46 | 33.624 | missed on the schematic |
-| Sidelobe suppression, band 1 | at least 20 | 18.854 | dB | ff_hot band=1 | 18.854 | 26.773 | missed on the schematic |
-| Sidelobe suppression, band 2 | at least 20 | 19.781 | dB | ff_hot band=2 | 19.781 | 25.074 | missed on the schematic |
-| Sidelobe suppression of 25 dB, band 0 | at least 25 | 19.46 | dB | ff_hot band=0 | 19.46 | 33.624 | missed on the schematic (stretch) |
-| Sidelobe suppression of 25 dB, band 1 | at least 25 | 18.854 | dB | ff_hot band=1 | 18.854 | 26.773 | missed on the schematic (stretch) |
-| Sidelobe suppression of 25 dB, band 2 | at least 25 | 19.781 | dB | ff_hot band=2 | 19.781 | 25.074 | missed on the schematic (stretch) |
-| Envelope rise-to-fall ratio (10-90%), band 0 | at least 0.6, at most 1.6 | 1.415 |  | ss_cold band=0 | 0.88148 | 1.415 | met on the schematic |
-| Envelope rise-to-fall ratio (10-90%), band 1 | at least 0.6, at most 1.6 | 1.3316 |  | ss_cold band=1 | 1.0604 | 1.3316 | met on the schematic |
-| Envelope rise-to-fall ratio (10-90%), band 2 | at least 0.6, at most 1.6 | 1.4647 |  | ss_cold band=2 | 1.1284 | 1.4647 | met on the schematic |
-| Peak differential output at the antenna, band 0 | at least 150 | 156.55 | mV | ss_cold band=0 | 156.55 | 343.32 | met on the schematic |
-| Peak differential output at the antenna, band 1 | at least 150 | 186.65 | mV | ss_cold band=1 | 186.65 | 335.41 | met on the schematic |
-| Peak differential output at the antenna, band 2 | at least 150 | 208.16 | mV | ss_cold band=2 | 208.16 | 324.9 | met on the schematic |
-| Greatest peak differential output over corners, band 0 | at most 3960 | 343.32 | mV | ff_hot band=0 | 156.55 | 343.32 | met on the schematic |
-| Greatest peak differential output over corners, band 1 | at most 3960 | 335.41 | mV | ff_hot band=1 | 186.65 | 335.41 | met on the schematic |
-| Greatest peak differential output over corners, band 2 | at most 3960 | 324.9 | mV | ff_hot band=2 | 208.16 | 324.9 | met on the schematic |
-| Center frequency under mismatch, band 0 | at least 3.61, at most 3.99 | 3.7833 | GHz | tt band=0 sample 6 | 3.7833 | 3.7979 | met on the schematic |
-| Center frequency under mismatch, band 1 | at least 3.99, at most 4.41 | 4.1794 | GHz | tt band=1 sample 6 | 4.1794 | 4.1992 | met on the schematic |
-| Center frequency under mismatch, band 2 | at least 4.37, at most 4.83 | 4.5282 | GHz | tt band=2 sample 8 | 4.5282 | 4.5504 | met on the schematic |
-| -10 dB bandwidth under mismatch, band 0 | at least 500 | 789.37 | MHz | tt band=0 sample 6 | 789.37 | 822.8 | met on the schematic |
-| -10 dB bandwidth under mismatch, band 1 | at least 500 | 829.56 | MHz | tt band=1 sample 6 | 829.56 | 867.47 | met on the schematic |
-| -10 dB bandwidth under mismatch, band 2 | at least 500 | 862.49 | MHz | tt band=2 sample 6 | 862.49 | 900.49 | met on the schematic |
-| Lower -10 dB edge under mismatch, band 0 | at least 3.1 | 3.3829 | GHz | tt band=0 sample 8 | 3.3829 | 3.3951 | met on the schematic |
-| Lower -10 dB edge under mismatch, band 1 | at least 3.1 | 3.7513 | GHz | tt band=1 sample 8 | 3.7513 | 3.7712 | met on the schematic |
-| Lower -10 dB edge under mismatch, band 2 | at least 3.1 | 4.079 | GHz | tt band=2 sample 8 | 4.079 | 4.1062 | met on the schematic |
-| Center-frequency spread over ten pulses under supply ripple | at most 1 | 0.55648 | % | ss_cold band=2 | 0.17571 | 0.55648 | met on the schematic |
-| Peak-output spread over ten pulses under supply ripple | at most 1 | 3.7417 | dB | ss_cold band=0 | 0.31995 | 3.7417 | missed on the schematic |
-| Energy per pulse at 10 MHz PRF, bias and buffer included | at most 65 | 54.782 | pJ | tt band=0 | 51.409 | 54.782 | met on the schematic |
+| Center frequency, band 0 (3.8 GHz +-5%) | at least 3.61, at most 3.99 | 3.7515 | GHz | ff_hot band=0 | 3.7515 | 3.8016 | met on the schematic |
+| Center frequency, band 1 (4.2 GHz +-5%) | at least 3.99, at most 4.41 | 4.1011 | GHz | ff_hot band=1 | 4.1011 | 4.2063 | met on the schematic |
+| Center frequency, band 2 (4.6 GHz +-5%) | at least 4.37, at most 4.83 | 4.4007 | GHz | ff_hot band=2 | 4.4007 | 4.6562 | met on the schematic |
+| -10 dB bandwidth, band 0 | at least 500 | 724.65 | MHz | ff_hot band=0 | 724.65 | 980.56 | met on the schematic |
+| -10 dB bandwidth, band 1 | at least 500 | 737.13 | MHz | ff_hot band=1 | 737.13 | 1033 | met on the schematic |
+| -10 dB bandwidth, band 2 | at least 500 | 755.52 | MHz | ff_hot band=2 | 755.52 | 1090.4 | met on the schematic |
+| Lower -10 dB edge, band 0 | at least 3.1 | 3.2823 | GHz | ss_cold band=0 | 3.2823 | 3.4063 | met on the schematic |
+| Lower -10 dB edge, band 1 | at least 3.1 | 3.6898 | GHz | ss_cold band=1 | 3.6898 | 3.7877 | met on the schematic |
+| Lower -10 dB edge, band 2 | at least 3.1 | 4.0229 | GHz | ff_hot band=2 | 4.0229 | 4.1259 | met on the schematic |
+| Sidelobe suppression, band 0 | at least 20 | 19.512 | dB | ff_hot band=0 | 19.512 | 33.314 | missed on the schematic |
+| Sidelobe suppression, band 1 | at least 20 | 18.806 | dB | ff_hot band=1 | 18.806 | 30.978 | missed on the schematic |
+| Sidelobe suppression, band 2 | at least 20 | 19.881 | dB | ff_hot band=2 | 19.881 | 29.415 | missed on the schematic |
+| Sidelobe suppression of 25 dB, band 0 | at least 25 | 19.512 | dB | ff_hot band=0 | 19.512 | 33.314 | missed on the schematic (stretch) |
+| Sidelobe suppression of 25 dB, band 1 | at least 25 | 18.806 | dB | ff_hot band=1 | 18.806 | 30.978 | missed on the schematic (stretch) |
+| Sidelobe suppression of 25 dB, band 2 | at least 25 | 19.881 | dB | ff_hot band=2 | 19.881 | 29.415 | missed on the schematic (stretch) |
+| Envelope rise-to-fall ratio (10-90%), band 0 | at least 0.6, at most 1.6 | 0.8697 |  | ff_hot band=0 | 0.8697 | 1.3127 | met on the schematic |
+| Envelope rise-to-fall ratio (10-90%), band 1 | at least 0.6, at most 1.6 | 1.2999 |  | ss_cold band=1 | 1.054 | 1.2999 | met on the schematic |
+| Envelope rise-to-fall ratio (10-90%), band 2 | at least 0.6, at most 1.6 | 1.3413 |  | tt band=2 | 1.1521 | 1.3413 | met on the schematic |
+| Peak differential output at the antenna, band 0 | at least 150 | 161.34 | mV | ss_cold band=0 | 161.34 | 343.74 | met on the schematic |
+| Peak differential output at the antenna, band 1 | at least 150 | 183.71 | mV | ss_cold band=1 | 183.71 | 336.03 | met on the schematic |
+| Peak differential output at the antenna, band 2 | at least 150 | 201 | mV | ss_cold band=2 | 201 | 326.11 | met on the schematic |
+| Greatest peak differential output over corners, band 0 | at most 3960 | 343.74 | mV | ff_hot band=0 | 161.34 | 343.74 | met on the schematic |
+| Greatest peak differential output over corners, band 1 | at most 3960 | 336.03 | mV | ff_hot band=1 | 183.71 | 336.03 | met on the schematic |
+| Greatest peak differential output over corners, band 2 | at most 3960 | 326.11 | mV | ff_hot band=2 | 201 | 326.11 | met on the schematic |
+| Center frequency under mismatch, band 0 | at least 3.61, at most 3.99 | 3.7937 | GHz | tt band=0 sample 10 | 3.7937 | 3.8039 | met on the schematic |
+| Center frequency under mismatch, band 1 | at least 3.99, at most 4.41 | 4.2083 | GHz | tt band=1 sample 1 | 4.1936 | 4.2083 | met on the schematic |
+| Center frequency under mismatch, band 2 | at least 4.37, at most 4.83 | 4.5516 | GHz | tt band=2 sample 10 | 4.5516 | 4.5673 | met on the schematic |
+| -10 dB bandwidth under mismatch, band 0 | at least 500 | 770.55 | MHz | tt band=0 sample 10 | 770.55 | 799.08 | met on the schematic |
+| -10 dB bandwidth under mismatch, band 1 | at least 500 | 810.44 | MHz | tt band=1 sample 10 | 810.44 | 846.14 | met on the schematic |
+| -10 dB bandwidth under mismatch, band 2 | at least 500 | 847.5 | MHz | tt band=2 sample 10 | 847.5 | 885.73 | met on the schematic |
+| Lower -10 dB edge under mismatch, band 0 | at least 3.1 | 3.4033 | GHz | tt band=0 sample 3 | 3.4033 | 3.4102 | met on the schematic |
+| Lower -10 dB edge under mismatch, band 1 | at least 3.1 | 3.7814 | GHz | tt band=1 sample 3 | 3.7814 | 3.7945 | met on the schematic |
+| Lower -10 dB edge under mismatch, band 2 | at least 3.1 | 4.1172 | GHz | tt band=2 sample 3 | 4.1172 | 4.1352 | met on the schematic |
+| Center-frequency spread over ten pulses under supply ripple | at most 1 | 0.70942 | % | ss_cold band=1 | 0.17097 | 0.70942 | met on the schematic |
+| Peak-output spread over ten pulses under supply ripple | at most 1 | 4.0934 | dB | ss_cold band=0 | 0.31767 | 4.0934 | missed on the schematic |
+| Energy per pulse at 10 MHz PRF, bias and buffer included | at most 65 | 55.12 | pJ | tt band=0 | 51.682 | 55.12 | met on the schematic |
 | OOK train at 10 MHz: slots in error | at most 0 | 0 |  | tt band=0 | 0 | 0 | met on the schematic |
 | Whole IP with its logic, long sequence: slots in error | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Bias reference settled to 1% after enable and after power-up | at most 1 | 0.9755 | us | ss_cold | 0.8785 | 0.9755 | met on the schematic |
-| Model -10 dB bandwidth against the transistors | at most 10 | 3.6376 | % | ff_hot band=2 | 0.23854 | 3.6376 | met on the schematic |
+| Model -10 dB bandwidth against the transistors | at most 10 | 3.5576 | % | ff_hot band=2 | 0.042888 | 3.5576 | met on the schematic |
 | Controller self-checking bench: failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Controller reset test: unknown outputs after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Controller place and route: routing violations | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Controller worst setup or hold slack, slow corner, 5% derate | at least 0 | 0.6456 | ns | tt | 0.6456 | 0.6456 | met |
 | Controller worst setup or hold slack, fast corner, 5% derate | at least 0 | 0.1643 | ns | tt | 0.1643 | 0.1643 | met |
-| Supply current with enable low, fast corner at 85 C | at most 1 | 0.055344 | uA | ff_hot | 0.055344 | 0.055344 | met on the schematic (stretch) |
-| Open-loop gain fitted from the envelope's growth, core with its bias | at least 2 | 2.4938 |  | ss_cold band=0 | 2.4938 | 3.8075 | met on the schematic |
-| Fall with SW1 over fall with SW1 held open (SW1 at least a third of the decay conductance) | at most 0.6666 | 0.65256 |  | ss_cold band=0 | 0.55807 | 0.65256 | met on the schematic |
-| Tail mirror Vds - Vdsat in the burst | at least 50 | 11.839 | mV | ss_cold band=0 | 11.839 | 452.38 | missed on the schematic |
-| Tank common mode 0.1 ns after tail-on against its burst value | at most 50 | 173.49 | mV | ss_cold band=2 | 81.246 | 173.49 | missed on the schematic |
+| Supply current with enable low, fast corner at 85 C | at most 1 | 0.055325 | uA | ff_hot | 0.055325 | 0.055325 | met on the schematic (stretch) |
+| Open-loop gain fitted from the envelope's growth, core with its bias | at least 2 | 2.5684 |  | ss_cold band=0 | 2.5684 | 3.7567 | met on the schematic |
+| Fall with SW1 over fall with SW1 held open (SW1 at least a third of the decay conductance) | at most 0.6666 | 0.65489 |  | ss_cold band=0 | 0.57092 | 0.65489 | met on the schematic |
+| Tail mirror Vds - Vdsat in the burst | at least 50 | 14.709 | mV | ss_cold band=0 | 14.709 | 454.48 | missed on the schematic |
+| Tank common mode 0.1 ns after tail-on against its burst value | at most 50 | 33.534 | mV | ss_cold band=2 | 0.17661 | 33.534 | met on the schematic |
 | Buffer reference current within 10% of 10 uA | at least 9, at most 11 | 9.2931 | uA | ss_cold | 9.2931 | 10.402 | met on the schematic |
 | Buffer reference at 0 C with low resistors, within 10% of 10 uA | at least 9, at most 11 | 11.89 | uA | ff_hot temp=0 | 11.89 | 11.89 | missed on the schematic |
 | Buffer reference at 85 C with high resistors, within 10% of 10 uA | at least 9, at most 11 | 8.1512 | uA | ss_cold temp=85 | 8.1512 | 8.1512 | missed on the schematic |
-| Model: highest 10 MHz line under -41.3 dBm/MHz | at least 0 | 0.64369 | dB | ff_hot band=0 | 0.64369 | 12.444 | met on the schematic |
-| Transistor burst: highest 10 MHz line under -41.3 dBm/MHz | at least 0 | 0.55215 | dB | ff_hot band=0 | 0.55215 | 11.515 | met on the schematic |
+| Model: highest 10 MHz line under -41.3 dBm/MHz | at least 0 | 0.66374 | dB | ff_hot band=0 | 0.66374 | 12.222 | met on the schematic |
+| Transistor burst: highest 10 MHz line under -41.3 dBm/MHz | at least 0 | 0.56023 | dB | ff_hot band=0 | 0.56023 | 11.365 | met on the schematic |
 
 | Goal | Limit | Value |
 |---|---|---|
-| vpp_spread_b0 (greatest over least peak output) | at most 1.4125 (3 dB) | 2.193 |
-| vpp_spread_b1 (greatest over least peak output) | at most 1.4125 (3 dB) | 1.797 |
-| vpp_spread_b2 (greatest over least peak output) | at most 1.4125 (3 dB) | 1.561 |
+| vpp_spread_b0 (greatest over least peak output) | at most 1.4125 (3 dB) | 2.13 |
+| vpp_spread_b1 (greatest over least peak output) | at most 1.4125 (3 dB) | 1.829 |
+| vpp_spread_b2 (greatest over least peak output) | at most 1.4125 (3 dB) | 1.622 |
 <!-- end of results -->
 
 <!-- technique: written by doc/results.py -->
@@ -280,23 +280,23 @@ The extracted core's centre frequencies at each corner, with the least margin to
 
 | Centre frequency | Limits (GHz) | tt (GHz) | ss_cold (GHz) | ff_hot (GHz) | Least margin |
 |---|---|---|---|---|---|
-| code 0 | 3.61 to 3.99 | 3.790 | 3.755 | 3.741 | 3.4% of 3.8 GHz |
-| code 1 | 3.99 to 4.41 | 4.188 | 4.196 | 4.088 | 2.3% of 4.2 GHz |
-| code 2 | 4.37 to 4.83 | 4.537 | 4.629 | 4.386 | 0.4% of 4.6 GHz |
+| code 0 | 3.61 to 3.99 | 3.802 | 3.773 | 3.751 | 3.7% of 3.8 GHz |
+| code 1 | 3.99 to 4.41 | 4.205 | 4.206 | 4.101 | 2.6% of 4.2 GHz |
+| code 2 | 4.37 to 4.83 | 4.562 | 4.656 | 4.401 | 0.7% of 4.6 GHz |
 
 The technique at each corner, from core_tb (the core with its bias and drivers) and the pulse bench in the same run. A_OL is fitted from the envelope's growth, the fall ratio is the 90 to 10% fall with SW1 over the fall with SW1 held open, and the tail margin is the mirror's Vds - Vdsat in the burst.
 
 | Corner | Code | A_OL | Rise (ns) | Fall (ns) | Fall, SW1 open (ns) | Fall ratio | Tail margin (mV) | Tank (mVpp) | Output (mVpp) | env_gate | cm_err (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 3.02 | 1.08 | 0.743 | 1.22 | 0.611 | 222 | 1642 | 296 | 0.995 | 84.6 |
-| tt | 1 | 3.14 | 0.997 | 0.697 | 1.2 | 0.58 | 296 | 1499 | 296 | 0.989 | 117 |
-| tt | 2 | 3.14 | 1.01 | 0.664 | 1.19 | 0.558 | 349 | 1378 | 287 | 0.997 | 139 |
-| ss_cold | 0 | 2.49 | 1.23 | 0.865 | 1.33 | 0.653 | 11.8 | 731 | 157 | 0.975 | 135 |
-| ss_cold | 1 | 2.52 | 1.26 | 0.831 | 1.33 | 0.624 | 76.7 | 824 | 187 | 0.929 | 156 |
-| ss_cold | 2 | 2.54 | 1.29 | 0.808 | 1.35 | 0.6 | 126 | 990 | 208 | 0.955 | 173 |
-| ff_hot | 0 | 3.7 | 0.908 | 0.755 | 1.25 | 0.605 | 333 | 1956 | 343 | 0.955 | 81.2 |
-| ff_hot | 1 | 3.81 | 0.839 | 0.704 | 1.23 | 0.571 | 418 | 1765 | 335 | 0.997 | 92.5 |
-| ff_hot | 2 | 3.71 | 0.9 | 0.672 | 1.16 | 0.58 | 452 | 1596 | 325 | 0.981 | 98.9 |
+| tt | 0 | 3.08 | 1.09 | 0.754 | 1.21 | 0.624 | 231 | 1656 | 298 | 0.992 | 20.4 |
+| tt | 1 | 3.11 | 1 | 0.707 | 1.19 | 0.595 | 296 | 1520 | 296 | 0.987 | 4.8 |
+| tt | 2 | 3.09 | 1.01 | 0.672 | 1.18 | 0.571 | 337 | 1396 | 289 | 0.995 | 28.1 |
+| ss_cold | 0 | 2.57 | 1.17 | 0.869 | 1.33 | 0.655 | 14.7 | 760 | 161 | 0.974 | 12.1 |
+| ss_cold | 1 | 2.59 | 1.16 | 0.834 | 1.34 | 0.625 | 73.1 | 801 | 184 | 0.913 | 13.2 |
+| ss_cold | 2 | 2.62 | 1.13 | 0.814 | 1.36 | 0.6 | 105 | 925 | 201 | 0.938 | 33.5 |
+| ff_hot | 0 | 3.71 | 0.826 | 0.774 | 1.24 | 0.623 | 333 | 1964 | 344 | 0.956 | 25.7 |
+| ff_hot | 1 | 3.76 | 0.852 | 0.711 | 1.22 | 0.581 | 427 | 1777 | 336 | 0.996 | 9.81 |
+| ff_hot | 2 | 3.59 | 0.92 | 0.675 | 1.15 | 0.587 | 454 | 1614 | 326 | 0.978 | 0.177 |
 
 Crossings (doc/crossings.md, `make crossings`, outside CI): 4 of 8 rows fail at one crossing or more: ibuf, startup, core_fall_ratio, core_tail_margin.
 <!-- end of technique -->
