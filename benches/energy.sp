@@ -17,6 +17,7 @@ vband1 band1_in 0 {band1_level}
 vband0 band0_in 0 {band0_level}
 
 * the blocks as cells/meaflick.spice wires them, each through its own ammeter
+* (tests/test_energy_bench.py holds the two alike)
 vm_drv vdd vdd_drv 0
 vm_bias vdd vdd_bias 0
 vm_core vdd vdd_core 0

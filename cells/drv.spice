@@ -70,7 +70,7 @@ XMAN5 AB ab_n VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58
 XMAP5 AB ab_n VDD VDD sky130_fd_pr__pfet_01v8_hvt w=34 l=0.15 ad=9.86 as=9.86 pd=68.58 ps=68.58 $ 100 fF, rise 69 ps at tt
 XMAN6 a_dly a_n VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ low threshold, early trip; 2.5 times for a_off and a_off2
 XMAP6 a_dly a_n VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ low threshold, early trip; 2.5 times for a_off and a_off2
-XMAN8 a_off2 a_dly VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of a_off for the header nand
+XMAN8 a_off2 a_dly VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of a_off for the header nand, as XMAN7; its rise is XMAP8's
 XMAP8 a_off2 a_dly VDD VDD sky130_fd_pr__pfet_01v8_hvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 70 fF of header nand, rises with a_off
 XMAN7 a_off a_dly VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sets t_a_b, 149 ps at tt in drv_tb
 XMAP7 a_off a_dly VDD VDD sky130_fd_pr__pfet_01v8_hvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ sets t_a_b, 149 ps at tt in drv_tb

@@ -56,14 +56,16 @@ XGB6 a_s1 a_s1n VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 p
 
 * kick, a falling step on lp from the local inverter and a rising step on ln from AB itself,
 * both when SW1 opens, so the kick is differential and leaves the common mode alone
-* The local inverter gives a 30 ps falling edge, AB rises in about 70 ps; together about 40 mV
-* across the tank, 0.04 of the level, so the envelope meets its limit late at ff_hot. The weak
+* The local inverter gives a 30 ps falling edge, AB rises in about 70 ps. The model bench fits an
+* initial tank swing of 25 to 32 mV at tt, 8 to 9 mV at ss_cold and 42 to 44 mV at ff_hot from it
+* (sign-off run), 0.02 to 0.055 of the fitted level, so the envelope meets its limit late. The weak
 * pull-up lets the kick node return over a few ns, so the burst's end gets no second kick on lp;
 * AB's fall gives ln half a kick as SW1 closes the decay.
-* With ln's cap to VSS the kick was half common mode and pulled the common mode down by 16 to 28 mV.
+* With ln's cap to VSS the kick was half common mode, 16 to 28 mV of it (design review D2).
 XKN kick AB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=0.87 pd=7.74 ps=7.74
 XKP kick AB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* half the area of the single-sided kick's 3.5 um cap, since both sides now step
+* each half the area of the single-sided kick's 3.5 um cap, since both sides now step, so the
+* differential kick stays what the single-sided one gave and the common-mode part cancels
 XCK LP kick sky130_fd_pr__cap_mim_m3_1 w=2.475 l=2.475
 XCKB LN AB sky130_fd_pr__cap_mim_m3_1 w=2.475 l=2.475
 

@@ -1,3 +1,4 @@
+from measure import MeasureError
 from measure.bench import main, run_folder
 from measure.energy import energy_per_pulse_pj
 from measure.waves import read_wrdata
@@ -5,6 +6,8 @@ from measure.waves import read_wrdata
 FIRST = 1.5e-6
 PERIOD = 100e-9
 BLOCKS = ("drv", "bias", "core", "buf")
+# the four ammeters carry all of the source's current, so their energies add up to its own
+BALANCE = 0.01
 
 
 def figures():
@@ -16,6 +19,10 @@ def figures():
     found = {"epp_pj": energy_per_pulse_pj(t, -waves["i(vsup)"], vdd, start, 10, PERIOD)}
     for block in BLOCKS:
         found[f"epp_{block}_pj"] = energy_per_pulse_pj(t, waves[f"i(vm_{block})"], vdd, start, 10, PERIOD)
+    blocks = sum(found[f"epp_{block}_pj"] for block in BLOCKS)
+    if abs(blocks - found["epp_pj"]) > BALANCE * found["epp_pj"]:
+        raise MeasureError(f"the blocks take {blocks:.4g} pJ a pulse and the source gives {found['epp_pj']:.4g} pJ, "
+                           "so an ammeter is missing or wired the wrong way")
     return found
 
 

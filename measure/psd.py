@@ -70,6 +70,8 @@ def train_psd_dbm_mhz(t, v, prf_hz=10e6, r_ohm=100.0, rbw_hz=1e6, antenna_gain_d
     # the record's last sample is the next period's first
     tu, vu = uniform(t, v, step, t[0], t[0] + whole * period)
     vu = vu[:whole * points]
+    if np.max(np.abs(vu)) == 0:
+        raise MeasureError("train record is zero everywhere, it holds no burst")
     spectrum = np.fft.rfft(vu) / (whole * points)
     coefficients = spectrum[::whole]
     return _line_levels(coefficients, prf_hz, r_ohm, rbw_hz, antenna_gain_dbi)

@@ -12,6 +12,18 @@ BURSTS = (1.5e-6, 1.54e-6, 1.94e-6)
 STEP_AT = 1.565e-6
 SW1_HELD = 10e-9
 
+# the core's load in both block decks, as in core_tb
+LOAD = """\
+* coil, pads, and the buffer with its antenna
+xcoil lp ln coil
+cpad_lp lp 0 100f
+cpad_ln ln 0 100f
+xbuf lp ln buf_en ibuf outp outn vdd 0 buf
+rant outp outn 100
+cpad_outp outp 0 100f
+cpad_outn outn 0 100f
+"""
+
 FIT = """\
 .include {root}/cells/coil.spice
 
@@ -37,15 +49,7 @@ xbs1 s1in 0 0 vdd vdd s1 sky130_fd_sc_hd__buf_2
 
 xcore lp ln a ab b bb s0 s1 iref ilvl vdd 0 core
 
-* coil, pads, and the buffer with its antenna
-xcoil lp ln coil
-cpad_lp lp 0 100f
-cpad_ln ln 0 100f
-xbuf lp ln buf_en ibuf outp outn vdd 0 buf
-rant outp outn 100
-cpad_outp outp 0 100f
-cpad_outn outn 0 100f
-
+{load}
 .option reltol=1e-4 trtol=1
 .save v(lp) v(ln) v(outp) v(outn) v(a) v(b)
 .tran 1p {stop:.6e} {start:.6e} 1n
@@ -94,14 +98,7 @@ iref vdd iref 20u
 ilvl vdd ilvl 5u
 ibuf vdd ibuf 10u
 xcore lp ln a ab b bb s0 s1 iref ilvl vdd 0 core
-xcoil lp ln coil
-cpad_lp lp 0 100f
-cpad_ln ln 0 100f
-xbuf lp ln buf_en ibuf outp outn vdd 0 buf
-rant outp outn 100
-cpad_outp outp 0 100f
-cpad_outn outn 0 100f
-iprobe lp ln dc 0 ac 1
+{load}iprobe lp ln dc 0 ac 1
 
 * a poly resistor alone across 1 pF must give kT/C, or the kit leaves its noise out
 xpoly poly 0 0 sky130_fd_pr__res_high_po w=2 l=1.2
@@ -167,7 +164,7 @@ def deck(title, header, netlist, kit, body):
 
 def fit_body(root, drives):
     """drives holds a pwl source for each of DRIVES, built around BURSTS"""
-    return FIT.format(root=root, step=SUPPLY_STEP, step_at=STEP_AT, drives="\n".join(drives),
+    return FIT.format(root=root, load=LOAD, step=SUPPLY_STEP, step_at=STEP_AT, drives="\n".join(drives),
                       start=BURSTS[0] - 2e-9, stop=BURSTS[2] + 15e-9)
 
 
@@ -192,4 +189,4 @@ def transmitter_body(root):
 
 
 def noise_body(root):
-    return NOISE.format(root=root)
+    return NOISE.format(root=root, load=LOAD)

@@ -3,7 +3,7 @@ import pytest
 
 from measure import MeasureError
 from measure.bench import edge_times, emit, run_folder, single_edge
-from measure import pulse, train
+from measure import energy_split, pulse, train
 
 STEP = 2e-12
 
@@ -96,3 +96,48 @@ def test_train_counts_a_missing_burst_and_the_energy(tmp_path, monkeypatch, tri)
     assert found["errors"] == 1
     # 0.3 mA at 1.8 V for 100 ns
     assert found["epp_pj"] == pytest.approx(54.0, rel=0.005)
+
+
+def energy_run(folder, currents, source=None):
+    t = np.arange(1.45e-6, 2.6e-6, 1e-10)
+    total = sum(currents.values()) if source is None else source
+    columns = {"time": t, "v(vdd)": np.full_like(t, 1.8), "i(vsup)": -np.full_like(t, total)}
+    for block, amps in currents.items():
+        columns[f"i(vm_{block})"] = np.full_like(t, amps)
+    write_wrdata(folder / "energy.txt", columns)
+
+
+CURRENTS = {"drv": 0.05e-3, "bias": 0.05e-3, "core": 0.08e-3, "buf": 0.12e-3}
+
+
+def test_energy_split_of_known_currents(tmp_path, monkeypatch):
+    energy_run(tmp_path, CURRENTS)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    found = energy_split.figures()
+    # 0.3 mA at 1.8 V for 100 ns, and each block its share
+    assert found["epp_pj"] == pytest.approx(54.0, rel=0.005)
+    assert found["epp_buf_pj"] == pytest.approx(21.6, rel=0.005)
+    assert found["epp_drv_pj"] == pytest.approx(9.0, rel=0.005)
+
+
+def test_energy_split_fails_when_the_blocks_do_not_add_up(tmp_path, monkeypatch):
+    # the source gives more than the four ammeters carry, as if one were left out
+    energy_run(tmp_path, CURRENTS, source=0.42e-3)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError, match="ammeter"):
+        energy_split.figures()
+
+
+def test_energy_split_fails_on_a_reversed_ammeter(tmp_path, monkeypatch):
+    energy_run(tmp_path, {**CURRENTS, "core": -0.08e-3}, source=0.3e-3)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError):
+        energy_split.figures()
+
+
+def test_energy_split_fails_on_a_missing_column(tmp_path, monkeypatch):
+    t = np.arange(1.45e-6, 2.6e-6, 1e-10)
+    write_wrdata(tmp_path / "energy.txt", {"time": t, "v(vdd)": np.full_like(t, 1.8), "i(vsup)": -np.full_like(t, 3e-4)})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError):
+        energy_split.figures()

@@ -134,6 +134,14 @@ def test_train_of_part_periods_fails():
         train_psd_dbm_mhz(t, np.cos(2 * np.pi * CARRIER * t), PRF)
 
 
+
+def test_silent_train_fails():
+    # a dead transmitter would sit far under the mask, so a silent record is an error, not a margin
+    t = np.linspace(0.0, 3 / PRF, int(round(3 / PRF / STEP)) + 1)
+    with pytest.raises(MeasureError, match="zero everywhere"):
+        train_psd_dbm_mhz(t, np.zeros_like(t), PRF)
+
+
 def test_empty_levels_fail():
     with pytest.raises(MeasureError):
         mask_margin_db([])

@@ -184,7 +184,7 @@ The model (model/) builds each burst from the start-up and decay equations of "E
 | ff_hot | 2 | 3.49 | 483 | 253 | 0.652 | 42.9 | 793 | 782 | 756 | 3.56 | 1.71 | 1.46 | -68.6 | 3.34 | 73.1 |
 <!-- end of model -->
 
-The jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. A burst's start phase is set by the kick's initial swing against the tank's noise, so the phase error is about v_noise / V_kick and the jitter is that over 2 pi fc. v_noise is the differential noise of the idle core (SW1 on, tail off) from a .noise run over 0.96 to 10.6 GHz, 66 to 87 uV. The kit's poly resistors make noise in this installation (a lone res_high_po across 1 pF gives 64.34 uV against 64.36 uV for kT/C, checked in every model run), so no 4kT/R is added by hand. The estimate is largest at ss_cold, where the kick is smallest. Pushing is taken from a burst after a 0.1 V supply step in the block run and differs by about 1.3 MHz from a fresh run at the higher supply, so it is good to about 15 MHz/V. doc/supply.md gives the pulse bench over five supplies at tt (-53 to -99 MHz/V).
+The jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. A burst's start phase is set by the kick's initial swing against the tank's noise, so the phase error is about v_noise / V_kick and the jitter is that over 2 pi fc. v_noise is the differential noise of the idle core (SW1 on, tail off) from a .noise run over 0.96 to 10.6 GHz, 66 to 87 uV. The kit's poly resistors make noise in this installation (a lone res_high_po across 1 pF gives 64.34 uV against 64.36 uV for kT/C, checked in every model run), so no 4kT/R is added by hand. The .noise run feeds the core ideal reference currents at their tt values (IREF 20 uA, ILVL 5 uA, IBUF 10 uA) at every corner, because an operating point of the bias can settle in its zero-current state; the idle tank's noise comes within 3.4% of kT/C for its capacitance at every corner and code (tank_noise_uv_estimate against ktc_noise_uv_estimate in the model bench), so the references' corner moves it little. The estimate is largest at ss_cold, where the kick is smallest. Pushing is taken from a burst after a 0.1 V supply step up in the block run (at ff_hot the step reaches 2.08 V, 0.1 V over the operating range) and differs by about 1.3 MHz from a fresh run at the higher supply, so it is good to about 15 MHz/V. doc/supply.md gives the pulse bench over five supplies at tt (-53 to -99 MHz/V).
 
 ## Layout
 

@@ -60,6 +60,8 @@ Figures in this section come from `signoff run signoff/meaflick.toml` with the c
 
 **SW1's base segment on the segment gate is caught by sw1_share.** tests/faults/sw1_base_on_segment_gate.patch wires XS1B's gate to a_s0 in the netlist and the drawing, so on code 2 SW1 never closes. At tt on code 2 the fall ratio goes from 0.558 to 0.930 (0.6666 allowed), and the model's fitted R_D from 279 to 542 ohm (`signoff sim` of core_tb and of the model bench on a patched copy, extracted core). The model still follows the transistors under the fault (bw_err_pct 0.89%), so the fault is caught by the row on the circuit, not by model_bw.
 
+**The kick fault's patch stopped applying.** When the kick's LN capacitor moved from VSS to AB, tests/faults/kick_both_nodes.patch no longer matched cells/tail.spice and layout/core.py, and the sign-off run reported the fault as an error, not a catch. The patch now wires the LN capacitor to the kick node in place of AB, which makes the kick common mode as before; the sign-off run catches it on vpp_b1 (128 mV at ss_cold on code 1, 150 mV needed).
+
 **READY raised with BAND is caught by the controller bench.** tests/faults/ready_with_band.patch drops the band request from READY's next state, so READY falls a clock late, together with the BAND move. rtl/bench.sh reports 466 failures with it and 0 without.
 
 ## Buffer
