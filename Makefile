@@ -16,7 +16,7 @@ setup: .venv/ready
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-# one burst at tt with its figures, and doc/burst.png
+# one burst at tt with its figures, and its plot in build/burst.png
 # signoff sim also judges the rows of the other codes at this code and exits 1 when one misses,
 # so exit 1 passes only with the figures line and a missed row in the log
 burst: setup layout
@@ -30,8 +30,8 @@ burst: setup layout
 	  cat build/burst.log; echo "burst: signoff sim failed with exit $$status"; exit 1; fi
 	@grep '^pulse tt band=$(BAND)\.0:' build/burst.log
 	@grep '^row [a-z0-9_]*_b$(BAND),' build/burst.log || true
-	$(PYTHON) -m measure.plot build/burst/spec/pulse/tt_band_$(BAND).0/pulse.txt doc/burst.png
-	@echo "plot: doc/burst.png"
+	$(PYTHON) -m measure.plot build/burst/spec/pulse/tt_band_$(BAND).0/pulse.txt build/burst.png
+	@echo "plot: build/burst.png"
 
 signoff: setup layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

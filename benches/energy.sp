@@ -1,6 +1,6 @@
 energy: ten ones at 10 MHz with each block's supply current apart
 .param vdd=1.8 band=0
-.param t_en=10n t_first=1.5u period=100n t_width=2n
+.param t_en=10n t_first=2u period=100n t_width=2n
 .param band0_level={band == 1 ? vdd : 0} band1_level={band == 2 ? vdd : 0}
 
 .include cells/coil.spice
@@ -22,9 +22,9 @@ vm_drv vdd vdd_drv 0
 vm_bias vdd vdd_bias 0
 vm_core vdd vdd_core 0
 vm_buf vdd vdd_buf 0
-xdrv data ready en band1 band0 a ab b bb buf_en s0 s1 vdd_drv 0 drv
-xbias en iref ibuf ilvl vdd_bias 0 bias
-xcore lp ln a ab b bb s0 s1 iref ilvl vdd_core 0 core
+xdrv data ready en band1 band0 lvl idly a ab b bb buf_en s0 s1 vdd_drv 0 drv
+xbias en iref ibuf ilvl idly vdd_bias 0 bias
+xcore lp ln a ab b bb s0 s1 iref ilvl lvl vdd_core 0 core
 xbuf lp ln buf_en ibuf outp outn vdd_buf 0 buf
 
 cw_a a 0 10f
@@ -37,6 +37,8 @@ cw_s1 s1 0 5f
 cw_iref iref 0 10f
 cw_ibuf ibuf 0 10f
 cw_ilvl ilvl 0 10f
+cw_idly idly 0 10f
+cw_lvl lvl 0 10f
 cw_lp lp 0 10f
 cw_ln ln 0 10f
 

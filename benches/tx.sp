@@ -3,9 +3,9 @@ tx: whole transmitter with its controller through power-up, band change, disable
 
 * hub requests, set up 5 ns after the clock edge before the one that takes them
 * reset releases after the supply ramp, and the synchroniser frees the registers on clock edge 7
-.param t_rst={4*clock+5n} t_en1={6*clock+5n} t_band={79*clock+5n} t_off={91*clock+5n} t_en2={95*clock+5n}
-* edges that move READY: 80 (band request), 92 (disable request)
-.param t_band_edge={80*clock} t_off_edge={92*clock}
+.param t_rst={4*clock+5n} t_en1={6*clock+5n} t_band={77*clock+5n} t_off={100*clock+5n} t_en2={103*clock+5n}
+* edges that move READY: 78 (band request, READY back on edge 95), 101 (disable request)
+.param t_band_edge={78*clock} t_off_edge={101*clock}
 
 .include cells/meaflick.spice
 .include cells/ctrl.spice
@@ -29,18 +29,18 @@ xbuf_band_req1 band_req1_in 0 0 vio vio band_req1 sky130_fd_sc_hd__buf_2
 xbuf_band_req0 band_req0_in 0 0 vio vio band_req0 sky130_fd_sc_hd__buf_2
 
 * slots: 1.0 us (wake-up wait), 2.3 and 2.4 us (code 0), 1 ns before the band edge (code 0),
-* 2.7 and 2.8 us (code 2), 1 ns before the disable edge (code 2), 3.1 us (wake-up wait), 5.05 and 5.15 us (code 2)
+* 3.0 and 3.1 us (code 2), 1 ns before the disable edge (code 2), 3.3 us (wake-up wait), 5.3 and 5.4 us (code 2)
 vdata data_in 0 pwl(0 0
 + 1.0u 0 {1.0u+edge} {vdd} {1.0u+t_width} {vdd} {1.0u+t_width+edge} 0
 + 2.3u 0 {2.3u+edge} {vdd} {2.3u+t_width} {vdd} {2.3u+t_width+edge} 0
 + 2.4u 0 {2.4u+edge} {vdd} {2.4u+t_width} {vdd} {2.4u+t_width+edge} 0
 + {t_band_edge-1n} 0 {t_band_edge-1n+edge} {vdd} {t_band_edge-1n+t_width} {vdd} {t_band_edge-1n+t_width+edge} 0
-+ 2.7u 0 {2.7u+edge} {vdd} {2.7u+t_width} {vdd} {2.7u+t_width+edge} 0
-+ 2.8u 0 {2.8u+edge} {vdd} {2.8u+t_width} {vdd} {2.8u+t_width+edge} 0
-+ {t_off_edge-1n} 0 {t_off_edge-1n+edge} {vdd} {t_off_edge-1n+t_width} {vdd} {t_off_edge-1n+t_width+edge} 0
++ 3.0u 0 {3.0u+edge} {vdd} {3.0u+t_width} {vdd} {3.0u+t_width+edge} 0
 + 3.1u 0 {3.1u+edge} {vdd} {3.1u+t_width} {vdd} {3.1u+t_width+edge} 0
-+ 5.05u 0 {5.05u+edge} {vdd} {5.05u+t_width} {vdd} {5.05u+t_width+edge} 0
-+ 5.15u 0 {5.15u+edge} {vdd} {5.15u+t_width} {vdd} {5.15u+t_width+edge} 0)
++ {t_off_edge-1n} 0 {t_off_edge-1n+edge} {vdd} {t_off_edge-1n+t_width} {vdd} {t_off_edge-1n+t_width+edge} 0
++ 3.3u 0 {3.3u+edge} {vdd} {3.3u+t_width} {vdd} {3.3u+t_width+edge} 0
++ 5.3u 0 {5.3u+edge} {vdd} {5.3u+t_width} {vdd} {5.3u+t_width+edge} 0
++ 5.4u 0 {5.4u+edge} {vdd} {5.4u+t_width} {vdd} {5.4u+t_width+edge} 0)
 
 * controller in the hub's domain, wire loads on its outputs
 * Every clock edge costs ngspice hundreds of steps on the whole IP's matrix. On the IP's rail behind
@@ -57,7 +57,7 @@ xdut data en ready band1 band0 lp ln outp outn vdd 0 meaflick
 
 .option reltol=1e-4
 .save v(outp) v(outn) v(data) v(en) v(ready) v(band1)
-.tran 1p 5.2u 0.9u 1n
+.tran 1p 5.45u 0.9u 1n
 .control
 run
 set wr_singlescale

@@ -1,4 +1,4 @@
-.subckt bias EN IREF IBUF ILVL VDD VSS
+.subckt bias EN IREF IBUF ILVL IDLY VDD VSS
 
 * enable inverter
 * minimum size, static current only in transition
@@ -138,11 +138,13 @@ XMPBC ibuf_m vbe_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=87.36 l=4 ad=25.334 as=
 * cascode, hides the output drain junctions and conductance from the supply ripple
 XMPBK IBUF pcas ibuf_m VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* ilvl output, half of ibuf (5 uA) for the level clamp's reference, ilvl_m 1.22 V
-* half size, because a full copy doubles the gate lines' capacitance and the settling time
+* ilvl and idly outputs, half of ibuf (5 uA) split by the cascodes into 4 uA for the core (top mirror,
+* level reference, kick) and 1 uA for drv's burst-end delay, ilvl_m 1.22 V
+* one half-size copy, because a full copy doubles the gate lines' capacitance and the settling time
 XMPLP ilvl_m ptat_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=17.82 l=4 ad=5.168 as=5.168 pd=36.22 ps=36.22
 XMPLC ilvl_m vbe_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=43.68 l=4 ad=12.667 as=12.667 pd=87.94 ps=87.94
-XMPLK ILVL pcas ilvl_m VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMPLK ILVL pcas ilvl_m VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XMPDK IDLY pcas ilvl_m VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * output cascode bias, 0.84 uA, pcas 0.59 V
 * long diode, so pcas sits 0.65 V below the output gate lines
@@ -162,6 +164,7 @@ XMNOV vbe_n en_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122
 XMNOR IREF en_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNOI IBUF en_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNOL ILVL en_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNOD IDLY en_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire loads
 cw_en_b en_b VSS 5f

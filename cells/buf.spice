@@ -1,35 +1,58 @@
 .subckt buf LP LN BUF_EN IBUF OUTP OUTN VDD VSS
 
-* reference diode, 10 uA from bias, about 0.6 V at tt; 1 um fingers like the sinks
-XMD IBUF IBUF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* gate decoupling, 1 pF
+* gain
+* the antenna over the tank is (RL || 50) / (RS + RON + 1/gm), 44 / 150 ohm, times 0.93 for the
+* coupling divider. 1/gm (about 75 ohm at 1.6 mA) is as large as RS + RON, so the corners are held
+* by pairing rather than by dominance: RS is n-diffusion, whose +-10% process step and 1.42e-3/K
+* cancel to +5% and -3% at the locked corners (ss is cold, ff is hot), where a poly RS of the same
+* value spreads the gain 0.74 dB. At ss, 85 C and ff, 0 C the two add, and the gain moves -1.5 and
+* +1.2 dB.
+
+* replica of one half at about 1/160 on IBUF's 10 uA, whose gate line biases both input gates
+* IBUF at 0.85 V at tt, 0.91 V at ss_cold, 0.77 V at ff_hot; rep_src at 0.14 V
+XMR IBUF IBUF rep_src VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.22 as=0.22 pd=2.08 ps=2.08
+XRR rep_src rep_foot VSS sky130_fd_pr__res_generic_nd w=0.5 l=40.5
+XSR rep_foot VDD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* gate line decoupling, 1 pF
 XCREF IBUF VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-* input pair, about 1.45 mA a side, src near 0.3 V at tt
-* lvt and 88 um, because the gates sit at the tank common mode (0.89 V at ss_cold), where the
-* stage's gm, not its degeneration, sets the gain
-XM1 OUTN LP src_p VSS sky130_fd_pr__nfet_01v8_lvt w=88 l=0.15 nf=22 ad=12.76 as=12.76 pd=113.5 ps=113.5
-XM2 OUTP LN src_n VSS sky130_fd_pr__nfet_01v8_lvt w=88 l=0.15 nf=22 ad=12.76 as=12.76 pd=113.5 ps=113.5
+* input coupling
+* the tank's common mode (0.9 V at ss_cold) would leave the sources no room, so the gates take the
+* replica's level through 19 kohm, which loads R_T by 1 to 2%. BUF_EN's edge kicks the gates' common
+* mode down by about 30 mV, which these resistors restore in about 20 ns.
+XRBP IBUF gate_p VSS sky130_fd_pr__res_high_po w=0.35 l=20
+XRBN IBUF gate_n VSS sky130_fd_pr__res_high_po w=0.35 l=20
+* 1 pF a side, bottom plate on the gate
+XCCP LP gate_p sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCCN LN gate_n sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-* degeneration, 195 ohm, sets the gain (0.2 tank to antenna at ss_cold) before the stage limits at 2 i z
-XRDEG src_p src_n VSS sky130_fd_pr__res_high_po w=2.85 l=0.42
+* input halves, 1.6 mA each at tt, src near 0.14 V
+* no shared tail: a pseudo-differential pair is not limited by a tail current, which keeps it
+* linear at the level with about 3 mA in all
+XM1 OUTN gate_p src_p VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=25 ad=14.5 as=14.5 pd=129 ps=129
+XM2 OUTP gate_n src_n VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=25 ad=14.5 as=14.5 pd=129 ps=129
 
-* gated sinks, 124 fingers a side against the diode's one, 2.9 mA in all at tt
-* switches of 30 um drop under 20 mV
-XSWP src_p BUF_EN sink_p VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=38.7 ps=38.7
-XSWN src_n BUF_EN sink_n VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=38.7 ps=38.7
-XMSP sink_p IBUF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=124 l=0.5 nf=124 ad=17.98 as=17.98 pd=248.6 ps=248.6
-XMSN sink_n IBUF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=124 l=0.5 nf=124 ad=17.98 as=17.98 pd=248.6 ps=248.6
+* degeneration, 65 ohm a side
+XRSP src_p foot_p VSS sky130_fd_pr__res_generic_nd w=5 l=2.7
+XRSN src_n foot_n VSS sky130_fd_pr__res_generic_nd w=5 l=2.7
 
-* poly loads, about 200 ohm each, so the antenna takes most of the signal
-XRLP VDD OUTP VSS sky130_fd_pr__res_high_po w=5.73 l=2.24
-XRLN VDD OUTN VSS sky130_fd_pr__res_high_po w=5.73 l=2.24
+* gate switches, under 10 ohm on
+XSWP foot_p BUF_EN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=50 l=0.15 nf=10 ad=7.25 as=7.25 pd=61.6 ps=61.6
+XSWN foot_n BUF_EN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=50 l=0.15 nf=10 ad=7.25 as=7.25 pd=61.6 ps=61.6
 
-* wire loads
+* poly loads, 350 ohm each, so the antenna takes seven eighths of the signal
+XRLP VDD OUTP VSS sky130_fd_pr__res_high_po w=5.73 l=5
+XRLN VDD OUTN VSS sky130_fd_pr__res_high_po w=5.73 l=5
+
+* wire loads, and the coupling capacitors' bottom plates on the gates
+cw_rep_src rep_src VSS 5f
+cw_rep_foot rep_foot VSS 5f
+cw_gate_p gate_p VSS 15f
+cw_gate_n gate_n VSS 15f
 cw_src_p src_p VSS 5f
 cw_src_n src_n VSS 5f
-cw_sink_p sink_p VSS 5f
-cw_sink_n sink_n VSS 5f
+cw_foot_p foot_p VSS 5f
+cw_foot_n foot_n VSS 5f
 cw_outp OUTP VSS 20f
 cw_outn OUTN VSS 20f
 .ends buf

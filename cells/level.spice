@@ -1,4 +1,4 @@
-.subckt level LP LN A AB S0 S1 ILVL IREF VDD VSS
+.subckt level LP LN A AB B S0 S1 ILVL IREF LVL VDD VSS
 
 * burst common-mode replica, 12 uA at code 0, so cmr sits near the tank's common mode in the burst
 * (1.1 V at tt, 0.9 V at ss_cold). At 7.9 uA/um it runs denser than the pair (5.4 uA/um) and has
@@ -18,25 +18,79 @@ XHPP LP AB cmr VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.5
 XHNN LN A cmr VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XHPN LN AB cmr VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* level clamp across the tank, conducts when the higher tank node passes vgp by a pmos threshold
-* 120 um, the most the tank's capacitance allows; its off capacitance is part of the fixed tank
-XMC1 LP vgp LN VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=60 ad=17.4 as=17.4 pd=276 ps=276
-* replica of the clamp at 1/120, its source a level above cmr; near threshold at 2 uA
-XMR vgp vgp src_r VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 15.5 kohm at 12.9 uA sets the clamp's threshold 0.2 V above the common mode on each node,
-* a product of ILVL and poly, so the resistor's corner cancels
-XRLV src_r cmr VSS sky130_fd_pr__res_high_po w=0.7 l=32.6
-XCVG vgp VDD sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+* burst enable and blanking, b_dly two gates after B
+XBN1 b_n B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBP1 b_n B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBN2 b_dly b_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XBP2 b_dly b_n VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
-* ILVL mirrors, 5 uA in, ilvl_p 1.25 V
-XMLD ILVL ILVL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMLN ilvl_p ILVL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMLP ilvl_p ilvl_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 15 uA into src_r, wide so it keeps 0.25 V of compliance at ff_hot on code 2
-XMLO src_r ilvl_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-* 2.1 uA through the replica
-XMLR vgp ILVL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* 12.9 uA out of cmr, what the level resistor brings in, so the level sends no current into the tank
-XMLT cmr ILVL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.58 l=1 ad=0.75 as=0.75 pd=6.74 ps=6.74
+* trip level above cmr, 4 uA of ILVL through 19.4 kohm of poly drawn like the bias's V_BE/R
+* resistor, 78 mV, a tank swing of 0.156 V differential peak; the same 4 uA leaves cmr again
+XTNR thr_n ILVL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTPD thr_n thr_n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTPS vth_dc thr_n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRT1 vth_dc cmr VSS sky130_fd_pr__res_high_po w=0.35 l=41.7
+XRT2 vth_dc cmr VSS sky130_fd_pr__res_high_po w=0.35 l=41.7
+XTSK cmr ILVL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCTH vth_dc VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* reference, the tank's common mode through 21 fF a side plus the trip level through 190 kohm
+* The capacitors carry the common-mode step at tail-on to vref at once (83%), where a resistive
+* divider lagged it by 120 ps, and the differential swing cancels on vref.
+XCRP LP vref sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+XCRN LN vref sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+XRB1 vth_dc vb1 VSS sky130_fd_pr__res_high_po w=0.35 l=41.7
+XRB2 vb1 vb2 VSS sky130_fd_pr__res_high_po w=0.35 l=41.7
+XRB3 vb2 vb3 VSS sky130_fd_pr__res_high_po w=0.35 l=41.7
+XRB4 vb3 vb4 VSS sky130_fd_pr__res_high_po w=0.35 l=41.7
+XRB5 vb4 vref VSS sky130_fd_pr__res_high_po w=0.35 l=41.7
+
+* detector, followers of LP, LN and vref on one source, 100 uA while B is high
+* The highest gate takes the current, so vref's follower lets go near each crest once the tank's
+* swing passes twice the trip level, and d_r rises while d_t falls by up to 0.5 V.
+XFA d_t LP src VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XFB d_t LN src VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XFR d_r vref src VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=10.3 ps=10.3
+* 5 kohm loads, 50 ps with the next stage's gates
+XRLT VDD d_t VSS sky130_fd_pr__res_high_po w=0.5 l=7.7
+XRLR VDD d_r VSS sky130_fd_pr__res_high_po w=0.5 l=7.7
+XSWS src B src_x VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMSS src_x ILVL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=25 l=0.5 nf=5 ad=3.63 as=3.63 pd=30 ps=30
+
+* comparator, 40 uA while B is high, cmp rises when d_r passes d_t
+XQ1 c_m d_r c_tail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XQ2 cmp d_t c_tail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XQP1 c_m c_m VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQP2 cmp c_m VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSWC c_tail B c_x VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCC c_x ILVL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=1.45 pd=11.16 ps=11.16
+* off with B low: every comparator node high, since the followers' loads hold both gates at VDD;
+* the latch takes cmp only once the blanking ends
+XCZP c_m B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCZ cmp B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* latch, set once the blanking ends, reset while A is high
+XTIN trip_n cmp VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTIP trip_n cmp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTN trip trip_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTP trip trip_n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSN1 q_b trip set_1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSN2 set_1 b_dly VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* weak, so the set stack wins
+XQP q_b q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* reset through AB, low while A is high
+XQRP q_b AB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQN q q_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XQPP q q_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* LVL driver for 300 fF, three stages
+XLAN lvl_a q_b VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLAP lvl_a q_b VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=10.3 ps=10.3
+XLBN lvl_b lvl_a VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=2.32 pd=19.5 ps=19.5
+XLBP lvl_b lvl_a VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=4.64 pd=36.58 ps=36.58
+XLN LVL lvl_b VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=4.64 pd=36.58 ps=36.58
+XLP LVL lvl_b lvl_p VDD sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=12 ad=17.4 as=17.4 pd=140 ps=140
+* stacked with B, so the off driver leaks little at ff_hot
+XLS lvl_p b_n VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=12 ad=17.4 as=17.4 pd=140 ps=140
 
 .ends level

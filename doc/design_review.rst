@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation, and again in a second review of the plan and the specification. The table keeps every case that held, with the fix in the design and the run that covers it. "Now" is the state in the sign-off run recorded in the README (`signoff run signoff/meaflick.toml`, the core extracted from its drawn layout with capacitance only and the other blocks as schematics, tt, ss_cold and ff_hot), or in the named run.
+The plan was reviewed before design work by reading and hand calculation, and again in a second review of the plan and the specification. The table keeps every case that held, with the fix in the design and the run that covers it. "Now" in the first three tables is the state in the last sign-off run of the clamped core (the core extracted from its drawn layout with capacitance only and the other blocks as schematics, tt, ss_cold and ff_hot), or in the named run; the clamp has since given way to the handover of the tail, and the last table gives the state in the sign-off run recorded in the README.
 
 .. list-table::
    :header-rows: 1
@@ -55,13 +55,13 @@ The plan was reviewed before design work by reading and hand calculation, and ag
    * - R9
      - DATA is asynchronous to CLK, so a band change or EN_REQ fall during a burst cut it short and retuned the bank in the decay.
      - risk
-     - drv holds READY and EN in a latch that is transparent while DATA is low, so a started burst runs its full width. rtl/ctrl.sv lowers READY one clock before BAND moves and raises it 4 clocks after, and one hold-off counter loads the larger of its remaining count and the new wait.
+     - drv holds READY and EN in a latch that is transparent while DATA is low, so a started burst runs its full width. rtl/ctrl.sv lowers READY one clock before BAND moves and raises it 16 clocks after, and one hold-off counter loads the larger of its remaining count and the new wait.
      - tx with the controller's Yosys netlist as transistors, DATA 1 ns before the band edge and before the EN_REQ fall: main_tt, 0 errors. ctrl_bench covers the band change during the wake-up wait, READY low a clock before BAND, EN_REQ low during a hold-off and code 3, with 0 failures, and tests/faults/ready_with_band.patch is caught by it.
    * - R10
      - tx is the longest run.
      - minor
      - tx kept short, and CI records its wall time.
-     - tx simulates 5.2 us, not under 4 us: two wake-ups of 64 clocks at 32 MHz take 4 us alone. With the controller as transistors it ran in 725 s on one thread at tt (`signoff sim` of tx). Open as written.
+     - tx simulates 5.45 us, under the plan's 5.5 us (H6): two wake-ups of 64 clocks at 32 MHz take 4 us alone, and the band change waits 16 clocks. With the controller as transistors it ran with 0 errors at tt (`signoff sim` of tx, schematic). Closed.
    * - R11
      - With MIM at 37.5% of the tank at code 0, fc_b0 keeps under 1% of margin at the extremes.
      - minor
@@ -116,7 +116,7 @@ The plan was reviewed before design work by reading and hand calculation, and ag
      - Against a current limit the climb after growth takes 2.76 times 2 R_T C and passes the gate.
      - blocking
      - The level sits under the tail's limit, and env_gate is measured against the burst's level.
-     - pulse env_gate. Now 0.93 to 1.00 over the codes and corners (0.929 on code 1 at ss_cold). No bench prints the ratio of the tail's limit to the level, and env_gate is read against the burst's own peak (review_F7 in signoff/pending). Met as printed.
+     - pulse env_gate. Now 0.93 to 1.00 over the codes and corners (0.929 on code 1 at ss_cold). env_gate was then read against the burst's own peak (F7); it is now read against the reference core's settled top over 1.2 (K1), in the results.
    * - A4
      - A growth-set level multiplies every supply term by the growth over the gate, 1.42 dB against 1 dB.
      - blocking
@@ -161,17 +161,17 @@ The level clamp, the header and the MIM-coupled SW1 were added without a plan th
      - The tail mirror's margin at the ripple trough and at ss, 85 C, 1.62 V is under 50 mV.
      - blocks a row
      - None yet (see D3 and D7).
-     - tail_margin and the crossings. Now 14.7 mV at ss_cold on code 0; the crossings are in doc/crossings.md. Open, listed.
+     - tail_margin and the crossings. tail_margin is now taken at VDD - 50 mV for both mirrors (K6), its figure in the results; the crossings were not run again on the new core. Open, listed.
    * - F7
      - env_gate is taken against the burst's own peak, not against the clamp's level from a long-gate run.
      - risk
      - A long-gate run at each corner that gives the clamp's level.
-     - pulse env_gate. Not built. Open, listed.
+     - pulse env_gate. Built: pulse runs a reference core with a 5 ns top beside the transmitter and reads env_gate and lvl_env against its settled envelope over 1.2. Closed.
 
 Review of the drawn core
 ------------------------
 
-The drawn core was read by one reviewer who had no part in its design, given the specification, the plan, the earlier review, the cell netlists and the recorded waveforms of the sign-off run with the extracted core (pulse and ripple at every corner and code), by hand calculation and short scripts over those waveforms, with no new simulation. Its seven cases are below. D2 is fixed and its row met; the other six stand in signoff/pending. The reviewer found the first burst after 2 us of idle on the ripple curve (84 mV against 86 mV at the same phase later), the extracted fcs coupling (7.1 fF to LP, 3.5 fF to LN) harmless, the ILVL couplings cancelled in their mirrors, and the kick node recovered within the 100 ns period.
+The drawn core was read by one reviewer who had no part in its design, given the specification, the plan, the earlier review, the cell netlists and the recorded waveforms of the sign-off run with the extracted core (pulse and ripple at every corner and code), by hand calculation and short scripts over those waveforms, with no new simulation. Its seven cases are below. D2 is fixed and its row met. After the handover D1 is closed by the clamp's removal, D5 and D6 are built, D3 and D4 are folded into the rows tail_margin and lvl_end, and D7 stands in signoff/pending as d7_rc_extraction. The reviewer found the first burst after 2 us of idle on the ripple curve (84 mV against 86 mV at the same phase later), the extracted fcs coupling (7.1 fF to LP, 3.5 fF to LN) harmless, the ILVL couplings cancelled in their mirrors, and the kick node recovered within the 100 ns period.
 
 .. list-table::
    :header-rows: 1
@@ -186,7 +186,7 @@ The drawn core was read by one reviewer who had no part in its design, given the
      - The clamp's threshold follows cmr, not the tank's own common mode, and the burst's common mode moves away from cmr as the swing grows (cmr 150 mV above it at ff_hot on code 0, 37 mV below it at ss_cold on code 2). The excess over the threshold is nearly constant (0.13 to 0.18 V), while the threshold spans 2.1 times, so the threshold and not the clamp's softness sets most of the spread. The replica also runs at 7.9 uA/um against the pair's 5.4 uA/um, and the header's drop has no replica.
      - blocks vpp_spread_bN, feeds sls_bN at ff_hot
      - Hang the level resistor from the tank's own common mode, sensed through two poly resistors of about 20 kohm from LP and LN.
-     - pulse with cmr minus the burst's common mode printed at the nine points, then vpp_spread and sls at ff_hot. Open.
+     - pulse with cmr minus the burst's common mode printed at the nine points, then vpp_spread and sls at ff_hot. Closed by removal: the clamp and its replica are gone (K1).
    * - D2
      - At ss_cold on code 2 the common mode is 68 mV low 0.1 ns before the tail closes and 134 mV low when it closes. The decay MOS capacitors inject about 42 fC a node when fcs falls (about 54 mV on code 2), the kick is half common mode because its balance capacitor goes to VSS (16 to 28 mV), and SW1's switch charge adds about 21 mV.
      - blocks cm_settle
@@ -196,24 +196,113 @@ The drawn core was read by one reviewer who had no part in its design, given the
      - At ss_cold on code 0 the envelope grows 1.6 times in the first 0.5 ns after the tail closes where the later rate gives 2.6, because the mirror is likely in triode while the common mode sits 130 mV low. tail_margin skips the first 0.3 ns and A_OL is fitted between 20 and 50% of the peak, so neither figure sees it.
      - blocks ripple_vpp at ss_cold and the spread
      - D2 first, then headroom at the burst's start on code 0.
-     - core_tb at ss_cold with the margin taken over the whole tail pulse and the envelope printed 0.5 ns after the tail closes. Open.
+     - core_tb at ss_cold with the margin taken over the whole tail pulse and the envelope printed 0.5 ns after the tail closes. core_tb now takes both mirrors' margins over the whole time B is above 90% of its swing, at VDD - 50 mV (K6); the figure is in the results.
    * - D4
      - The tail pulse is 1.732 ns at ss_cold against 1.875 ns at tt and 1.903 ns at ff_hot, because the burst starts four gates after data_d and ends two gates after DATA. At ss_cold that costs about 2.7 dB of peak where growth sets the level, and vpp_b0 there is 0.37 dB above its limit.
      - risks vpp_b0, with D3 blocks ripple_vpp
      - End the burst from a delayed copy of DATA, so that the gate is about 1.9 ns at every corner, then check rf at ss_cold (1.415 to 1.465 now).
-     - pulse printing the tail pulse's width, with a project row of at least 1.85 ns. Open.
+     - pulse printing the tail pulse's width, with a project row of at least 1.85 ns. Superseded by the end from LVL (K2); DATA's backstop now comes 0.35 ns after DATA's fall. Where DATA still ends the burst (ss_cold), lvl_end stands in pending.
    * - D5
      - A band change from code 0 to code 2 lifts four bank bottom plates by 1.8 V through their weak pull-ups and pushes about 2.2 pC into the tank, which the hold passes to cmr. cmr sinks about 7.6 uA on code 2, so it recovers in roughly 150 to 300 ns at tt against a hold-off of four clocks (125 ns). tx fires 162 ns after the band moves and runs only at tt.
      - risks main and tx at ss_cold
      - A band hold-off of at least 16 clocks, or a strong sink on cmr during the hold-off.
-     - tx or a band-change bench at ss_cold, with DATA 125 ns and 1 us after the change. Open.
+     - tx or a band-change bench at ss_cold, with DATA 125 ns and 1 us after the change. Done: ctrl loads 16 clocks on a band change (ctrl bench and its reference model), and the bandchange bench at ss_cold fires DATA when READY returns; its rows band_change_fc and band_change_vpp are in the results.
    * - D6
      - SW1's bias resistors return to IREF, the tail mirror's gate. At ff_hot on code 0 the s1 nodes follow the tank's 150 mV common-mode drop and draw about 15 uA from IREF for 1.9 ns, which sags IREF by about 10 mV and the tail current by 10 to 13% by the burst's end.
      - risks the level and the spread
      - Bias s1_p and s1_n from a separately decoupled diode.
-     - core_tb with v(IREF) saved over the burst at ff_hot on code 0. Open.
+     - core_tb with v(IREF) saved over the burst at ff_hot on code 0. Done in the design: SW1's bias returns to sw1_ref, its own 2 uA diode with 0.2 pF; v(IREF) was not saved in a run for it.
    * - D7
      - Extraction with capacitance only leaves out the straps and rails of the 300 um header, the 150 um tail switch and the 304 um mirror, each carrying about 1 mA. At 1 to 3 ohm each they take 3 to 9 mV of the 11.8 mV tail margin, and the header's 25 mV with the switch's 10 mV already passes the plan's 30 mV switch budget.
      - minor (the row already fails)
      - One extraction with resistance and capacitance of the stack at ss_cold, or wider rail trunks.
-     - core_tb on that extraction at ss_cold and at VDD - 50 mV. Open.
+     - core_tb on that extraction at ss_cold and at VDD - 50 mV. Open: not run in this landing, since the transmitter runs on the core's schematic.
+
+Review of the revised level plan
+--------------------------------
+
+The revised plan (the handover of the tail from the growth current to a top current at LVL, the burst ended by LVL, a kick of a tenth of the level) answers the drawn core's review (K1 to K9) and the review of the plan itself (H1 to H7). The table gives the state in the sign-off run recorded in the README, on the core's schematic, because the redrawn core was not in that run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - ID
+     - Case
+     - Fix in the design
+     - Covered by, and now
+   * - K1
+     - The clamp never set the level: the tank was current-limited at every corner.
+     - Clamp and replica removed. LVL opens the growth half of SW2; the top half, a copy of ILVL, carries the tail to the end.
+     - pulse level_mv, env_gate (met, 1.03 to 4.8) and the goals vpp_spread_bN (1.78, 1.88 and 2.32, open): the landing follows the detector's late trip at ss_cold and the short top at ff_hot.
+   * - K2
+     - The top lasted from the level's reach to DATA's end.
+     - drv ends the burst from LVL through a delay from IDLY into its ramp, DATA's fall as backstop.
+     - drv_tb drv_lvl_end (0.453 and 0.561 ns at tt and ss_cold, 0.390 ns at ff_hot, open) and pulse lvl_end (met at ff_hot). At tt LVL ends the bursts, but lvl_end reads -0.05 to 0.09 ns because pulse measures against DATA's fall at its pin, not against DATA's backstop 0.35 ns later as drv_tb does; at ss_cold LVL comes over 1 ns late and the backstop ends the burst. Open.
+   * - K3
+     - The kick was 0.02 to 0.04 of the level.
+     - A step off B's edge through one capacitor a side, its swing from a poly string fed from ILVL with code taps (nominally 0.69, 0.89 and 1.08 V on codes 2, 1 and 0), the plates on the rails through low-resistance switches in the burst.
+     - The model bench prints kick_mv over level_mv (row model_kick_level): 0.015 to 0.25 over the nine points, because the fitted level moves with the trip and at ss_cold the top current alone barely holds the tank. Open.
+   * - K4
+     - Code 0's lower edge near 3.17 GHz at ff_hot.
+     - Tank recentred after the clamp's removal: code 0 at 3.87 GHz on the schematic at tt. The drawn core's wiring would lower it by about 13% (core_extraction in signoff/pending).
+     - flo_b0 at ff_hot, met on the schematic (figure in the results).
+   * - K5
+     - The buffer compressed and its gain rode on its gm.
+     - AC-coupled pseudo-differential stage with n-diffusion degeneration, its gate bias from a replica on IBUF. The degeneration is about equal to 1/gm, not above it; the gain holds because n-diffusion's process step and temperature coefficient cancel at the locked corner pairings.
+     - buf_tb buf_gain (0.266 to 0.274 at the locked corners, one 0.58 dB window) and buf_compression. Met on the block bench; the crossings spread it 1.5 dB low and 1.2 dB high.
+   * - K6
+     - tail_margin missed the burst's start and was taken at the corner's VDD.
+     - Both mirrors' margins over the whole time B is above 90% of its swing, core_tb at VDD - 50 mV; the growth mirror while its half of SW2 conducts.
+     - core_tb tail_margin_mv, grow_margin_mv, top_margin_mv: -41.5 mV at ss_cold on code 0, up to 430 mV at tt and ff_hot. Open.
+   * - K7
+     - The carrier phase and the peaks spread over a train.
+     - Held level and a kick far above noise.
+     - train phase_spread_deg and peak_spread_db, printed and in the README: 4.4 to 23.6 degrees and 0.55 to 5.5 dB, because the trip moves in half periods (H7). Open.
+   * - K8
+     - The carrier stepped up 3 to 5% from the rise to the fall.
+     - Decay make-up capacitors 80 um a side (were 16 um).
+     - pulse f_step_pct and the row carrier_step: 0.04 to 1.1%, met.
+   * - K9
+     - The main job wrote over a committed plot.
+     - make burst writes build/burst.png; doc/burst.png is drawn from the sign-off run by make plots.
+     - The README's main command. Done.
+   * - H1
+     - A loop that steers the tail limit-cycles or leaves the tail's spread.
+     - No loop; the handover of K1.
+     - As K1.
+   * - H2
+     - A detector that sees the common mode trips early.
+     - Followers of LP and LN against a follower of vref, the common mode taken through two 21 fF capacitors and raised by the trip level; the reference follower is twice one crest follower.
+     - level_tb level_cm_step: the detector now takes the common mode through capacitors (60 to 83% of the step at vref), and trips on the bench's 150 mV step at every corner. Open.
+   * - H3
+     - The model grows to the tail's limit and holds to DATA's end.
+     - The model grows on both tail currents from the fitted kick, passes the tail at LVL with the comparator's fitted delay and the handover's fitted lag, moves toward the fitted top limit at its fitted time constant, ends at the recorded B fall and decays on SW1.
+     - model_bw: 2.8 to 9.0%, met.
+   * - H4
+     - The Start budget at ss_cold.
+     - Kick at tail-on, delay from IDLY into a 6 fF MIM beside about 40 fF of device capacitance, DATA's backstop 0.35 ns after DATA's fall.
+     - pulse lvl_end_ns at ss_cold, in pending.
+   * - H5
+     - A second burst in the same DATA pulse.
+     - drv holds the burst ended until DATA falls.
+     - pulse bursts_per_data and bursts_per_long_data, drv_tb drv_bursts_per_data: exactly one, met.
+   * - H6
+     - Bias and level current, tx length, buffer degeneration, stack, code 2's growth segment.
+     - Detector and comparator gated by B; tx under 5.5 us (5.45 us); the tail's stack has the two halves of SW2 and no series device, but the header's top half puts a current source in series with the PMOS pair in the top (a departure, below); the growth segments unchanged (on code 2 at ss_cold the tank passes 0.70 V on the growth current in the scratch bench, against 0.6 of 0.35 V).
+     - energy (61.6 to 62.9 pJ at tt, met), tx (5.45 us), buf_tb. The detector draws current only while B is high; its trip level (8 uA) and the common-mode replica run while EN is high.
+   * - H7
+     - A detector that steps once a half period moves the landing in steps.
+     - Not met: the detector that lands here trips on crests (the filtered first cut was 0.6 to 1.0 ns late).
+     - ripple_vpp (5.8 dB), ripple_fc (2.2%) and main. Open.
+
+Departures from the plan
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+One reviewer with no part in the design read these departures, the netlists and the pending list after the sign-off run, by hand and with no simulation, not before the tuning as the plan asks. Its findings are folded into the bullets below and into signoff/pending.
+
+- The top half of SW2 closes with B, not at LVL, so the tail runs on the growth and the top currents together until LVL opens the growth half. A top half closed at LVL started from a discharged mirror: its drain step kicked ILVL by 12 to 17 mV and the top current with it, and its late closing left the tail open for 50 to 90 ps, in which the pair grew the tank on the tail node's and the common mode's charge. In a scratch bench of pair, tail, coil and buffer with LVL from a source (not kept in the project), the tank peaked at 0.39, 0.53 and 0.62 V at ss_cold, tt and ff_hot on code 0 with the halves apart and LVL 0.12 to 0.16 ns after a 0.21 V crossing, and at 0.40, 0.48 and 0.55 V with both halves closed from tail-on, 0.6 of that top current and LVL 0.12 ns after a 0.15 V crossing. The two are not like for like; the mirror's kick and the open tail decided it. A_OL is fitted on the sum.
+- The header has a second half: in the top the PMOS pair runs from 40 um in series with a copy of ILVL of about 0.6 mA, so it cannot run ahead of the top current. A reading of these departures after the sign-off run found the copy under the code 0 top current (the mirror grew after the copy was sized), so in the top two current sources meet through the pair and the common mode sags: it reads as tail_margin -41 mV, cm_settle 64 mV and a reference level of 78 mV at ss_cold on code 0. With the full header kept through the top, pulse gave rf 0.60 to 0.74 at ff_hot and levels of 290 to 500 mV, but the carrier stepped 2.0 to 4.6% into the fall at tt and ss_cold even with 120 um decay capacitors, and flo_b0 fell to 3.10 GHz at ff_hot; that change waits for the tank's recentring (doc/failures.md).
+- The kick's swing is switched by code on a poly string instead of the capacitor, because switched capacitor units behind stacked 2 um switches loaded the tank with about 1.4 kohm differential (R_T fell from about 440 to 335 ohm on code 0); units behind wide single switches were not tried. The strings and their mirror draw 12 uA while EN is high, about 2 pJ a pulse at 10 MHz, and their 0.5 pF references recover with a time constant of 100 to 150 ns.
+- bias has a fifth output, IDLY (about 1 uA), for drv's end delay, so the ramp's current does not load ILVL.
+- The level detector is not the plan's filtered full-wave detector. Followers of LP, LN and a capacitively coupled reference share one source, so the reference's follower lets go at each crest that passes the trip level, and a comparator sets a latch. A first cut with filters after the followers came 0.6 to 1.0 ns late, and a peak follower against a matched reference tripped late by its conduction angle (doc/failures.md). This one trips 0.07 to 0.19 ns after the envelope crosses 0.156 V in the scratch bench, but on crests (H7, level_detector_h7 in signoff/pending), and at the landing's trip level of 78 mV a side it trips late at tt and ss_cold in the sign-off run. Every row that LVL's timing sets stands in signoff/pending.

@@ -13,6 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from measure.envelope import envelope
+from measure.plot import plot
 from measure.psd import MASK_DBM_MHZ, line_psd_dbm_mhz
 from measure.spectrum import energy_spectral_density
 from measure.waves import read_wrdata
@@ -91,4 +92,5 @@ if __name__ == "__main__":
     bursts(run, "doc/bursts.png")
     spectra(run, "doc/spectra.png")
     lines(run, "doc/train_psd.png")
-    print("plots: doc/bursts.png doc/spectra.png doc/train_psd.png")
+    plot(run / "spec" / "pulse" / "tt_band_1" / "pulse.txt", "doc/burst.png")
+    print("plots: doc/bursts.png doc/spectra.png doc/train_psd.png doc/burst.png")

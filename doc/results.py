@@ -22,7 +22,8 @@ def table(run):
     extracted = (run / "cells" / "core" / "flat.spice").is_file()
     source = ("with the core extracted from its drawn layout (capacitance only) and drv, bias and buf as schematics"
               " with estimated wire loads, so signoff calls every row's netlist a schematic"
-              if extracted else "on the schematic netlists with estimated wire loads")
+              if extracted else "on the schematic netlists, the core without wire loads and drv, bias and buf with"
+              " estimated wire loads")
     lines = [
         f"From `signoff run signoff/meaflick.toml` (signoff {report['version']}, verdict {report['verdict']}),"
         f" simulated {source}. model_bw and psd_mask compare the model with the transistors, ctrl_bench and ctrl_reset"
@@ -41,27 +42,27 @@ def table(run):
 CONFIG = Path("signoff/meaflick.toml")
 CORNERS = ("tt", "ss_cold", "ff_hot")
 PER_CODE = [
-    ("Centre frequency", "fc_b{}", "GHz", "extracted core"),
-    ("-10 dB bandwidth", "bw_b{}", "MHz", "extracted core"),
-    ("Lower -10 dB edge", "flo_b{}", "GHz", "extracted core"),
-    ("Sidelobe suppression", "sls_b{}", "dB", "extracted core"),
-    ("Rise-to-fall ratio, 10 to 90%", "rf_b{}", "", "extracted core"),
-    ("Peak differential output", "vpp_b{}", "mVpp", "extracted core"),
+    ("Centre frequency", "fc_b{}", "GHz", "core"),
+    ("-10 dB bandwidth", "bw_b{}", "MHz", "core"),
+    ("Lower -10 dB edge", "flo_b{}", "GHz", "core"),
+    ("Sidelobe suppression", "sls_b{}", "dB", "core"),
+    ("Rise-to-fall ratio, 10 to 90%", "rf_b{}", "", "core"),
+    ("Peak differential output", "vpp_b{}", "mVpp", "core"),
 ]
 SINGLE = [
-    ("Centre-frequency spread under 100 mVpp ripple", "ripple_fc", "%", "extracted core"),
-    ("Peak spread under 100 mVpp ripple", "ripple_vpp", "dB", "extracted core"),
-    ("Energy per pulse at 10 MHz", "energy", "pJ", "extracted core"),
+    ("Centre-frequency spread under 100 mVpp ripple", "ripple_fc", "%", "core"),
+    ("Peak spread under 100 mVpp ripple", "ripple_vpp", "dB", "core"),
+    ("Energy per pulse at 10 MHz", "energy", "pJ", "core"),
     ("Bias settling to 1% after EN or power-up", "startup", "us", "schematic (bias)"),
-    ("Supply current with EN low", "sleep", "uA", "extracted core"),
+    ("Supply current with EN low", "sleep", "uA", "core"),
     ("Buffer reference IBUF", "ibuf", "uA", "schematic (bias)"),
-    ("Open-loop gain A_OL", "a_ol", "", "extracted core"),
-    ("Fall with SW1 over fall with SW1 open", "sw1_share", "", "extracted core"),
-    ("Tail mirror Vds - Vdsat in the burst", "tail_margin", "mV", "extracted core"),
-    ("Tank common mode error at tail-on", "cm_settle", "mV", "extracted core"),
-    ("Model -10 dB bandwidth error", "model_bw", "%", "model against extracted core"),
+    ("Open-loop gain A_OL", "a_ol", "", "core"),
+    ("Fall with SW1 over fall with SW1 open", "sw1_share", "", "core"),
+    ("Tail mirrors' Vds - Vdsat with B above 90%, VDD - 50 mV", "tail_margin", "mV", "core"),
+    ("Tank common mode error at tail-on", "cm_settle", "mV", "core"),
+    ("Model -10 dB bandwidth error", "model_bw", "%", "model against core"),
     ("10 MHz train line margin to -41.3 dBm/MHz", "psd_mask", "dB", "model"),
-    ("10 MHz train line margin to -41.3 dBm/MHz", "psd_mask_tran", "dB", "extracted core"),
+    ("10 MHz train line margin to -41.3 dBm/MHz", "psd_mask_tran", "dB", "core"),
     ("Controller slack, slow corner, 5% derate", "flow_slow", "ns", "routed layout"),
     ("Controller slack, fast corner, 5% derate", "flow_fast", "ns", "routed layout"),
 ]
@@ -98,11 +99,12 @@ def characteristics(run):
     lines = [f"Minimum, typical (tt) and maximum over the corners and codes that each row covers, from the sign-off run"
              f" of the results below. Mismatch samples are left out here and shown with their rows under Results.", "",
              "| Parameter | Row | Min | Typ | Max | Unit | Limit | Corners | Source |", "|---|---|---|---|---|---|---|---|---|"]
+    netlist = "extracted core" if (run / "cells" / "core" / "flat.spice").is_file() else "schematic"
     for label, pattern, unit, source in PER_CODE:
         for code in range(3):
-            lines.append(line(f"{label}, code {code}", pattern.format(code), unit, source))
+            lines.append(line(f"{label}, code {code}", pattern.format(code), unit, source.replace("core", netlist)))
     for label, row, unit, source in SINGLE:
-        lines.append(line(label, row, unit, source))
+        lines.append(line(label, row, unit, source.replace("core", netlist)))
     return "\n".join(lines)
 
 
@@ -118,18 +120,20 @@ def model(run):
     lines = ["## Model", "",
              "The model (model/) builds each burst from the start-up and decay equations of \"Energy-Efficient"
              " Low-Complexity CMOS Pulse Generator for Multiband UWB Impulse Radio\" (Section III). The envelope grows"
-             " as exp(t (A_OL - 1) / (2 R_T C)) from the kick's swing to the clamp's level while the tail runs, and"
-             " decays as exp(-t / (2 R_D C)), on a carrier at 1 / (2 pi sqrt(L C)), through the buffer's fitted"
-             " compression into the antenna. The model bench fits A_OL, R_T, R_D, C, the kick and the level from"
-             " block runs of the extracted core at the same corner and code, and compares its -10 dB bandwidth with"
+             " as exp(t (A_OL - 1) / (2 R_T C)) from the kick's swing, passes the tail to the top current at LVL with"
+             " the comparator's fitted delay and the tail's fitted lag, moves toward the top current's limit at the"
+             " fitted time constant until the recorded end, and decays as exp(-t / (2 R_D C)), on a carrier at"
+             " 1 / (2 pi sqrt(L C)), through the buffer's fitted gain into the antenna. The model bench fits A_OL,"
+             " R_T, R_D, C, the kick, the top current's limit and LVL's timing from block runs of the core at the"
+             " same corner and code (each figure's source is in model_figures.csv), and compares its -10 dB bandwidth with"
              " one transistor burst of the whole transmitter in the same run. The figures are from the sign-off run"
              " of the results below. Pushing and peak against supply come from the block runs at two supplies, and"
              " the jitter is an estimate (see below).", "",
-             "| Corner | Code | A_OL | R_T (ohm) | R_D (ohm) | C (pF) | Kick (mV) | Level (mV) | bw model (MHz) |"
+             "| Corner | Code | A_OL | R_T (ohm) | R_D (ohm) | C (pF) | Kick (mV) | Level (mV) | Kick over level | bw model (MHz) |"
              " bw transistors (MHz) | bw error (%) | Line margin, model (dB) | Line margin, transistors (dB) |"
              " Pushing (MHz/V) | Peak (dB/V) | Jitter estimate (fs) |",
-             "|---" * 16 + "|"]
-    keys = ["a_ol", "rt_ohm", "rd_ohm", "c_pf", "kick_mv", "level_mv", "bw_model_mhz", "bw_tran_mhz", "bw_err_pct",
+             "|---" * 17 + "|"]
+    keys = ["a_ol", "rt_ohm", "rd_ohm", "c_pf", "kick_mv", "level_mv", "kick_level", "bw_model_mhz", "bw_tran_mhz", "bw_err_pct",
             "psd_margin_db", "psd_tran_margin_db", "pushing_mhz_per_v", "peak_db_per_v", "jitter_fs_estimate"]
     for corner in CORNERS:
         for code in range(3):
@@ -149,7 +153,7 @@ def margins(run):
             values[(entry["row"], entry["where"].split()[0])] = float(entry["value"])
     if not values:
         sys.exit(f"{run}/spec/values.csv has no fc rows")
-    lines = ["The extracted core's centre frequencies at each corner, with the least margin to a limit:", "",
+    lines = ["The centre frequencies at each corner, with the least margin to a limit:", "",
              "| Centre frequency | Limits (GHz) | tt (GHz) | ss_cold (GHz) | ff_hot (GHz) | Least margin |",
              "|---|---|---|---|---|---|"]
     limits = {row["name"]: row for row in tomllib.loads(LIMITS.read_text())["spec"]}
@@ -179,18 +183,21 @@ def figures(path):
 def technique(run):
     lines = ["The technique at each corner, from core_tb (the core with its bias and drivers) and the pulse bench in the"
              " same run. A_OL is fitted from the envelope's growth, the fall ratio is the 90 to 10% fall with SW1 over"
-             " the fall with SW1 held open, and the tail margin is the mirror's Vds - Vdsat in the burst.", "",
+             " the fall with SW1 held open, and the tail margin is the least of the two mirrors' Vds - Vdsat while B is"
+             " above 90% of its swing at VDD - 50 mV. The level is the pulse bench's reference core's settled envelope"
+             " over 1.2; env_gate and lvl_env are the tank's envelope when SW2 opens and when LVL rises over it.", "",
              "| Corner | Code | A_OL | Rise (ns) | Fall (ns) | Fall, SW1 open (ns) | Fall ratio | Tail margin (mV)"
-             " | Tank (mVpp) | Output (mVpp) | env_gate | cm_err (mV) |",
-             "|---" * 12 + "|"]
+             " | Tank (mVpp) | Output (mVpp) | Level (mV) | LVL (ns) | lvl_env | env_gate | lvl_end (ns) | cm_err (mV) |",
+             "|---" * 16 + "|"]
     for corner in ("tt", "ss_cold", "ff_hot"):
         for code in range(3):
             core = figures(run / "spec" / "core_tb" / f"{corner}_band_{code}" / "post.log")
             pulse = figures(run / "spec" / "pulse" / f"{corner}_band_{code}" / "post.log")
             try:
                 cells = [core["a_ol"], core["rise_ns"], core["fall_ns"], core["fall_open_ns"], core["fall_ratio"],
-                         core["tail_margin_mv"], pulse["tank_vpp_mv"], pulse["vpp_mv"], pulse["env_gate"],
-                         pulse["cm_err_mv"]]
+                         core["tail_margin_mv"], pulse["tank_vpp_mv"], pulse["vpp_mv"], pulse["level_mv"],
+                         pulse.get("lvl_ns", float("nan")), pulse.get("lvl_env", float("nan")), pulse["env_gate"],
+                         pulse["lvl_end_ns"], pulse["cm_err_mv"]]
             except KeyError as missing:
                 sys.exit(f"{run}: {corner} code {code} lacks {missing}")
             lines.append(f"| {corner} | {code} | " + " | ".join(f"{value:.0f}" if abs(value) >= 100 else f"{value:.3g}" for value in cells) + " |")
@@ -202,7 +209,23 @@ def crossings():
     summary = [line for line in text.splitlines() if "rows fail at one crossing" in line or "is met at every" in line]
     if len(summary) != 1:
         sys.exit(f"{CROSSINGS} has no summary line")
-    return (f"Crossings (doc/crossings.md, `make crossings`, outside CI): {summary[0]}")
+    return (f"Crossings (doc/crossings.md, `make crossings`, outside CI, run on the clamped core and not yet on this one):"
+            f" {summary[0]}")
+
+
+def train_spreads(run):
+    phases, peaks = [], []
+    for corner in CORNERS:
+        for code in range(3):
+            found = figures(run / "spec" / "train" / f"{corner}_band_{code}" / "post.log")
+            try:
+                phases.append(found["phase_spread_deg"])
+                peaks.append(found["peak_spread_db"])
+            except KeyError as missing:
+                sys.exit(f"{run}: the train at {corner} code {code} lacks {missing}")
+    return (f"Over the ones of the train bench (13 bursts at 10 MHz) the carrier phase at the peak spreads"
+            f" {min(phases):.2g} to {max(phases):.2g} degrees and the peaks {min(peaks):.2g} to {max(peaks):.2g} dB"
+            f" over the nine corners and codes (same run).")
 
 
 def replace(path, block, text):
@@ -216,7 +239,7 @@ def replace(path, block, text):
 
 if __name__ == "__main__":
     run = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/meaflick")
-    results = table(run)
+    results = table(run) + "\n\n" + train_spreads(run)
     replace(Path("README.md"), "results", results)
     replace(Path("doc/datasheet.md"), "results", results)
     replace(Path("doc/datasheet.md"), "characteristics", characteristics(run))

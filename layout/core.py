@@ -11,7 +11,8 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "gds" / "core.gds"
 PNG = ROOT / "doc" / "core.png"
 
-# transistors of cells/pair.spice, cells/tail.spice and cells/level.spice
+# transistors of cells/pair.spice, cells/tail.spice and cells/level.spice, with their nets flattened
+# as the extracted core names them (xtail_mgrow for mgrow in xtail)
 # name: model, total width, length, fingers, net above, gate, net below, pieces
 MOS = {
     # pair, with an even finger count so the two halves are equal
@@ -19,73 +20,174 @@ MOS = {
     "MN2": ("nfet_01v8_lvt", 130, 0.15, 66, "LN", "LP", "tail_node", 2),
     "MP1": ("pfet_01v8_lvt", 110, 0.35, 56, "LP", "LN", "top_node", 2),
     "MP2": ("pfet_01v8_lvt", 110, 0.35, 56, "LN", "LP", "top_node", 2),
-    "SWA": ("nfet_01v8_lvt", 60, 0.15, 12, "na_p", "S0", "na_n", 1),
-    "SWB": ("nfet_01v8_lvt", 60, 0.15, 12, "nb_p", "S1", "nb_n", 1),
-    "PDA1": ("nfet_01v8", 0.42, 1, 1, "na_p", "S0", "VSS", 1),
-    "PDA2": ("nfet_01v8", 0.42, 1, 1, "na_n", "S0", "VSS", 1),
-    "PUA1": ("pfet_01v8", 0.42, 1, 1, "na_p", "S0", "VDD", 1),
-    "PUA2": ("pfet_01v8", 0.42, 1, 1, "na_n", "S0", "VDD", 1),
-    "PDB1": ("nfet_01v8", 0.42, 1, 1, "nb_p", "S1", "VSS", 1),
-    "PDB2": ("nfet_01v8", 0.42, 1, 1, "nb_n", "S1", "VSS", 1),
-    "PUB1": ("pfet_01v8", 0.42, 1, 1, "nb_p", "S1", "VDD", 1),
-    "PUB2": ("pfet_01v8", 0.42, 1, 1, "nb_n", "S1", "VDD", 1),
+    "SWA": ("nfet_01v8_lvt", 60, 0.15, 12, "xpair_na_p", "S0", "xpair_na_n", 1),
+    "SWB": ("nfet_01v8_lvt", 60, 0.15, 12, "xpair_nb_p", "S1", "xpair_nb_n", 1),
+    "PDA1": ("nfet_01v8", 0.42, 1, 1, "xpair_na_p", "S0", "VSS", 1),
+    "PDA2": ("nfet_01v8", 0.42, 1, 1, "xpair_na_n", "S0", "VSS", 1),
+    "PUA1": ("pfet_01v8", 0.42, 1, 1, "xpair_na_p", "S0", "VDD", 1),
+    "PUA2": ("pfet_01v8", 0.42, 1, 1, "xpair_na_n", "S0", "VDD", 1),
+    "PDB1": ("nfet_01v8", 0.42, 1, 1, "xpair_nb_p", "S1", "VSS", 1),
+    "PDB2": ("nfet_01v8", 0.42, 1, 1, "xpair_nb_n", "S1", "VSS", 1),
+    "PUB1": ("pfet_01v8", 0.42, 1, 1, "xpair_nb_p", "S1", "VDD", 1),
+    "PUB2": ("pfet_01v8", 0.42, 1, 1, "xpair_nb_n", "S1", "VDD", 1),
 
-    # tail mirror and switches
+    # growth mirror
     "MD": ("nfet_01v8_lvt", 8, 0.5, 2, "IREF", "IREF", "VSS", 2),
-    "MO": ("nfet_01v8_lvt", 304, 0.5, 76, "mtail", "IREF", "VSS", 4),
-    "MS0": ("nfet_01v8_lvt", 72, 0.5, 18, "mseg0", "IREF", "VSS", 2),
-    "MS1": ("nfet_01v8_lvt", 96, 0.5, 24, "mseg1", "IREF", "VSS", 2),
-    "ES0": ("nfet_01v8_lvt", 8, 0.15, 2, "mtail", "S0", "mseg0", 1),
-    "ES1": ("nfet_01v8_lvt", 12, 0.15, 3, "mtail", "S1", "mseg1", 1),
-    "SW2": ("nfet_01v8_lvt", 150, 0.15, 30, "tail_node", "B", "mtail", 1),
-    "SWH": ("pfet_01v8_hvt", 300, 0.15, 60, "top_node", "BB", "VDD", 1),
+    "MO": ("nfet_01v8_lvt", 304, 0.5, 76, "xtail_mgrow", "IREF", "VSS", 4),
+    "MS0": ("nfet_01v8_lvt", 72, 0.5, 18, "xtail_mseg0", "IREF", "VSS", 2),
+    "MS1": ("nfet_01v8_lvt", 96, 0.5, 24, "xtail_mseg1", "IREF", "VSS", 2),
+    "ES0": ("nfet_01v8_lvt", 8, 0.15, 2, "xtail_mgrow", "S0", "xtail_mseg0", 1),
+    "ES1": ("nfet_01v8_lvt", 12, 0.15, 3, "xtail_mgrow", "S1", "xtail_mseg1", 1),
+
+    # top mirror
+    "MLD": ("nfet_01v8_lvt", 1, 0.5, 1, "ILVL", "ILVL", "VSS", 1),
+    "MT": ("nfet_01v8_lvt", 136, 0.5, 34, "xtail_mtop", "ILVL", "VSS", 2),
+    "MT0": ("nfet_01v8_lvt", 8, 0.5, 2, "xtail_mtseg0", "ILVL", "VSS", 1),
+    "ET0": ("nfet_01v8_lvt", 8, 0.15, 2, "xtail_mtop", "S0", "xtail_mtseg0", 1),
+    "MT1": ("nfet_01v8_lvt", 44, 0.5, 11, "xtail_mtseg1", "ILVL", "VSS", 1),
+    "ET1": ("nfet_01v8_lvt", 12, 0.15, 3, "xtail_mtop", "S1", "xtail_mtseg1", 1),
+
+    # sw2 halves and their handover gates
+    "SW2G": ("nfet_01v8_lvt", 150, 0.15, 30, "tail_node", "xtail_bgrow", "xtail_mgrow", 2),
+    "SW2T": ("nfet_01v8_lvt", 120, 0.15, 24, "tail_node", "xtail_btop", "xtail_mtop", 2),
+    "BNN": ("nfet_01v8", 16, 0.15, 2, "xtail_b_n", "B", "VSS", 1),
+    "BNP": ("pfet_01v8", 32, 0.15, 4, "xtail_b_n", "B", "VDD", 1),
+    "HTN": ("nfet_01v8", 16, 0.15, 2, "xtail_btop", "xtail_b_n", "VSS", 1),
+    "HTP": ("pfet_01v8", 40, 0.15, 4, "xtail_btop", "xtail_b_n", "VDD", 1),
+    "LIN": ("nfet_01v8", 2, 0.15, 1, "xtail_lvl_n", "LVL", "VSS", 1),
+    "LIP": ("pfet_01v8", 4, 0.15, 1, "xtail_lvl_n", "LVL", "VDD", 1),
+    "LDN": ("nfet_01v8", 8, 0.15, 1, "xtail_lvl_d", "xtail_lvl_n", "VSS", 1),
+    "LDP": ("pfet_01v8", 16, 0.15, 2, "xtail_lvl_d", "xtail_lvl_n", "VDD", 1),
+    "HGP1": ("pfet_01v8", 60, 0.15, 6, "xtail_hg_x", "xtail_lvl_d", "VDD", 1),
+    "HGP2": ("pfet_01v8", 60, 0.15, 6, "xtail_bgrow", "xtail_b_n", "xtail_hg_x", 1),
+    "HGN1": ("nfet_01v8", 40, 0.15, 4, "xtail_bgrow", "xtail_b_n", "VSS", 1),
+    "HGN2": ("nfet_01v8", 40, 0.15, 4, "xtail_bgrow", "LVL", "VSS", 1),
+
+    # header halves, the top half's current source and their gate
+    "SWH": ("pfet_01v8_hvt", 260, 0.15, 52, "top_node", "xtail_hdr_g", "VDD", 2),
+    "SWT": ("pfet_01v8_hvt", 40, 0.15, 8, "top_node", "BB", "xtail_hdr_m", 1),
+    "SWC": ("pfet_01v8_lvt", 150, 0.5, 30, "xtail_hdr_m", "xtail_vhdr", "VDD", 2),
+    "HDM": ("nfet_01v8_lvt", 1, 0.5, 1, "xtail_vhdr", "ILVL", "VSS", 1),
+    "HDP": ("pfet_01v8_lvt", 1, 0.5, 1, "xtail_vhdr", "xtail_vhdr", "VDD", 1),
+    "HHN1": ("nfet_01v8", 4, 0.15, 1, "xtail_hdr_x", "BB", "VSS", 1),
+    "HHN2": ("nfet_01v8", 4, 0.15, 1, "xtail_hdr_x", "LVL", "VSS", 1),
+    "HHP1": ("pfet_01v8", 16, 0.15, 2, "xtail_hdr_y", "BB", "VDD", 1),
+    "HHP2": ("pfet_01v8", 16, 0.15, 2, "xtail_hdr_x", "LVL", "xtail_hdr_y", 1),
+    "HHON": ("nfet_01v8", 16, 0.15, 2, "xtail_hdr_g", "xtail_hdr_x", "VSS", 1),
+    "HHOP": ("pfet_01v8", 40, 0.15, 4, "xtail_hdr_g", "xtail_hdr_x", "VDD", 1),
+
+    # kick and sw1 references
+    "RM": ("nfet_01v8_lvt", 1, 0.5, 1, "xtail_kref_n", "ILVL", "VSS", 1),
+    "RPD": ("pfet_01v8_lvt", 4, 1, 1, "xtail_kref_n", "xtail_kref_n", "VDD", 1),
+    "RPK": ("pfet_01v8_lvt", 4, 1, 1, "xtail_vkick", "xtail_kref_n", "VDD", 1),
+    "KT2": ("nfet_01v8", 1, 0.15, 1, "xtail_vk_code2", "xtail_sel0_n", "VSS", 1),
+    "KT1": ("nfet_01v8", 1, 0.15, 1, "xtail_vk_code1", "xtail_sel1_n", "VSS", 1),
+    "RMK": ("nfet_01v8_lvt", 1, 0.5, 1, "xtail_vkick_p", "ILVL", "VSS", 1),
+    "LT2": ("pfet_01v8_hvt", 2, 0.15, 1, "xtail_vl_code2", "S0", "VDD", 1),
+    "LT1": ("pfet_01v8_hvt", 2, 0.15, 1, "xtail_vl_code1", "S1", "VDD", 1),
+    "S0N": ("nfet_01v8", 1, 0.15, 1, "xtail_sel0_n", "S0", "VSS", 1),
+    "S0P": ("pfet_01v8_hvt", 2, 0.15, 1, "xtail_sel0_n", "S0", "VDD", 1),
+    "S1N": ("nfet_01v8", 1, 0.15, 1, "xtail_sel1_n", "S1", "VSS", 1),
+    "S1P": ("pfet_01v8_hvt", 2, 0.15, 1, "xtail_sel1_n", "S1", "VDD", 1),
+    "RPS": ("pfet_01v8_lvt", 2, 1, 1, "xtail_sw1_ref", "xtail_kref_n", "VDD", 1),
+    "RSD": ("nfet_01v8_lvt", 1, 0.5, 1, "xtail_sw1_ref", "xtail_sw1_ref", "VSS", 1),
 
     # sw1 switches and their gates
-    "S1B": ("nfet_01v8_lvt", 16, 0.15, 2, "s1_bm", "A", "s1_n", 1),
-    "S1A": ("nfet_01v8_lvt", 4, 0.15, 1, "s1_am", "a_s0", "s1_n", 1),
-    "S1S": ("nfet_01v8_lvt", 4, 0.15, 1, "s1_sm", "a_s1", "s1_n", 1),
-    "GA1": ("nfet_01v8", 2, 0.15, 1, "a_s0n", "A", "ga_x", 1),
-    "GA2": ("nfet_01v8", 2, 0.15, 1, "ga_x", "S0", "VSS", 1),
-    "GA3": ("pfet_01v8_hvt", 1, 0.15, 1, "a_s0n", "A", "VDD", 1),
-    "GA4": ("pfet_01v8_hvt", 1, 0.15, 1, "a_s0n", "S0", "VDD", 1),
-    "GA5": ("nfet_01v8", 1, 0.15, 1, "a_s0", "a_s0n", "VSS", 1),
-    "GA6": ("pfet_01v8_hvt", 2, 0.15, 1, "a_s0", "a_s0n", "VDD", 1),
-    "GB1": ("nfet_01v8", 2, 0.15, 1, "a_s1n", "A", "gb_x", 1),
-    "GB2": ("nfet_01v8", 2, 0.15, 1, "gb_x", "S1", "VSS", 1),
-    "GB3": ("pfet_01v8_hvt", 1, 0.15, 1, "a_s1n", "A", "VDD", 1),
-    "GB4": ("pfet_01v8_hvt", 1, 0.15, 1, "a_s1n", "S1", "VDD", 1),
-    "GB5": ("nfet_01v8", 1, 0.15, 1, "a_s1", "a_s1n", "VSS", 1),
-    "GB6": ("pfet_01v8_hvt", 2, 0.15, 1, "a_s1", "a_s1n", "VDD", 1),
+    "S1B": ("nfet_01v8_lvt", 16, 0.15, 2, "xtail_s1_bm", "A", "xtail_s1_n", 1),
+    "S1A": ("nfet_01v8_lvt", 4, 0.15, 1, "xtail_s1_am", "xtail_a_s0", "xtail_s1_n", 1),
+    "S1S": ("nfet_01v8_lvt", 4, 0.15, 1, "xtail_s1_sm", "xtail_a_s1", "xtail_s1_n", 1),
+    "GA1": ("nfet_01v8", 2, 0.15, 1, "xtail_a_s0n", "A", "xtail_ga_x", 1),
+    "GA2": ("nfet_01v8", 2, 0.15, 1, "xtail_ga_x", "S0", "VSS", 1),
+    "GA3": ("pfet_01v8_hvt", 1, 0.15, 1, "xtail_a_s0n", "A", "VDD", 1),
+    "GA4": ("pfet_01v8_hvt", 1, 0.15, 1, "xtail_a_s0n", "S0", "VDD", 1),
+    "GA5": ("nfet_01v8", 1, 0.15, 1, "xtail_a_s0", "xtail_a_s0n", "VSS", 1),
+    "GA6": ("pfet_01v8_hvt", 2, 0.15, 1, "xtail_a_s0", "xtail_a_s0n", "VDD", 1),
+    "GB1": ("nfet_01v8", 2, 0.15, 1, "xtail_a_s1n", "A", "xtail_gb_x", 1),
+    "GB2": ("nfet_01v8", 2, 0.15, 1, "xtail_gb_x", "S1", "VSS", 1),
+    "GB3": ("pfet_01v8_hvt", 1, 0.15, 1, "xtail_a_s1n", "A", "VDD", 1),
+    "GB4": ("pfet_01v8_hvt", 1, 0.15, 1, "xtail_a_s1n", "S1", "VDD", 1),
+    "GB5": ("nfet_01v8", 1, 0.15, 1, "xtail_a_s1", "xtail_a_s1n", "VSS", 1),
+    "GB6": ("pfet_01v8_hvt", 2, 0.15, 1, "xtail_a_s1", "xtail_a_s1n", "VDD", 1),
 
-    # kick and decay capacitance
-    "KN": ("nfet_01v8", 6, 0.15, 2, "kick", "AB", "VSS", 1),
-    "KP": ("pfet_01v8", 0.42, 2, 1, "kick", "AB", "VDD", 1),
-    "FCP": ("pfet_01v8_lvt", 16, 1, 4, "fcs", "LP", "fcs", 1),
-    "FCN": ("pfet_01v8_lvt", 16, 1, 4, "fcs", "LN", "fcs", 1),
-    "FIN": ("nfet_01v8", 8, 0.15, 2, "fcs", "B", "VSS", 1),
-    "FIP": ("pfet_01v8", 16, 0.15, 4, "fcs", "B", "VDD", 1),
+    # kick chain and its restore gates
+    "KIN": ("nfet_01v8", 4, 0.15, 1, "xtail_k_n", "B", "VSS", 1),
+    "KIP": ("pfet_01v8", 8, 0.15, 2, "xtail_k_n", "B", "VDD", 1),
+    "KON": ("nfet_01v8", 2, 0.15, 1, "xtail_k_p", "xtail_k_n", "VSS", 1),
+    "KOP": ("pfet_01v8", 4, 0.15, 1, "xtail_k_p", "xtail_k_n", "VDD", 1),
+    "KP": ("nfet_01v8_lvt", 12, 0.15, 2, "xtail_kick_p", "xtail_k_p", "VSS", 1),
+    "KPR": ("nfet_01v8", 0.42, 4, 1, "xtail_kick_p", "BB", "xtail_vkick", 1),
+    "KPQ": ("pfet_01v8", 0.42, 4, 1, "xtail_kick_p", "xtail_bb_n", "xtail_vkick", 1),
+    "KN": ("pfet_01v8_lvt", 30, 0.35, 6, "xtail_kick_n", "xtail_k_n", "VDD", 1),
+    "KNR": ("pfet_01v8", 0.42, 4, 1, "xtail_kick_n", "xtail_bb_n", "xtail_vkick_p", 1),
+    "KNQ": ("nfet_01v8", 0.42, 4, 1, "xtail_kick_n", "BB", "xtail_vkick_p", 1),
+    "BBN": ("nfet_01v8", 1, 0.15, 1, "xtail_bb_n", "BB", "VSS", 1),
+    "BBP": ("pfet_01v8", 2, 0.15, 1, "xtail_bb_n", "BB", "VDD", 1),
 
-    # common-mode replica, hold switches
-    "MCR": ("pfet_01v8_lvt", 1.5, 0.35, 1, "cmr", "cmr", "VDD", 1),
-    "MCS": ("nfet_01v8_lvt", 3.04, 0.5, 2, "cmr", "IREF", "VSS", 1),
-    "MCS1": ("nfet_01v8_lvt", 0.72, 0.5, 1, "cmr_a", "IREF", "VSS", 1),
-    "MCE1": ("nfet_01v8_lvt", 1, 0.15, 1, "cmr", "S0", "cmr_a", 1),
-    "MCS0": ("nfet_01v8_lvt", 0.96, 0.5, 1, "cmr_b", "IREF", "VSS", 1),
-    "MCE0": ("nfet_01v8_lvt", 1, 0.15, 1, "cmr", "S1", "cmr_b", 1),
-    "HNP": ("nfet_01v8_lvt", 1, 0.15, 1, "LP", "A", "cmr", 1),
-    "HPP": ("pfet_01v8_lvt", 1, 0.35, 1, "LP", "AB", "cmr", 1),
-    "HNN": ("nfet_01v8_lvt", 1, 0.15, 1, "LN", "A", "cmr", 1),
-    "HPN": ("pfet_01v8_lvt", 1, 0.35, 1, "LN", "AB", "cmr", 1),
+    # decay capacitance, in fingers of 5 um to share its row's height
+    "FCP": ("pfet_01v8_lvt", 80, 1, 16, "xtail_fcs", "LP", "xtail_fcs", 1),
+    "FCN": ("pfet_01v8_lvt", 80, 1, 16, "xtail_fcs", "LN", "xtail_fcs", 1),
+    "FIN": ("nfet_01v8", 8, 0.15, 1, "xtail_fcs", "B", "VSS", 1),
+    "FIP": ("pfet_01v8", 16, 0.15, 1, "xtail_fcs", "B", "VDD", 1),
 
-    # level clamp, its replica and the ILVL mirrors
-    "MC1": ("pfet_01v8_lvt", 120, 0.35, 60, "LP", "vgp", "LN", 2),
-    "MR": ("pfet_01v8_lvt", 1, 0.35, 1, "vgp", "vgp", "src_r", 1),
-    "MLD": ("nfet_01v8_lvt", 1, 1, 1, "ILVL", "ILVL", "VSS", 1),
-    "MLN": ("nfet_01v8_lvt", 1, 1, 1, "ilvl_p", "ILVL", "VSS", 1),
-    "MLP": ("pfet_01v8_lvt", 8, 1, 2, "ilvl_p", "ilvl_p", "VDD", 2),
-    "MLO": ("pfet_01v8_lvt", 24, 1, 6, "src_r", "ilvl_p", "VDD", 2),
-    "MLR": ("nfet_01v8_lvt", 0.42, 1, 1, "vgp", "ILVL", "VSS", 1),
-    "MLT": ("nfet_01v8_lvt", 2.58, 1, 1, "cmr", "ILVL", "VSS", 1),
+    # level: common-mode replica and idle hold
+    "MCR": ("pfet_01v8_lvt", 1.5, 0.35, 1, "xlevel_cmr", "xlevel_cmr", "VDD", 1),
+    "MCS": ("nfet_01v8_lvt", 3.04, 0.5, 1, "xlevel_cmr", "IREF", "VSS", 1),
+    "MCS1": ("nfet_01v8_lvt", 0.72, 0.5, 1, "xlevel_cmr_a", "IREF", "VSS", 1),
+    "MCE1": ("nfet_01v8_lvt", 1, 0.15, 1, "xlevel_cmr", "S0", "xlevel_cmr_a", 1),
+    "MCS0": ("nfet_01v8_lvt", 0.96, 0.5, 1, "xlevel_cmr_b", "IREF", "VSS", 1),
+    "MCE0": ("nfet_01v8_lvt", 1, 0.15, 1, "xlevel_cmr", "S1", "xlevel_cmr_b", 1),
+    "HNP": ("nfet_01v8_lvt", 1, 0.15, 1, "LP", "A", "xlevel_cmr", 1),
+    "HPP": ("pfet_01v8_lvt", 1, 0.35, 1, "LP", "AB", "xlevel_cmr", 1),
+    "HNN": ("nfet_01v8_lvt", 1, 0.15, 1, "LN", "A", "xlevel_cmr", 1),
+    "HPN": ("pfet_01v8_lvt", 1, 0.35, 1, "LN", "AB", "xlevel_cmr", 1),
+
+    # level: enable and blanking
+    "BN1": ("nfet_01v8", 1, 0.15, 1, "xlevel_b_n", "B", "VSS", 1),
+    "BP1": ("pfet_01v8", 2, 0.15, 1, "xlevel_b_n", "B", "VDD", 1),
+    "BN2": ("nfet_01v8", 0.84, 0.15, 1, "xlevel_b_dly", "xlevel_b_n", "VSS", 1),
+    "BP2": ("pfet_01v8", 1.68, 0.15, 1, "xlevel_b_dly", "xlevel_b_n", "VDD", 1),
+
+    # level: trip reference, whose sink TNR is a second XTN in the netlist beside the latch's
+    "TNR": ("nfet_01v8_lvt", 1, 0.5, 1, "xlevel_thr_n", "ILVL", "VSS", 1),
+    "TPD": ("pfet_01v8_lvt", 4, 1, 1, "xlevel_thr_n", "xlevel_thr_n", "VDD", 1),
+    "TPS": ("pfet_01v8_lvt", 4, 1, 1, "xlevel_vth_dc", "xlevel_thr_n", "VDD", 1),
+    "TSK": ("nfet_01v8_lvt", 1, 0.5, 1, "xlevel_cmr", "ILVL", "VSS", 1),
+
+    # level: followers and their sink
+    "FA": ("nfet_01v8_lvt", 4, 0.15, 1, "xlevel_d_t", "LP", "xlevel_src", 1),
+    "FB": ("nfet_01v8_lvt", 4, 0.15, 1, "xlevel_d_t", "LN", "xlevel_src", 1),
+    "FR": ("nfet_01v8_lvt", 8, 0.15, 2, "xlevel_d_r", "xlevel_vref", "xlevel_src", 1),
+    "SWS": ("nfet_01v8", 8, 0.15, 1, "xlevel_src", "B", "xlevel_src_x", 1),
+    "MSS": ("nfet_01v8_lvt", 25, 0.5, 5, "xlevel_src_x", "ILVL", "VSS", 1),
+
+    # level: comparator
+    "Q1": ("nfet_01v8_lvt", 4, 0.15, 1, "xlevel_c_m", "xlevel_d_r", "xlevel_c_tail", 1),
+    "Q2": ("nfet_01v8_lvt", 4, 0.15, 1, "xlevel_cmp", "xlevel_d_t", "xlevel_c_tail", 1),
+    "QP1": ("pfet_01v8", 2, 0.15, 1, "xlevel_c_m", "xlevel_c_m", "VDD", 1),
+    "QP2": ("pfet_01v8", 2, 0.15, 1, "xlevel_cmp", "xlevel_c_m", "VDD", 1),
+    "SWCL": ("nfet_01v8", 4, 0.15, 1, "xlevel_c_tail", "B", "xlevel_c_x", 1),
+    "MCC": ("nfet_01v8_lvt", 10, 0.5, 2, "xlevel_c_x", "ILVL", "VSS", 1),
+    "CZ": ("pfet_01v8", 0.42, 0.15, 1, "xlevel_cmp", "B", "VDD", 1),
+    "CZP": ("pfet_01v8", 0.42, 0.15, 1, "xlevel_c_m", "B", "VDD", 1),
+
+    # level: latch and LVL driver
+    "TIN": ("nfet_01v8", 1, 0.15, 1, "xlevel_trip_n", "xlevel_cmp", "VSS", 1),
+    "TIP": ("pfet_01v8", 2, 0.15, 1, "xlevel_trip_n", "xlevel_cmp", "VDD", 1),
+    "TN": ("nfet_01v8", 1, 0.15, 1, "xlevel_trip", "xlevel_trip_n", "VSS", 1),
+    "TP": ("pfet_01v8", 2, 0.15, 1, "xlevel_trip", "xlevel_trip_n", "VDD", 1),
+    "SN1": ("nfet_01v8", 4, 0.15, 1, "xlevel_q_b", "xlevel_trip", "xlevel_set_1", 1),
+    "SN2": ("nfet_01v8", 4, 0.15, 1, "xlevel_set_1", "xlevel_b_dly", "VSS", 1),
+    "QP": ("pfet_01v8", 0.42, 0.5, 1, "xlevel_q_b", "xlevel_q", "VDD", 1),
+    "QRP": ("pfet_01v8", 2, 0.15, 1, "xlevel_q_b", "AB", "VDD", 1),
+    "QN": ("nfet_01v8", 0.42, 0.15, 1, "xlevel_q", "xlevel_q_b", "VSS", 1),
+    "QPP": ("pfet_01v8", 0.84, 0.15, 1, "xlevel_q", "xlevel_q_b", "VDD", 1),
+    "LAN": ("nfet_01v8", 4, 0.15, 1, "xlevel_lvl_a", "xlevel_q_b", "VSS", 1),
+    "LAP": ("pfet_01v8", 8, 0.15, 2, "xlevel_lvl_a", "xlevel_q_b", "VDD", 1),
+    "LBN": ("nfet_01v8", 16, 0.15, 2, "xlevel_lvl_b", "xlevel_lvl_a", "VSS", 1),
+    "LBP": ("pfet_01v8", 32, 0.15, 4, "xlevel_lvl_b", "xlevel_lvl_a", "VDD", 1),
+    "LN": ("nfet_01v8", 32, 0.15, 4, "LVL", "xlevel_lvl_b", "VSS", 1),
+    "LP": ("pfet_01v8", 120, 0.15, 12, "LVL", "xlevel_lvl_b", "xlevel_lvl_p", 1),
+    "LS": ("pfet_01v8", 120, 0.15, 12, "xlevel_lvl_p", "xlevel_b_n", "VDD", 1),
 }
 
 # dummies have every terminal on their rail, so LVS drops them
@@ -93,55 +195,112 @@ DUMMY = {
     "DPN": ("nfet_01v8_lvt", 4, 0.15, 2, "VSS", "VSS", "VSS", 1),
     "DPP": ("pfet_01v8_lvt", 4, 0.35, 2, "VDD", "VDD", "VDD", 1),
     "DMN": ("nfet_01v8_lvt", 8, 0.5, 2, "VSS", "VSS", "VSS", 1),
-    "DC": ("VSS", "VSS", 12.8),
+    "DC": ("VSS", "VSS", 11.5),
 }
 
 # cap_mim_m3_1: top plate, bottom plate, side of the square
 MIM = {
-    "CFIX": ("LP", "LN", 2),
-    "CA1": ("LP", "na_p", 11.13),
-    "CA2": ("LN", "na_n", 11.13),
-    "CB1": ("LP", "nb_p", 13.28),
-    "CB2": ("LN", "nb_n", 13.28),
-    "CC1": ("LP", "s1_p", 17),
-    "CC2": ("LN", "s1_n", 17),
-    "CK": ("LP", "kick", 2.475),
-    "CKB": ("LN", "AB", 2.475),
+    "CFIX": ("LP", "LN", 6.8),
+    "CA1": ("LP", "xpair_na_p", 11.13),
+    "CA2": ("LN", "xpair_na_n", 11.13),
+    "CB1": ("LP", "xpair_nb_p", 11.5),
+    "CB2": ("LN", "xpair_nb_n", 11.5),
     "CREF": ("IREF", "VSS", 22),
-    "CCR": ("cmr", "VDD", 10),
-    "CVG": ("vgp", "VDD", 15),
+    "CLVL": ("ILVL", "VSS", 45),
+    "CHD": ("xtail_vhdr", "VDD", 20),
+    "CKR": ("xtail_vkick", "VSS", 16),
+    "CKL": ("xtail_vkick_p", "VDD", 16),
+    "CSR": ("xtail_sw1_ref", "VSS", 10),
+    "CC1": ("LP", "xtail_s1_p", 17),
+    "CC2": ("LN", "xtail_s1_n", 17),
+    "CKP": ("LP", "xtail_kick_p", 4.5),
+    "CKN": ("LN", "xtail_kick_n", 4.5),
+    "CCR": ("xlevel_cmr", "VDD", 10),
+    "CTH": ("xlevel_vth_dc", "VSS", 10),
+    "CRP": ("LP", "xlevel_vref", 3.2),
+    "CRN": ("LN", "xlevel_vref", 3.2),
 }
 
 # res_high_po: width, body length, net at the left head, net at the right head
 RES = {
-    "RH1": (0.35, 20, "s1_p", "IREF"),
-    "RH2": (0.35, 20, "IREF", "s1_n"),
-    "R1B": (2, 1.2, "s1_p", "s1_bm"),
-    "R1A": (2, 14, "s1_p", "s1_am"),
-    "R1S": (2, 14, "s1_p", "s1_sm"),
-    "RLV": (0.7, 32.6, "src_r", "cmr"),
+    "RK1": (0.35, 26.5, "xtail_vkick", "xtail_vk1"),
+    "RK2": (0.35, 26.5, "xtail_vk1", "xtail_vk2"),
+    "RK3": (0.35, 26.5, "xtail_vk2", "xtail_vk3"),
+    "RK4": (0.35, 26.5, "xtail_vk3", "xtail_vk4"),
+    "RK5": (0.35, 26.5, "xtail_vk4", "xtail_vk5"),
+    "RK6": (0.35, 26.5, "xtail_vk5", "xtail_vk6"),
+    "RK7": (0.35, 26.5, "xtail_vk6", "xtail_vk_code2"),
+    "RK8": (0.35, 26.5, "xtail_vk_code2", "xtail_vk8"),
+    "RK9": (0.35, 26.5, "xtail_vk8", "xtail_vk_code1"),
+    "RK10": (0.35, 26.5, "xtail_vk_code1", "xtail_vk10"),
+    "RK11": (0.35, 26.5, "xtail_vk10", "VSS"),
+    "RL1": (0.35, 26.5, "VDD", "xtail_vl1"),
+    "RL2": (0.35, 26.5, "xtail_vl1", "xtail_vl_code1"),
+    "RL3": (0.35, 26.5, "xtail_vl_code1", "xtail_vl3"),
+    "RL4": (0.35, 26.5, "xtail_vl3", "xtail_vl_code2"),
+    "RL5": (0.35, 26.5, "xtail_vl_code2", "xtail_vl5"),
+    "RL6": (0.35, 26.5, "xtail_vl5", "xtail_vl6"),
+    "RL7": (0.35, 26.5, "xtail_vl6", "xtail_vl7"),
+    "RL8": (0.35, 26.5, "xtail_vl7", "xtail_vl8"),
+    "RL9": (0.35, 26.5, "xtail_vl8", "xtail_vl9"),
+    "RL10": (0.35, 26.5, "xtail_vl9", "xtail_vl10"),
+    "RL11": (0.35, 26.5, "xtail_vl10", "xtail_vkick_p"),
+    "RH1": (0.35, 20, "xtail_s1_p", "xtail_sw1_ref"),
+    "RH2": (0.35, 20, "xtail_sw1_ref", "xtail_s1_n"),
+    "R1B": (2, 1.2, "xtail_s1_p", "xtail_s1_bm"),
+    "R1A": (2, 14, "xtail_s1_p", "xtail_s1_am"),
+    "R1S": (2, 14, "xtail_s1_p", "xtail_s1_sm"),
+    "RT1": (0.35, 41.7, "xlevel_vth_dc", "xlevel_cmr"),
+    "RT2": (0.35, 41.7, "xlevel_vth_dc", "xlevel_cmr"),
+    "RB1": (0.35, 41.7, "xlevel_vth_dc", "xlevel_vb1"),
+    "RB2": (0.35, 41.7, "xlevel_vb1", "xlevel_vb2"),
+    "RB3": (0.35, 41.7, "xlevel_vb2", "xlevel_vb3"),
+    "RB4": (0.35, 41.7, "xlevel_vb3", "xlevel_vb4"),
+    "RB5": (0.35, 41.7, "xlevel_vb4", "xlevel_vref"),
+    "RLT": (0.5, 7.7, "VDD", "xlevel_d_t"),
+    "RLR": (0.5, 7.7, "VDD", "xlevel_d_r"),
 }
 
 # rows from the bottom up, each centred on x = 0; name.k is piece k of a split device,
-# and a trailing r draws it mirrored, with its upper and lower nets (or its heads' exits) exchanged
+# a trailing r draws it mirrored, with its upper and lower nets (or its heads' exits) exchanged,
+# and a | in a mim row leaves the tank trunks a gap at x = 0
 ROWS = [
-    ("mim", ["CVG", "CREF", "CCR"]),
+    ("mim", ["CKL", "CHD", "CREF", "CLVL", "CKR", "CSR"]),
     ("n", ["ES0", "DMN", "MS0.0", "MO.0", "MD.0", "MO.1", "MS1.0", "DMN", "ES1"]),
-    ("n", ["MCS1", "MCS", "DMN", "MS1.1", "MO.2", "MD.1", "MO.3", "MS0.1", "DMN", "MCS0"]),
-    ("n", ["MLT", "MLR", "MCE1", "KN", "FIN", "GA1", "GA2", "GA5", "S1A", "S1B", "S1S", "GB5", "GB2", "GB1",
-           "MCE0"]),
-    ("p", ["KP", "FIP", "GA3", "GA4", "GA6", "GB6", "GB4", "GB3"]),
-    ("res", ["RH1"]),
-    ("res", ["R1A", "R1B", "R1S", "RLV"]),
-    ("res", ["RH2.r"]),
-    ("n", ["MLD", "HNP", "DPN", "MN1.0", "MN2.0", "SW2.0r", "MN2.1", "MN1.1", "DPN", "HNN", "MLN"]),
-    ("p", ["MLP.0", "HPP", "DPP", "MP1.0", "MP2.0", "SWH.0r", "MP2.1", "MP1.1", "DPP", "HPN", "MLP.1"]),
-    ("p", ["PUA1", "PUB1", "MLO.0", "FCP", "MC1.0", "MR", "MCR", "MC1.1r", "FCN", "MLO.1", "PUB2", "PUA2"]),
-    ("n", ["PDA1", "PDB1", "SWA", "SWB", "PDB2", "PDA2"]),
-    ("mim", ["CC1", "DC", "CB1", "CA1", "CK", "CFIX", "CKB", "CA2", "CB2", "DC", "CC2"]),
+    ("n", ["DMN", "MS1.1", "MO.2", "MD.1", "MO.3", "MS0.1", "DMN"]),
+    ("n", ["RSD", "RM", "ET0", "DMN", "MT0", "MT.0", "MLD", "MT.1", "MT1", "DMN", "ET1", "HDM", "RMK"]),
+    ("res", ["RK1", "RK2.r", "RK3", "RK4.r"]),
+    ("res", ["RK8.r", "RK7", "RK6.r", "RK5"]),
+    ("res", ["RK9", "RK10.r", "RK11", "RL1"]),
+    ("res", ["RL5", "RL4.r", "RL3", "RL2.r"]),
+    ("res", ["RL6.r", "RL7", "RL8.r", "RL9"]),
+    ("res", ["RL11", "RL10.r"]),
+    ("n", ["KT2", "KT1", "S0N", "S1N", "KPR", "KNQ", "BBN", "KIN", "KON", "LIN", "LDN", "HHN1", "HHN2", "HHON",
+           "BNN", "HTN", "HGN1", "HGN2", "FIN", "GA1", "GA2", "GA5", "S1A", "S1B", "S1S", "GB5", "GB2", "GB1"]),
+    ("p", ["RPS", "RPD", "RPK", "HDP", "S0P", "S1P", "LT2", "LT1", "KPQ", "KNR", "BBP", "KIP", "KOP", "LIP", "LDP",
+           "HHP1", "HHP2", "HHOP", "BNP", "HTP", "HGP1", "HGP2", "FIP", "GA3", "GA4", "GA6", "GB6", "GB4", "GB3"]),
+    ("res", ["RH1", "R1A", "R1B", "R1S", "RH2.r"]),
+    ("n", ["DPN", "MN1.0", "MN2.0", "SW2G.0r", "SW2T.0r", "SW2T.1r", "SW2G.1r", "MN2.1", "MN1.1", "DPN"]),
+    ("p", ["DPP", "MP1.0", "MP2.0", "SWH.0r", "SWT.r", "SWH.1r", "MP2.1", "MP1.1", "DPP"]),
+    ("p", ["PUA1", "PUB1", "SWC.0", "FCP", "KN", "FCN", "SWC.1", "PUB2", "PUA2"]),
+    ("n", ["PDA1", "PDB1", "SWA", "KP", "SWB", "PDB2", "PDA2"]),
+    ("mim", ["CC1", "DC", "CB1", "CA1", "CKP", "CFIX", "CKN", "CA2", "CB2", "DC", "CC2"]),
+
+    # level, above the tank's mim row, so that its own mim row stands in the way of no tail net
+    ("res", ["RT1", "RT2"]),
+    ("res", ["RB1", "RB2.r", "RB3"]),
+    ("res", ["RB5.r", "RB4"]),
+    ("res", ["RLT.r", "RLR.r"]),
+    ("n", ["MCS1", "MCE1", "MCS", "MCE0", "MCS0", "TSK", "TNR", "HNP", "SWCL", "MCC", "MSS", "SWS", "FA", "FR", "FB",
+           "Q1", "Q2", "HNN", "BN1", "BN2", "TIN", "TN", "SN1", "SN2", "QN", "LAN", "LBN", "LN"]),
+    ("p", ["MCR", "TPD", "TPS", "HPP", "QP1", "QP2", "CZP", "CZ", "HPN", "BP1", "BP2", "TIP", "TP", "QP", "QRP", "QPP",
+           "LAP", "LBP", "LP", "LS"]),
+    ("mim", ["CTH", "CRP", "|", "CRN", "CCR"]),
 ]
 
-PORTS = ["LP", "LN", "A", "AB", "B", "BB", "S0", "S1", "IREF", "ILVL", "VDD", "VSS"]
+PORTS = ["LP", "LN", "A", "AB", "B", "BB", "S0", "S1", "IREF", "ILVL", "LVL", "VDD", "VSS"]
+# internal nets that benches probe, labelled for the extracted netlist
+PROBES = ["tail_node", "top_node", "xtail_mgrow", "xtail_mtop", "xtail_bgrow", "xtail_btop"]
 TANK = ("LP", "LN")
 RAILS = ("VSS", "VDD")
 
@@ -153,7 +312,7 @@ LAYER = {
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44), "hvtp": (78, 44),
     "capm": (89, 44), "rpm": (86, 20), "polyres": (66, 13),
 }
-TEXT = {"met4": (71, 5), "met5": (72, 5)}
+TEXT = {"met3": (70, 5), "met4": (71, 5), "met5": (72, 5)}
 
 # wiring, um
 GRID = 0.005
@@ -161,8 +320,10 @@ BAR = 0.5
 STUB = 0.3
 TRACK = 0.33
 TRACK_PITCH = 0.65
+TRACK_GAP = 0.6
 TANK_SPACE = 1.2
 TRUNK = 0.6
+SIDE_SPACE = 0.6
 RAIL_TRUNK = 2.0
 TANK_TRUNK = 1.2
 STRAP = 2.0
@@ -181,7 +342,7 @@ class Layout:
         self.cell = gdstk.Cell(name)
         self.stubs = []
         self.straps = {}
-        self.strap_y = None
+        self.tracks = {}
 
     def rect(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((snap(x0), snap(x1)))
@@ -313,7 +474,7 @@ def draw_mos(layout, spec, x, y):
 def draw_mim(layout, top, bottom, side, x, y, strap_y):
     """Draw a cap_mim_m3_1 with capm's lower left corner at (x, y).
 
-    A tank plate rises on met4 to the strap at strap_y; any other top plate
+    A tank plate rises on met4 to its row's strap at strap_y; any other top plate
     comes down through a met3 island clear of capm.
     """
     layout.rect("capm", x, y, x + side, y + side)
@@ -321,8 +482,9 @@ def draw_mim(layout, top, bottom, side, x, y, strap_y):
 
     # top plate taken up by two met4 fingers at its edges, because Magic adds any met4
     # over the bottom plate to the device's own capacitance
-    for k in range(MIM_FINGERS):
-        fx = x + 0.3 + k * (side - 0.6 - 0.4) / (MIM_FINGERS - 1)
+    fingers = MIM_FINGERS if side >= 2 else 1
+    for k in range(fingers):
+        fx = x + 0.3 + k * (side - 0.6 - 0.4) / (fingers - 1) if fingers > 1 else x + side / 2 - 0.2
         layout.rect("met4", fx, y, fx + 0.4, y + side)
         layout.cuts("via3", fx + 0.1, y + 0.3, fx + 0.3, y + side - 0.3, 0.2, 0.6)
 
@@ -336,8 +498,7 @@ def draw_mim(layout, top, bottom, side, x, y, strap_y):
 
     if top in TANK:
         layout.rect("met4", x, y + side, x + side, strap_y)
-        layout.straps.setdefault(top, []).extend([x, x + side])
-        layout.strap_y = strap_y
+        layout.straps.setdefault((top, strap_y), []).extend([x, x + side])
         return
     tongue = x + side - 1.0
     layout.rect("met4", x, y, x + side, y + 0.4)
@@ -404,8 +565,16 @@ def draw_ring(layout, x0, y0, x1, y1, well):
 
 
 def row_width(kind, names):
+    if "|" in names:
+        at = names.index("|")
+        return 2 * (max(row_width(kind, names[:at]), row_width(kind, names[at + 1:])) + tank_gap())
     gap = MIM_GAP if kind == "mim" else 0.0
     return sum(footprint(name)[0] for name in names) + gap * (len(names) - 1)
+
+
+def tank_gap():
+    """Half the gap that a mim row leaves at x = 0 for the tank trunks."""
+    return footprint("CFIX")[0] / 2 + MIM_GAP + TANK_TRUNK / 2
 
 
 def draw_row(layout, kind, names, y):
@@ -413,12 +582,19 @@ def draw_row(layout, kind, names, y):
     x = -row_width(kind, names) / 2
     if kind == "mim":
         base = y + 2.2
-        height = max(footprint(name)[1] for name in names)
+        height = max(footprint(name)[1] for name in names if name != "|")
+        if "|" in names:
+            at = names.index("|")
+            x = -tank_gap() - row_width(kind, names[:at])
         for name in names:
+            if name == "|":
+                x = tank_gap()
+                continue
             top, bottom, side = lookup(name)
             draw_mim(layout, top, bottom, side, x + 1.0, base, base + height + 1.0)
             x += footprint(name)[0] + MIM_GAP
-        return base + height + 1.0 + (STRAP if layout.straps else 0.0)
+        strapped = any(lookup(name)[0] in TANK for name in names if name != "|")
+        return base + height + 1.0 + (STRAP if strapped else 0.0)
 
     tallest = max(footprint(name)[1] for name in names)
     diff_y = y + 1.7
@@ -445,39 +621,51 @@ def draw_row(layout, kind, names, y):
     return diff_y + tallest + 0.8 + BAR + 0.3
 
 
-def track_plan(nets, side, flip=False):
-    """Order a channel's nets and give each a height above the channel's floor.
+def track_plan(stubs, trunks, flip=False):
+    """Give each net of a channel a met3 track: its height above the channel's floor and its ends.
 
     The tank nets take the tracks nearest their row, so their stubs cross no other track.
     The outer of the two couples to the other nets, so flip exchanges them, which the
-    nmos rows do to even out the load on LP and LN.
+    nmos rows do to even out the load on LP and LN. The other nets share heights where
+    their tracks do not overlap, taken from the left.
     """
-    tank = [net for net in (TANK[::-1] if flip else TANK) if net in nets]
-    others = [net for net in nets if net not in TANK]
-    ordered = tank + others if side == "up" else others + tank
-    heights = {}
-    y = 0.4
-    for k, net in enumerate(ordered):
-        if k > 0 and (net in TANK or ordered[k - 1] in TANK):
-            y += TANK_SPACE
-        heights[net] = y
-        y += TRACK_PITCH
-    return heights, y - TRACK_PITCH + 0.6
-
-
-def draw_channel(layout, stubs, y, trunks, flip=False):
-    """Join stubs on one met3 track per net; return the track heights and the channel's top."""
     nets = list(dict.fromkeys(net for net, _, _, _ in stubs))
-    heights, height = track_plan(nets, stubs[0][3], flip)
-    tracks = {}
+    ends = {}
     for net in nets:
-        ty = y + heights[net]
         xs = [sx + d for n, sx, _, _ in stubs if n == net for d in (-0.3, 0.3)]
         if net in trunks:
             x, w = trunks[net]
             xs += [x - w / 2, x + w / 2]
-        right = max(max(xs), min(xs) + 0.8)
-        layout.rect("met3", min(xs), ty - TRACK / 2, right, ty + TRACK / 2)
+        ends[net] = (min(xs), max(max(xs), min(xs) + 0.8))
+
+    lanes = []
+    for net in sorted((net for net in nets if net not in TANK), key=lambda net: ends[net]):
+        lane = next((lane for lane in lanes if ends[lane[-1]][1] + TRACK_GAP <= ends[net][0]), None)
+        if lane:
+            lane.append(net)
+        else:
+            lanes.append([net])
+    tank = [[net] for net in (TANK[::-1] if flip else TANK) if net in nets]
+    ordered = tank + lanes if stubs[0][3] == "up" else lanes + tank
+
+    heights = {}
+    y = 0.4
+    for k, lane in enumerate(ordered):
+        if k > 0 and (lane in tank or ordered[k - 1] in tank):
+            y += TANK_SPACE
+        heights.update((net, y) for net in lane)
+        y += TRACK_PITCH
+    return heights, ends, y - TRACK_PITCH + 0.6
+
+
+def draw_channel(layout, stubs, y, trunks, flip=False):
+    """Join stubs on one met3 track per net; return the track heights and the channel's top."""
+    heights, ends, height = track_plan(stubs, trunks, flip)
+    tracks = {}
+    for net, (x0, x1) in ends.items():
+        ty = y + heights[net]
+        layout.rect("met3", x0, ty - TRACK / 2, x1, ty + TRACK / 2)
+        layout.tracks.setdefault(net, []).append((x0, x1, ty))
         tracks[net] = ty
     for net, sx, sy, side in stubs:
         ty = tracks[net]
@@ -491,14 +679,15 @@ def draw_rows(layout, rows, trunks):
     """Draw the rows bottom up, each between its own channels.
 
     Returns the height of every track of each net, the x of each stub of each
-    net, the spans of the mim rows and the top of the last channel.
+    net, the spans of the mim rows, the spans of the channels and the top of the last channel.
     """
-    spans, stubs_x, blocked = {}, {}, []
+    spans, stubs_x, blocked, channels = {}, {}, [], []
     y = 0.0
     for kind, names in rows:
         dry = Layout("dry")
         draw_row(dry, kind, names, 0.0)
-        _, height = track_plan(list(dict.fromkeys(s[0] for s in dry.stubs if s[3] == "down")), "down")
+        down = [stub for stub in dry.stubs if stub[3] == "down"]
+        height = track_plan(down, trunks, kind == "n")[2] if down else 0.0
         floor = y
         row_y = y + height + 0.3
         layout.stubs = []
@@ -510,18 +699,29 @@ def draw_rows(layout, rows, trunks):
         for net, sx, _, _ in layout.stubs:
             stubs_x.setdefault(net, []).append(sx)
         tracks, _ = draw_channel(layout, down, floor, trunks, kind == "n")
+        channels.append((floor, row_y))
         for net, ty in tracks.items():
             spans.setdefault(net, []).append(ty)
         y = max([row_top] + [s[2] for s in up]) + 0.5
         if up:
+            bottom = y
             tracks, y = draw_channel(layout, up, y, trunks, kind == "n")
+            channels.append((bottom, y))
             for net, ty in tracks.items():
                 spans.setdefault(net, []).append(ty)
         y += 0.5
-    return spans, stubs_x, blocked, y
+    return spans, stubs_x, blocked, channels, y
 
 
-def place_trunks(rows, ports, spans, stubs_x, blocked, top_edge):
+def reach(tracks, channels):
+    """The heights that a trunk joining these tracks may take, whole channels, so that the second
+    pass, whose channels can pack differently, keeps apart the trunks that the first kept apart."""
+    low = next(c0 for c0, c1 in channels if c0 <= min(tracks) <= c1)
+    high = next(c1 for c0, c1 in channels if c0 <= max(tracks) <= c1)
+    return low, high
+
+
+def place_trunks(rows, ports, spans, stubs_x, blocked, channels, top_edge):
     """Give every net found in more than one channel, and every port, a met4 trunk.
 
     The tank pair runs in the gaps beside CFIX, ports and rails at the sides, and
@@ -539,7 +739,7 @@ def place_trunks(rows, ports, spans, stubs_x, blocked, top_edge):
     for net in sorted(spans):
         if net in TANK or (len(spans[net]) < 2 and net not in ports):
             continue
-        y0, y1 = min(spans[net]) - 0.5, max(spans[net]) + 0.5
+        y0, y1 = reach(spans[net], channels)
         crosses = any(y0 < b1 and b0 < y1 for b0, b1 in blocked)
         if net in ports or crosses:
             side.append(net)
@@ -556,27 +756,41 @@ def place_trunks(rows, ports, spans, stubs_x, blocked, top_edge):
         w = RAIL_TRUNK if net in RAILS else TRUNK
         if k % 2 == 0:
             trunks[net] = (left - w / 2, w)
-            left -= w + 0.6
+            left -= w + SIDE_SPACE
         else:
             trunks[net] = (right + w / 2, w)
-            right += w + 0.6
+            right += w + SIDE_SPACE
     return trunks
+
+
+def check_trunks(rows, trunks, spans, blocked, channels):
+    """Stop if two trunks touch, or a trunk inside the rows crosses a mim row."""
+    widest = max(row_width(kind, names) for kind, names in rows) / 2
+    heights = {net: reach(spans[net], channels) for net in trunks}
+    heights.update((net, (heights[net][0], channels[-1][1] + 4.0)) for net in TANK if net in trunks)
+    for net, (y0, y1) in heights.items():
+        if net not in TANK and abs(trunks[net][0]) < widest and any(y0 < b1 and b0 < y1 for b0, b1 in blocked):
+            raise SystemExit(f"the trunk of {net} crosses a mim row")
+        for other, (z0, z1) in heights.items():
+            (x, w), (u, v) = trunks[net], trunks[other]
+            if other != net and abs(x - u) < (w + v) / 2 + 0.4 and y0 < z1 and z0 < y1:
+                raise SystemExit(f"the trunks of {net} and {other} touch")
 
 
 def build(rows=ROWS, ports=PORTS, name="core"):
     """Draw the rows, their channels and trunks; return the cell."""
     # a first pass finds the tracks, a second draws them out to their trunks
-    spans, stubs_x, blocked, y = draw_rows(Layout("plan"), rows, {})
-    top_edge = y + 1.0
-    trunks = place_trunks(rows, ports, spans, stubs_x, blocked, top_edge)
+    spans, stubs_x, blocked, channels, y = draw_rows(Layout("plan"), rows, {})
+    trunks = place_trunks(rows, ports, spans, stubs_x, blocked, channels, y + 1.0)
     layout = Layout(name)
-    draw_rows(layout, rows, trunks)
+    spans, _, blocked, channels, y = draw_rows(layout, rows, trunks)
+    top_edge = y + 1.0
+    check_trunks(rows, trunks, spans, blocked, channels)
 
-    # tank straps over the mim row
-    for net, xs in layout.straps.items():
+    # tank straps over each mim row that holds tank plates
+    for (net, strap_y), xs in layout.straps.items():
         x, w = trunks[net]
-        layout.rect("met4", min(xs + [x - w / 2]), layout.strap_y,
-                    max(xs + [x + w / 2]), layout.strap_y + STRAP)
+        layout.rect("met4", min(xs + [x - w / 2]), strap_y, max(xs + [x + w / 2]), strap_y + STRAP)
 
     # trunks on met4 with via3 to their tracks; tank ports on met5 at the top edge
     for net, (x, w) in trunks.items():
@@ -589,8 +803,14 @@ def build(rows=ROWS, ports=PORTS, name="core"):
             layout.rect("met5", x - 1.5, top_edge, x + 1.5, top_edge + 3.0)
             layout.cuts("via4", x - 0.4, top_edge + 1.1, x + 0.4, top_edge + 1.9, 0.8, 0.8)
             layout.label("met5", net, x, top_edge + 1.5)
-        elif net in ports:
+        elif net in ports or net in PROBES:
             layout.label("met4", net, x, (start + end) / 2)
+
+    # probed nets without a trunk are labelled on their first track
+    for net in PROBES:
+        if net in layout.tracks and net not in trunks:
+            x0, x1, ty = layout.tracks[net][0]
+            layout.label("met3", net, (x0 + x1) / 2, ty)
     return layout.cell
 
 

@@ -4,7 +4,7 @@ import numpy as np
 
 from measure import MeasureError
 from measure.bench import edge_times, main, run_folder, supply
-from measure.envelope import crossing, envelope, rise_fall
+from measure.envelope import HIGH, LOW, crossing, envelope, rise_fall
 from measure.spectrum import spectrum_figures
 from measure.waves import check_series, read_wrdata
 
@@ -13,15 +13,21 @@ from measure.waves import check_series, read_wrdata
 COIL_L = 2e-9
 COIL_RS = 5.28
 
-GROW_LOW = 0.2
-GROW_HIGH = 0.5
+# growth is fitted below LVL's trip, so the top current does not enter it
+GROW_LOW = 0.05
+GROW_HIGH = 0.13
 BEFORE = 0.5e-9
 AFTER_CLOSED = 8e-9
 AFTER_OPEN = 14e-9
-SETTLE = 0.3e-9
-MIRROR_VDSAT = "@m.xrep.msky130_fd_pr__nfet_01v8_lvt[vdsat]"
-# the mirror's drain as the schematic names it, and as signoff names it in the extracted core
-MIRROR_DRAIN = ("xcore.xtail.mtail", "xcore.xtail_mtail")
+B_ON = 0.9
+GROW_VDSAT = "@m.xrep_grow.msky130_fd_pr__nfet_01v8_lvt[vdsat]"
+TOP_VDSAT = "@m.xrep_top.msky130_fd_pr__nfet_01v8_lvt[vdsat]"
+# internal nets as the schematic names them, and as signoff names them in the extracted core
+INTERNAL = {
+    "mgrow": ("xcore.xtail.mgrow", "xcore.xtail_mgrow"),
+    "mtop": ("xcore.xtail.mtop", "xcore.xtail_mtop"),
+    "bgrow": ("xcore.xtail.bgrow", "xcore.xtail_bgrow"),
+}
 
 
 def crossing_up(t, env, level, stop):
@@ -35,14 +41,31 @@ def crossing_up(t, env, level, stop):
 def growth_rate(tu, env):
     tu, env = check_series(tu, env, minimum=3)
     top = int(np.argmax(env))
-    peak = env[top]
-    if peak <= 0:
-        raise MeasureError("envelope is zero everywhere")
-    low = crossing_up(tu, env, GROW_LOW * peak, top)
-    high = crossing_up(tu, env, GROW_HIGH * peak, top)
+    if env[top] <= GROW_HIGH:
+        raise MeasureError(f"envelope stays below {GROW_HIGH} V, so no growth is seen")
+    low = crossing_up(tu, env, GROW_LOW, top)
+    high = crossing_up(tu, env, GROW_HIGH, top)
     if high <= low:
-        raise MeasureError("envelope reaches half its peak before a fifth of it, so no growth is seen")
+        raise MeasureError("envelope reaches the top of the growth window before its bottom")
     return math.log(GROW_HIGH / GROW_LOW) / (high - low)
+
+
+def decay_time(tu, env, tail_off):
+    # 90 to 10% of the envelope that SW2's opening leaves, so a top that sinks before the tail opens
+    # does not count as fall
+    tu, env = check_series(tu, env, minimum=3)
+    start = int(np.searchsorted(tu, tail_off))
+    if start >= len(tu) - 2:
+        raise MeasureError("no samples after the tail opens")
+    top = start + int(np.argmax(env[start:start + max(1, int(np.searchsorted(tu, tail_off + 0.2e-9)) - start)]))
+    level = env[top]
+    if level <= 0:
+        raise MeasureError("envelope is zero when the tail opens")
+    below_high = top + np.flatnonzero(env[top:] < HIGH * level)
+    below_low = top + np.flatnonzero(env[top:] < LOW * level)
+    if below_high.size == 0 or below_low.size == 0:
+        raise MeasureError("envelope does not decay to 10% after the tail opens")
+    return tu[below_low[0]] - tu[below_high[0]]
 
 
 def open_loop_gain(sigma):
@@ -57,18 +80,20 @@ def burst(t, v, start, stop):
 
 
 def read_core(path):
-    last = None
-    for drain in MIRROR_DRAIN:
-        try:
-            waves = read_wrdata(path, ["lp", "ln", "b", drain, MIRROR_VDSAT])
-        except MeasureError as error:
-            if "is absent" not in str(error):
-                raise
-            last = error
-            continue
-        waves["mtail"] = waves.pop(drain)
-        return waves
-    raise last
+    names = ["lp", "ln", "b", GROW_VDSAT, TOP_VDSAT]
+    for schematic, extracted in INTERNAL.values():
+        text = path.read_text() if path.is_file() else ""
+        names.append(schematic if f"v({schematic})" in text.split("\n", 1)[0] else extracted)
+    waves = read_wrdata(path, names)
+    for key, (schematic, extracted) in INTERNAL.items():
+        waves[key] = waves.pop(schematic) if schematic in waves else waves.pop(extracted)
+    return waves
+
+
+def margin(drain, vdsat, window):
+    if not window.any():
+        raise MeasureError("the mirror never conducts with B above 90% of its swing")
+    return (drain - vdsat)[window].min()
 
 
 def figures():
@@ -85,19 +110,22 @@ def figures():
     tb, vb = burst(t, tank, rises[0] - BEFORE, falls[0] + AFTER_CLOSED)
     tu, env = envelope(tb, vb)
     sigma = growth_rate(tu, env)
-    rise, fall, _ = rise_fall(tu, env)
+    rise, _, _ = rise_fall(tu, env)
+    fall = decay_time(tu, env, falls[0])
     found = spectrum_figures(tb, vb)
 
-    # mirror margin while the tail conducts, after its first 0.3 ns
-    settled = (t > rises[0] + SETTLE) & (t < falls[0])
-    if not settled.any():
-        raise MeasureError("the tail pulse is shorter than 0.3 ns, so the mirror never settles in it")
-    margin = (waves["mtail"] - waves[MIRROR_VDSAT])[settled].min()
+    # mirror margins over the whole first tail pulse with B above 90% of its swing, the growth
+    # mirror while its half of SW2 conducts
+    swing = waves["b"].max()
+    on = (t > rises[0] - BEFORE) & (t < falls[0] + BEFORE) & (waves["b"] > B_ON * swing)
+    growing = on & (waves["bgrow"] > B_ON * swing)
+    grow_margin = margin(waves["mgrow"], waves[GROW_VDSAT], growing)
+    top_margin = margin(waves["mtop"], waves[TOP_VDSAT], on)
 
     # burst 2, SW1 held open through the decay
     tb2, vb2 = burst(t, tank, rises[1] - BEFORE, falls[1] + AFTER_OPEN)
     tu2, env2 = envelope(tb2, vb2)
-    _, fall_open, _ = rise_fall(tu2, env2)
+    fall_open = decay_time(tu2, env2, falls[1])
 
     return {
         "fc_ghz": found["fc_ghz"],
@@ -108,7 +136,9 @@ def figures():
         "fall_open_ns": fall_open * 1e9,
         "fall_ratio": fall / fall_open,
         "tank_vpp_mv": (vb.max() - vb.min()) * 1e3,
-        "tail_margin_mv": margin * 1e3,
+        "grow_margin_mv": grow_margin * 1e3,
+        "top_margin_mv": top_margin * 1e3,
+        "tail_margin_mv": min(grow_margin, top_margin) * 1e3,
     }
 
 

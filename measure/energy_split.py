@@ -3,7 +3,7 @@ from measure.bench import main, run_folder
 from measure.energy import energy_per_pulse_pj
 from measure.waves import read_wrdata
 
-FIRST = 1.5e-6
+FIRST = 2e-6
 PERIOD = 100e-9
 BLOCKS = ("drv", "bias", "core", "buf")
 # the four ammeters carry all of the source's current, so their energies add up to its own

@@ -10,11 +10,13 @@ from measure.core import COIL_L
 from measure.envelope import envelope
 from measure.psd import MASK_DBM_MHZ, line_psd_dbm_mhz
 from measure.spectrum import energy_spectral_density, spectrum_figures
+from measure.pulse import TOP_MARGIN
 from measure.waves import read_wrdata
 from model import decks, spice
-from model.burst import Tank, Timing, model_burst
+from model.burst import TRIP_SHARE, Level, Tank, Timing, model_burst
 from model.drives import fit_drives
-from model.fit import capacitance, compression_fit, decay_time, growth_fit, ring_frequency
+from model.fit import (capacitance, compression_fit, decay_time, lvl_delay, ring_frequency, settled_limit,
+                       tail_fit)
 from model.noise import jitter, read_echoed, thermal_rms
 
 BEFORE = 0.5e-9
@@ -82,37 +84,58 @@ def antenna_figures(t, out):
 
 
 def block_fit(path, vdd):
-    waves = read_wrdata(path, ["lp", "ln", "outp", "outn", "a", "b"])
+    waves = read_wrdata(path, ["lp", "ln", "outp", "outn", "a", "b", "lvl"])
     t = waves["time"]
     tank = waves["lp"] - waves["ln"]
     out = waves["outp"] - waves["outn"]
-    on = edges(t, waves["b"], vdd / 2, True, 3, "tail drive")
-    off = edges(t, waves["b"], vdd / 2, False, 3, "tail drive")
-    closing = edges(t, waves["a"], vdd / 2, True, 3, "SW1 drive")
+    count = len(decks.BURSTS)
+    top, fit, held, stepped = (decks.BURSTS.index(start) for start in
+                               (decks.TOP_BURST, decks.FIT_BURST, decks.OPEN_BURST, decks.STEPPED_BURST))
+    on = edges(t, waves["b"], vdd / 2, True, count, "tail drive")
+    off = edges(t, waves["b"], vdd / 2, False, count, "tail drive")
+    closing = edges(t, waves["a"], vdd / 2, True, count, "SW1 drive")
 
-    # burst 1, SW1 closing after the tail
-    t1, tank1, out1 = inside(t, on[0] - BEFORE, off[0] + AFTER, tank, out)
-    tu, env = envelope(t1, tank1)
-    kick, level, sigma = growth_fit(tu, env, on[0], off[0])
-    tau_fall = decay_time(tu, env, closing[0])
-    frequency = ring_frequency(t1, tank1, (on[0] + off[0]) / 2, off[0])
-    frequency_off = ring_frequency(t1, tank1, closing[0] + SWITCHING, closing[0] + DECAY_SPAN * tau_fall)
-    _, out_env = envelope(t1, out1)
-    buffer = compression_fit(tu, env, out_env, on[0], off[0] + BUFFER_HOLD)
-
-    # burst 2, SW1 held open
-    t2, tank2 = inside(t, on[1] - BEFORE, closing[1], tank)
+    # SW1 held open after the tail
+    t2, tank2 = inside(t, on[held] - BEFORE, closing[held], tank)
     tu2, env2 = envelope(t2, tank2)
-    tau_open = decay_time(tu2, env2, off[1])
+    tau_open = decay_time(tu2, env2, off[held])
 
-    # burst 3 against burst 1, supply stepped up
-    t3, out3 = inside(t, on[2] - BEFORE, off[2] + AFTER, out)
-    fc_low, peak_low = antenna_figures(t1, out1)
-    fc_high, peak_high = antenna_figures(t3, out3)
+    # the long top, settled at the top current's own limit
+    t4, tank4 = inside(t, on[top] - BEFORE, off[top] + AFTER, tank)
+    tu4, env4 = envelope(t4, tank4)
+    top_limit = settled_limit(tu4, env4, off[top])
 
+    # the fit burst, SW1 closing after the tail
+    t1, tank1, out1, lvl1 = inside(t, on[fit] - BEFORE, off[fit] + AFTER, tank, out, waves["lvl"])
+    tu, env = envelope(t1, tank1)
+    frequency = ring_frequency(t1, tank1, (on[fit] + off[fit]) / 2, off[fit])
+    tau_fall = decay_time(tu, env, closing[fit])
+    frequency_off = ring_frequency(t1, tank1, closing[fit] + SWITCHING, closing[fit] + DECAY_SPAN * tau_fall)
     c = capacitance(frequency, COIL_L)
     c_off = capacitance(frequency_off, COIL_L)
     rt = tau_open / (2 * c_off)
+
+    # LVL only counts while the tail runs, because the level cell is off once B falls
+    rises = [edge for edge in edge_times(t1, lvl1, vdd / 2, True) if on[fit] < edge < off[fit]]
+    lvl_on = rises[0] if rises else None
+    kick, limit, sigma, handover = tail_fit(tu, env, on[fit], off[fit], lvl_on, top_limit, 2 * rt * c)
+
+    # One LVL edge cannot split the trip point from the comparator's delay, since every burst at a corner
+    # crosses a given envelope at the same rate. The trip is put at the level cell's share of the fitted
+    # level, and the delay carries the rest.
+    level = Level(top_limit=top_limit, trip=TRIP_SHARE * top_limit / TOP_MARGIN, delay=math.inf, lag=0.0)
+    if lvl_on is not None:
+        level.delay = lvl_delay(tu, env, on[fit], off[fit], lvl_on, level.trip)
+        level.lag = handover - (lvl_on - on[fit])
+
+    _, out_env = envelope(t1, out1)
+    buffer = compression_fit(tu, env, out_env, on[fit], off[fit] + BUFFER_HOLD)
+
+    # the stepped supply against the fit burst
+    t3, out3 = inside(t, on[stepped] - BEFORE, off[stepped] + AFTER, out)
+    fc_low, peak_low = antenna_figures(t1, out1)
+    fc_high, peak_high = antenna_figures(t3, out3)
+
     tank_model = Tank(
         inductance=COIL_L,
         capacitance=c,
@@ -122,13 +145,14 @@ def block_fit(path, vdd):
         # sigma = (A_OL - 1) / (2 R_T C)
         a_ol=1 + 2 * sigma * rt * c,
         kick=kick,
-        level=level,
+        limit=limit,
     )
     pushing = {
         "pushing_mhz_per_v": (fc_high - fc_low) / decks.SUPPLY_STEP / 1e6,
         "peak_db_per_v": 20 * math.log10(peak_high / peak_low) / decks.SUPPLY_STEP,
     }
-    return tank_model, buffer, pushing
+    lvl_ns = None if lvl_on is None else (lvl_on - on[fit]) * 1e9
+    return tank_model, level, buffer, pushing, lvl_ns
 
 
 def transmitter(path, vdd):
@@ -183,6 +207,14 @@ def write_plots(folder, model, tran, tail_on):
     return model_psd, tran_psd
 
 
+def write_sources(path, found, sources):
+    """each printed figure with where it comes from"""
+    lines = ["figure,value,source"]
+    for name, value in found.items():
+        lines.append(f"{name},{value:.6g},{sources[name]}")
+    path.write_text("\n".join(lines) + "\n")
+
+
 def figures():
     folder = run_folder()
     vdd = supply()
@@ -198,19 +230,16 @@ def figures():
     noise_log = spice.run(write_deck(folder, "noise", "model noise: idle core with SW1 on and the tail off",
                                      decks.noise_body(root)))
 
-    tank, buffer, pushing = block_fit(folder / "fit.txt", vdd)
+    tank, level, buffer, pushing, lvl_ns = block_fit(folder / "fit.txt", vdd)
     t, out, tail_on, timing = transmitter(folder / "transmitter.txt", vdd)
-    tm, vm, _ = model_burst(tank, buffer, timing)
+    tm, vm, _ = model_burst(tank, level, buffer, timing)
     v_noise, jitter_s = jitter_estimate(noise_log, tank, temp)
 
     found_model = spectrum_figures(tm, vm)
     found_tran = spectrum_figures(t, out)
     model_psd, tran_psd = write_plots(folder, (tm, vm), (t, out), tail_on)
 
-    return {
-        "bw_err_pct": 100 * abs(found_model["bw_mhz"] - found_tran["bw_mhz"]) / found_tran["bw_mhz"],
-        "psd_margin_db": MASK_DBM_MHZ - model_psd.max(),
-        "psd_tran_margin_db": MASK_DBM_MHZ - tran_psd.max(),
+    fitted = {
         "a_ol": tank.a_ol,
         "sigma_per_ns": tank.sigma * 1e-9,
         "rt_ohm": tank.rt,
@@ -219,9 +248,28 @@ def figures():
         "c_pf": tank.capacitance * 1e12,
         "c_off_pf": tank.capacitance_off * 1e12,
         "kick_mv": tank.kick * 1e3,
-        "level_mv": tank.level * 1e3,
+        "growth_limit_mv": tank.limit * 1e3,
+        "top_limit_mv": level.top_limit * 1e3,
+        "level_mv": level.level * 1e3,
+        "kick_level": tank.kick / level.level,
         "buf_gain": buffer.gain,
         "buf_vsat_mv": buffer.v_sat * 1e3,
+        **pushing,
+    }
+    # where LVL never rose while the tail ran, the burst grows to its end and no handover is printed
+    if lvl_ns is not None:
+        fitted.update({
+            "lvl_ns": lvl_ns,
+            "lvl_delay_ns": level.delay * 1e9,
+            "handover_lag_ns": level.lag * 1e9,
+        })
+    found = {
+        "bw_err_pct": 100 * abs(found_model["bw_mhz"] - found_tran["bw_mhz"]) / found_tran["bw_mhz"],
+        "psd_margin_db": MASK_DBM_MHZ - model_psd.max(),
+        "psd_tran_margin_db": MASK_DBM_MHZ - tran_psd.max(),
+        **fitted,
+        "lvl_trip_mv": level.trip * 1e3,
+        "tau_top_ns": tank.tau_top * 1e9,
         "tail_ns": timing.tail * 1e9,
         "sw1_gap_ns": timing.gap * 1e9,
         "bw_model_mhz": found_model["bw_mhz"],
@@ -230,11 +278,23 @@ def figures():
         "fc_tran_ghz": found_tran["fc_ghz"],
         "sls_model_db": found_model["sls_db"],
         "sls_tran_db": found_tran["sls_db"],
-        **pushing,
         "tank_noise_uv_estimate": v_noise * 1e6,
         "ktc_noise_uv_estimate": thermal_rms(temp, tank.capacitance_off) * 1e6,
         "jitter_fs_estimate": jitter_s * 1e15,
     }
+    if lvl_ns is not None:
+        found["lvl_model_ns"] = level.lvl_time(tank) * 1e9
+
+    sources = {name: "block fit" for name in fitted}
+    sources.update({name: "transistors" for name in ("tail_ns", "sw1_gap_ns", "bw_tran_mhz", "fc_tran_ghz",
+                                                     "sls_tran_db", "psd_tran_margin_db")})
+    sources.update({name: "model" for name in ("bw_err_pct", "psd_margin_db", "bw_model_mhz", "fc_model_ghz",
+                                               "sls_model_db", "lvl_model_ns")})
+    sources.update({name: "estimate" for name in found if name.endswith("_estimate")})
+    sources["lvl_trip_mv"] = f"block fit level times the trip share of {TRIP_SHARE}"
+    sources["tau_top_ns"] = "block fit as 2 R_T C"
+    write_sources(folder / "model_figures.csv", found, sources)
+    return found
 
 
 if __name__ == "__main__":

@@ -3,12 +3,17 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from model.envelope import burst_envelope
+from measure.pulse import TOP_MARGIN
+from model.envelope import burst_envelope, crossing_time
+
+# the comparator's trip as a share of the level, as the level cell is sized
+TRIP_SHARE = 0.6
 
 
 @dataclass
 class Tank:
-    """the tank with the tail conducting (capacitance) and after it (capacitance_off)"""
+    """the tank with the tail conducting (capacitance) and after it (capacitance_off); the growth runs from
+    the kick toward limit, the limit of the growth and top currents together"""
     inductance: float
     capacitance: float
     capacitance_off: float
@@ -16,11 +21,15 @@ class Tank:
     rd: float
     a_ol: float
     kick: float
-    level: float
+    limit: float
 
     @property
     def sigma(self):
         return (self.a_ol - 1) / (2 * self.rt * self.capacitance)
+
+    @property
+    def tau_top(self):
+        return 2 * self.rt * self.capacitance
 
     @property
     def tau_open(self):
@@ -45,6 +54,26 @@ class Tank:
 
 
 @dataclass
+class Level:
+    """the handover: LVL rises delay after the envelope crosses trip, and the tail passes to the top
+    current lag after LVL; delay is infinite where LVL never rose in the block run"""
+    top_limit: float
+    trip: float
+    delay: float
+    lag: float
+
+    @property
+    def level(self):
+        return self.top_limit / TOP_MARGIN
+
+    def lvl_time(self, tank):
+        return max(crossing_time(tank.kick, tank.limit, tank.sigma, self.trip) + self.delay, 0.0)
+
+    def handover(self, tank):
+        return self.lvl_time(tank) + self.lag
+
+
+@dataclass
 class Buffer:
     gain: float
     v_sat: float
@@ -59,12 +88,12 @@ class Timing:
     gap: float
 
 
-def model_burst(tank, buffer, timing, step=1e-12, lead=0.5e-9, floor=1e-5):
+def model_burst(tank, level, buffer, timing, step=1e-12, lead=0.5e-9, floor=1e-5):
     """differential antenna voltage of one burst, on a uniform grid that starts lead before the tail"""
     end = timing.tail + timing.gap + tank.tau_fall * math.log(1 / floor)
     t = np.arange(-lead, end, step)
-    env = burst_envelope(t, tank.kick, tank.level, tank.sigma, timing.tail, tank.tau_open, timing.gap,
-                         tank.tau_fall)
+    env = burst_envelope(t, tank.kick, tank.limit, tank.sigma, level.handover(tank), level.top_limit, tank.tau_top,
+                         timing.tail, tank.tau_open, timing.gap, tank.tau_fall)
 
     # the carrier moves to the decay's frequency when the tail opens, with no phase step
     phase = 2 * math.pi * np.where(t <= timing.tail, tank.frequency * t,

@@ -8,9 +8,18 @@ KIT_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 KIT_CELL = re.compile(r"\bsky130_fd_sc_hd__\w+")
 SUPPLY_STEP = 0.1
 
-BURSTS = (1.5e-6, 1.54e-6, 1.94e-6)
-STEP_AT = 1.565e-6
+# The fit burst comes first, so it starts from idle as the transmitter's burst does. The long top
+# goes last, with the supply back at its value, because a burst moves the next one's peak by about
+# 1% even 400 ns later.
+FIT_BURST = 1.5e-6
+OPEN_BURST = 1.54e-6
+STEPPED_BURST = 1.94e-6
+TOP_BURST = 2.34e-6
+BURSTS = (FIT_BURST, OPEN_BURST, STEPPED_BURST, TOP_BURST)
+STEP_UP = 1.565e-6
+STEP_DOWN = 1.96e-6
 SW1_HELD = 10e-9
+TOP_HELD = 10e-9
 
 # the core's load in both block decks, as in core_tb
 LOAD = """\
@@ -27,38 +36,40 @@ cpad_outn outn 0 100f
 FIT = """\
 .include {root}/cells/coil.spice
 
-.param t_en=10n t_step={step_at} vstep={step}
+.param t_en=10n t_up={step_up} t_down={step_down} vstep={step}
 .param s0lev={{band < 2 ? vdd : 0}} s1lev={{band < 1 ? vdd : 0}}
 
-* supply steps up by vstep between bursts 2 and 3
-vsup vsrc 0 pwl(0 {{vdd}} {{t_step}} {{vdd}} {{t_step+20n}} {{vdd+vstep}})
+* supply up by vstep for the stepped burst alone
+vsup vsrc 0 pwl(0 {{vdd}} {{t_up}} {{vdd}} {{t_up+20n}} {{vdd+vstep}} {{t_down}} {{vdd+vstep}} {{t_down+20n}} {{vdd}})
 rsup vsrc vdd 1
 
 * bias, enabled early so it has settled by the first burst
 ven en_in 0 pulse(0 {{vdd}} {{t_en}} 100p 100p 1 2)
 xben en_in 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
-xbias en iref ibuf ilvl vdd 0 bias
+xbias en iref ibuf ilvl idly vdd 0 bias
+xidly idly idly 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* switch drives as drv made them in the transmitter run: burst 1 as recorded, burst 2 with
-* SW1 held open through the decay, burst 3 as burst 1 at the stepped supply
+* switch drives as drv made them in the transmitter run: the first burst as recorded, the second
+* with SW1 held open through the decay, the third as the first at the stepped supply, the last with
+* its tail held on, so the tank settles at the top current's own limit
 {drives}
 vs0 s0in 0 {{s0lev}}
 vs1 s1in 0 {{s1lev}}
 xbs0 s0in 0 0 vdd vdd s0 sky130_fd_sc_hd__buf_2
 xbs1 s1in 0 0 vdd vdd s1 sky130_fd_sc_hd__buf_2
 
-xcore lp ln a ab b bb s0 s1 iref ilvl vdd 0 core
+xcore lp ln a ab b bb s0 s1 iref ilvl lvl vdd 0 core
 
 {load}
 .option reltol=1e-4 trtol=1
-.save v(lp) v(ln) v(outp) v(outn) v(a) v(b)
+.save v(lp) v(ln) v(outp) v(outn) v(a) v(b) v(lvl)
 .tran 1p {stop:.6e} {start:.6e} 1n
 .control
 run
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata fit.txt v(lp) v(ln) v(outp) v(outn) v(a) v(b)
+wrdata fit.txt v(lp) v(ln) v(outp) v(outn) v(a) v(b) v(lvl)
 .endc
 """
 
@@ -95,9 +106,9 @@ vbe buf_en 0 0
 vs0 s0 0 {{s0lev}}
 vs1 s1 0 {{s1lev}}
 iref vdd iref 20u
-ilvl vdd ilvl 5u
+ilvl vdd ilvl 4u
 ibuf vdd ibuf 10u
-xcore lp ln a ab b bb s0 s1 iref ilvl vdd 0 core
+xcore lp ln a ab b bb s0 s1 iref ilvl lvl vdd 0 core
 {load}iprobe lp ln dc 0 ac 1
 
 * a poly resistor alone across 1 pF must give kT/C, or the kit leaves its noise out
@@ -164,8 +175,9 @@ def deck(title, header, netlist, kit, body):
 
 def fit_body(root, drives):
     """drives holds a pwl source for each of DRIVES, built around BURSTS"""
-    return FIT.format(root=root, load=LOAD, step=SUPPLY_STEP, step_at=STEP_AT, drives="\n".join(drives),
-                      start=BURSTS[0] - 2e-9, stop=BURSTS[2] + 15e-9)
+    return FIT.format(root=root, load=LOAD, step=SUPPLY_STEP, step_up=STEP_UP,
+                      step_down=STEP_DOWN, drives="\n".join(drives),
+                      start=BURSTS[0] - 2e-9, stop=BURSTS[-1] + TOP_HELD + 15e-9)
 
 
 def transmitter_body(root):

@@ -66,18 +66,24 @@ def fit_drives(path, vdd):
     waves = read_wrdata(path, [f"xdut.{name}" for name in decks.DRIVES])
     t = waves["time"]
     opening = single_edge(t, waves["xdut.a"], vdd / 2, False, "SW1 drive")
+    tail_on = single_edge(t, waves["xdut.b"], vdd / 2, True, "tail drive")
     tail_off = single_edge(t, waves["xdut.b"], vdd / 2, False, "tail drive")
+    if not opening < tail_on < tail_off:
+        raise MeasureError("the recorded drives do not open SW1, then start and end the tail, in that order")
     high = (vdd + decks.SUPPLY_STEP) / vdd
 
     sources = []
     for name in decks.DRIVES:
         tr, vr = recorded(t, waves[f"xdut.{name}"], vdd)
         pieces = []
-        for k, start in enumerate(decks.BURSTS):
+        for start in decks.BURSTS:
             tk, vk = tr - opening + start, vr
-            if k == 1 and name in ("a", "ab"):
+            if start == decks.TOP_BURST:
+                # every drive waits together inside the tail, so only the tail's length changes
+                tk, vk = hold(tk, vk, (tail_on + tail_off) / 2 - opening + start, decks.TOP_HELD)
+            if start == decks.OPEN_BURST and name in ("a", "ab"):
                 tk, vk = hold(tk, vk, tail_off - opening + start, decks.SW1_HELD)
-            if k == 2:
+            if start == decks.STEPPED_BURST:
                 vk = vk * high
             pieces.append((tk, vk))
         sources.append(pwl(f"v{name}", name, pieces))

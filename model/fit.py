@@ -7,7 +7,7 @@ from measure import MeasureError
 from measure.envelope import analytic
 from measure.waves import check_series
 from model.burst import Buffer
-from model.envelope import growth
+from model.envelope import growth, tail_envelope
 
 GROWTH_FROM = 0.1
 DECAY_HIGH = 0.6
@@ -15,6 +15,8 @@ DECAY_LOW = 0.03
 RING_FROM = 0.1
 COMPRESSION_FROM = 0.02
 DELAYS = np.arange(0.0, 150e-12, 5e-12)
+SETTLED_SPAN = 0.3e-9
+SETTLED_TOLERANCE = 0.02
 
 
 def window(t, start, stop, *series):
@@ -24,32 +26,98 @@ def window(t, start, stop, *series):
     return (t[inside], *(s[inside] for s in series))
 
 
-def growth_fit(t, env, tail_on, tail_off):
-    """kick, level and growth rate of the envelope while the tail conducts (equation 4)"""
+def growth_window(t, env, tail_on, tail_off):
+    """the envelope from tail-on to tail-off, from a tenth of its peak, above the kick's own transient"""
     t, env = check_series(t, env, minimum=10)
     tw, ew = window(t, tail_on, tail_off, env)
     peak = ew.max()
     if peak <= 0:
         raise MeasureError("envelope is zero while the tail conducts")
-
-    # from a tenth of the peak, above the kick's own transient
     start = np.flatnonzero(ew >= GROWTH_FROM * peak)[0]
     x, y = tw[start:] - tail_on, ew[start:]
     if len(x) < 10 or x[-1] - x[0] < 0.2e-9:
         raise MeasureError("the envelope reaches a tenth of its peak too late in the tail pulse to fit its growth")
+    return x, y, peak
+
+
+def growth_fit(t, env, tail_on, tail_off):
+    """kick, limit and growth rate of the envelope while the tail conducts (equation 4)"""
+    x, y, peak = growth_window(t, env, tail_on, tail_off)
 
     def residual(p):
-        kick, level, sigma = math.exp(p[0]), math.exp(p[1]), p[2] * 1e9
-        if kick >= level:
+        kick, limit, sigma = math.exp(p[0]), math.exp(p[1]), p[2] * 1e9
+        if kick >= limit:
             return np.full_like(y, 1e3)
-        return np.log(growth(x, kick, level, sigma)) - np.log(y)
+        return np.log(growth(x, kick, limit, sigma)) - np.log(y)
 
     guess = [math.log(0.03 * peak), math.log(peak), 2.0]
     found = least_squares(residual, guess, bounds=([-30, -30, 0.05], [5, 5, 50]))
     if not found.success:
         raise MeasureError(f"growth fit did not converge ({found.message})")
-    kick, level, sigma = math.exp(found.x[0]), math.exp(found.x[1]), found.x[2] * 1e9
-    return kick, level, sigma
+    kick, limit, sigma = math.exp(found.x[0]), math.exp(found.x[1]), found.x[2] * 1e9
+    return kick, limit, sigma
+
+
+def tail_fit(t, env, tail_on, tail_off, lvl_on, top_limit, tau_top):
+    """kick, limit, growth rate and the handover's time after tail-on, for an envelope that grows on both
+    tail currents until the tail passes to the top current, no sooner than LVL, and then moves toward
+    top_limit with tau_top; with no LVL (None) the growth runs to tail-off"""
+    if lvl_on is None:
+        return (*growth_fit(t, env, tail_on, tail_off), math.inf)
+    if not tail_on < lvl_on < tail_off:
+        raise MeasureError(f"LVL at {lvl_on:.6g} s lies outside the tail pulse ({tail_on:.6g} s to {tail_off:.6g} s)")
+    if not (top_limit > 0 and tau_top > 0):
+        raise MeasureError(f"top limit {top_limit:.4g} V and time constant {tau_top:.4g} s must be positive")
+    x, y, peak = growth_window(t, env, tail_on, tail_off)
+    earliest, latest = (lvl_on - tail_on) * 1e9, (tail_off - tail_on) * 1e9
+
+    def residual(p):
+        kick, limit, sigma, handover = math.exp(p[0]), math.exp(p[1]), p[2] * 1e9, p[3] * 1e-9
+        if kick >= limit:
+            return np.full_like(y, 1e3)
+        return np.log(tail_envelope(x, kick, limit, sigma, handover, top_limit, tau_top)) - np.log(y)
+
+    guess = [math.log(0.03 * peak), math.log(peak), 2.0, earliest]
+    found = least_squares(residual, guess, bounds=([-30, -30, 0.05, earliest], [5, 5, 50, latest]))
+    if not found.success:
+        raise MeasureError(f"growth and handover fit did not converge ({found.message})")
+    return math.exp(found.x[0]), math.exp(found.x[1]), found.x[2] * 1e9, found.x[3] * 1e-9
+
+
+def first_crossing(t, env, start, stop, level):
+    """first time after start at which the envelope rises through level, None if it does not by stop"""
+    t, env = check_series(t, env, minimum=10)
+    tw, ew = window(t, start, stop, env)
+    above = np.flatnonzero(ew >= level)
+    if above.size == 0:
+        return None
+    k = above[0]
+    if k == 0:
+        return tw[0]
+    return tw[k - 1] + (level - ew[k - 1]) * (tw[k] - tw[k - 1]) / (ew[k] - ew[k - 1])
+
+
+def lvl_delay(t, env, tail_on, tail_off, lvl_on, trip):
+    """the comparator's delay, from the envelope's crossing of trip to LVL's rise"""
+    crossed = first_crossing(t, env, tail_on, tail_off, trip)
+    if crossed is None:
+        raise MeasureError(f"LVL rises, but the envelope never reaches the trip point of {trip:.4g} V")
+    return lvl_on - crossed
+
+
+def settled_limit(t, env, stop, span=SETTLED_SPAN, tolerance=SETTLED_TOLERANCE):
+    """the envelope's mean over span before stop, which must match the span before it within tolerance"""
+    t, env = check_series(t, env, minimum=10)
+    _, last = window(t, stop - span, stop, env)
+    _, before = window(t, stop - 2 * span, stop - span, env)
+    value = last.mean()
+    if not value > 0:
+        raise MeasureError(f"envelope is zero before {stop:.6g} s")
+    if abs(before.mean() / value - 1) > tolerance:
+        raise MeasureError(
+            f"envelope moves from {before.mean():.4g} V to {value:.4g} V at the end of the long top, so it has "
+            "not settled at its limit")
+    return value
 
 
 def decay_time(t, env, start):

@@ -12,7 +12,7 @@ module ctrl (
 );
 
   localparam logic [6:0] WAKE_WAIT = 7'd64;
-  localparam logic [6:0] BAND_WAIT = 7'd4;
+  localparam logic [6:0] BAND_WAIT = 7'd16;
 
   // reset asserted at once, released on a clock edge
   logic rst_meta, rst_n_sync;

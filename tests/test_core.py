@@ -29,10 +29,16 @@ def tank_run(folder, sigma=2.5e9, tau_closed=0.35e-9, tau_open=0.55e-9, vdd=1.8)
         tank += 0.5 * shaped_burst(t, rise, sigma, 0.03, fall - rise, tau) * np.cos(2 * np.pi * CARRIER * t)
     path = folder / "core_tb.txt"
     with open(path, "w") as stream:
-        stream.write("time v(lp) v(ln) v(b) v(xcore.xtail.mtail) @m.xrep.msky130_fd_pr__nfet_01v8_lvt[vdsat]\n")
-        mtail = np.where(b > 0, 0.25 - 0.05 * (t > 6e-9), 0.0)
+        stream.write("time v(lp) v(ln) v(b) v(xcore.xtail.mgrow) v(xcore.xtail.mtop) v(xcore.xtail.bgrow) "
+                     "@m.xrep_grow.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xrep_top.msky130_fd_pr__nfet_01v8_lvt[vdsat]\n")
+        # the growth half conducts for the first 0.6 ns of each tail pulse, its drain at 0.3 V, then
+        # falls to 0 once its half of SW2 opens; the top mirror drops to 0.2 V late in the first pulse
+        bgrow = np.where((b > 0) & ((t - 5e-9) % 35e-9 < 0.6e-9), vdd, 0.0)
+        mgrow = np.where(bgrow > 0, 0.3, 0.0)
+        mtop = np.where(b > 0, 0.25 - 0.05 * (t > 6e-9), 0.0)
         vdsat = np.full_like(t, 0.1)
-        np.savetxt(stream, np.column_stack([t, 0.9 + tank / 2, 0.9 - tank / 2, b, mtail, vdsat]), fmt="%.9e")
+        np.savetxt(stream, np.column_stack([t, 0.9 + tank / 2, 0.9 - tank / 2, b, mgrow, mtop, bgrow, vdsat, vdsat]),
+                   fmt="%.9e")
     return path
 
 
@@ -65,16 +71,19 @@ def test_figures_of_a_synthetic_pair_of_bursts(run):
     assert found["fall_open_ns"] == pytest.approx(0.55 * math.log(9), rel=0.03)
     assert found["fall_ratio"] == pytest.approx(0.35 / 0.55, rel=0.04)
     assert found["tank_vpp_mv"] == pytest.approx(1000, rel=0.02)
-    # the mirror drops to 0.2 V late in the first tail pulse against a 0.1 V vdsat
+    # the top mirror drops to 0.2 V late in the first tail pulse against a 0.1 V vdsat; the growth
+    # mirror's drain falls to 0 only once its half of SW2 is open, which its margin leaves out
+    assert found["grow_margin_mv"] == pytest.approx(200, abs=1)
+    assert found["top_margin_mv"] == pytest.approx(100, abs=1)
     assert found["tail_margin_mv"] == pytest.approx(100, abs=1)
 
 
 def test_extracted_name_of_the_mirror_drain(run):
     path = tank_run(run)
-    text = path.read_text().replace("v(xcore.xtail.mtail)", "v(xcore.xtail_mtail)", 1)
+    text = path.read_text().replace("v(xcore.xtail.mtop)", "v(xcore.xtail_mtop)", 1)
     path.write_text(text)
     assert core.figures()["tail_margin_mv"] == pytest.approx(100, abs=1)
-    path.write_text(text.replace("v(xcore.xtail_mtail)", "v(xcore.mtail)", 1))
+    path.write_text(text.replace("v(xcore.xtail_mtop)", "v(xcore.mtop)", 1))
     with pytest.raises(MeasureError, match="absent"):
         core.figures()
 
@@ -99,8 +108,7 @@ def test_a_missing_tail_pulse_fails(run):
     rows = [line.split() for line in lines[1:]]
     for row in rows:
         if float(row[0]) > 30e-9:
-            row[3] = "0"
-            row[4] = "0"
+            row[3:7] = ["0"] * 4
     path.write_text(lines[0] + "\n" + "\n".join(" ".join(row) for row in rows) + "\n")
     with pytest.raises(MeasureError, match="two tail pulses"):
         core.figures()
@@ -129,3 +137,14 @@ def test_coil_constants_match_the_coil_model():
     resistor = next(line.split() for line in lines if line.startswith("rcoil"))
     assert float(inductor[3].rstrip("n")) * 1e-9 == pytest.approx(core.COIL_L)
     assert float(resistor[3]) == pytest.approx(core.COIL_RS)
+
+
+def test_fall_is_taken_from_the_tail_opening_not_the_peak():
+    t = np.arange(0.0, 8e-9, STEP)
+    # peak at 1 ns, a top that sinks slowly until the tail opens at 2 ns, then a 0.35 ns decay
+    env = np.where(t < 1e-9, t / 1e-9, np.exp(-(t - 1e-9) / 5e-9))
+    at_open = math.exp(-1e-9 / 5e-9)
+    env = np.where(t < 2e-9, env, at_open * np.exp(-(t - 2e-9) / 0.35e-9))
+    assert core.decay_time(t, env, 2e-9) == pytest.approx(0.35e-9 * math.log(9), rel=0.02)
+    with pytest.raises(MeasureError, match="after the tail opens"):
+        core.decay_time(t, env, 7.999e-9)

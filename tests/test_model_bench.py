@@ -1,4 +1,5 @@
 import math
+import sys
 
 import numpy as np
 import pytest
@@ -8,19 +9,28 @@ from model import decks
 from model.bench import block_fit, transmitter
 from model.burst import Buffer
 from model.drives import fit_drives
-from model.envelope import burst_envelope
+from model.envelope import burst_envelope, crossing_time, growth
+from model.fit import capacitance
 from model.noise import jitter, read_echoed, thermal_rms
 from model.spice import check_log
 
 STEP = 2e-12
 VDD = 1.8
 CARRIER = 4.2e9
-SIGMA = 2.6e9
-KICK = 0.025
-LEVEL = 0.75
+SIGMA = 3e9
+KICK = 0.035
+LIMIT = 0.9
+TOP_LIMIT = 0.42
 TAU_OPEN = 0.55e-9
 TAU_FALL = 0.3e-9
+DELAY = 0.3e-9
+LAG = 0.1e-9
+TAIL = 1.98e-9
 BUFFER = Buffer(0.28, 0.2)
+
+# the synthetic fit run's bursts, in the fit deck's order: recorded, SW1 held open, stepped supply, long top
+FIT_BURSTS = ((3e-9, 0.06e-9, 0.0, False), (25e-9, 10e-9, 0.0, False), (47e-9, 0.06e-9, 0.0, True),
+              (66e-9, 0.06e-9, 4e-9, False))
 
 
 def drive(t, edges, high=True):
@@ -31,50 +41,107 @@ def drive(t, edges, high=True):
     return level
 
 
-def fit_run(path, shift=20e6, gain=1.1, decay_shift=200e6):
-    t = np.arange(0.0, 66e-9, STEP)
+def off_capacitance(decay_shift=200e6):
+    return 1 / (2e-9 * (2 * math.pi * (CARRIER + decay_shift)) ** 2)
+
+
+def fit_run(path, shift=20e6, gain=1.1, decay_shift=200e6, lvl=True, names=None):
+    t = np.arange(0.0, 90e-9, STEP)
     tank = np.zeros_like(t)
     out = np.zeros_like(t)
-    a_edges, b_edges = [], []
-    for start, hold, frequency, scale in ((3e-9, 0.06e-9, CARRIER, 1.0), (25e-9, 10e-9, CARRIER, 1.0),
-                                          (47e-9, 0.06e-9, CARRIER + shift, gain)):
-        tail = 1.98e-9
+    a_edges, b_edges, lvl_edges = [], [], []
+    c = capacitance(CARRIER, 2e-9)
+    tau_top = TAU_OPEN * c / off_capacitance(decay_shift)
+    handover = crossing_time(KICK, LIMIT, SIGMA, 0.5 * TOP_LIMIT) + DELAY + LAG
+    for start, hold, longer, stepped in FIT_BURSTS:
+        frequency, scale = (CARRIER + shift, gain) if stepped else (CARRIER, 1.0)
+        tail = TAIL + longer
         a_edges += [start - 0.12e-9, start + tail + hold]
         b_edges += [start, start + tail]
+        lvl_edges += [start + handover - LAG, start + tail + hold]
         x = t - start
-        env = burst_envelope(x, KICK, LEVEL, SIGMA, tail, TAU_OPEN, hold, TAU_FALL)
+        env = burst_envelope(x, KICK, LIMIT, SIGMA, handover if lvl else math.inf, TOP_LIMIT, tau_top, tail,
+                             TAU_OPEN, hold, TAU_FALL)
         # the decay rings decay_shift above the burst from the tail's end
         phase = np.where(x <= tail, frequency * x, frequency * tail + (frequency + decay_shift) * (x - tail))
         carrier = np.cos(2 * math.pi * phase)
         tank += env * carrier
         out += scale * BUFFER(np.interp(x - 20e-12, x, env)) * carrier
     with open(path, "w") as stream:
-        stream.write("time v(lp) v(ln) v(outp) v(outn) v(a) v(b)\n")
+        stream.write((names or "time v(lp) v(ln) v(outp) v(outn) v(a) v(b) v(lvl)") + "\n")
         columns = [t, 1.1 + tank / 2, 1.1 - tank / 2, 1.5 + out / 2, 1.5 - out / 2,
-                   drive(t, a_edges, high=True), drive(t, b_edges, high=False)]
+                   drive(t, a_edges, high=True), drive(t, b_edges, high=False),
+                   drive(t, lvl_edges if lvl else [], high=False)]
         np.savetxt(stream, np.column_stack(columns), fmt="%.9e")
     return path
 
 
 def test_block_fit_of_known_parameters(tmp_path):
-    tank, buffer, pushing = block_fit(fit_run(tmp_path / "fit.txt"), VDD)
-    c = 1 / (2e-9 * (2 * math.pi * CARRIER) ** 2)
-    c_off = 1 / (2e-9 * (2 * math.pi * (CARRIER + 200e6)) ** 2)
+    tank, level, buffer, pushing, lvl_ns = block_fit(fit_run(tmp_path / "fit.txt"), VDD)
+    c = capacitance(CARRIER, 2e-9)
+    c_off = off_capacitance()
     assert tank.capacitance == pytest.approx(c, rel=0.005)
     assert tank.capacitance_off == pytest.approx(c_off, rel=0.005)
     assert tank.rt == pytest.approx(TAU_OPEN / (2 * c_off), rel=0.04)
     assert tank.rd == pytest.approx(TAU_FALL / (2 * c_off), rel=0.04)
-    assert tank.a_ol == pytest.approx(1 + SIGMA * TAU_OPEN * c / c_off, rel=0.04)
+    assert tank.a_ol == pytest.approx(1 + SIGMA * TAU_OPEN * c / c_off, rel=0.05)
     assert tank.kick == pytest.approx(KICK, rel=0.15)
-    assert tank.level == pytest.approx(LEVEL, rel=0.03)
+    assert tank.limit == pytest.approx(LIMIT, rel=0.05)
     assert buffer.gain == pytest.approx(BUFFER.gain, rel=0.05)
     assert pushing["pushing_mhz_per_v"] == pytest.approx(200, rel=0.05)
     assert pushing["peak_db_per_v"] == pytest.approx(20 * math.log10(1.1) / 0.1, rel=0.05)
 
+    # the long top's limit, the level under it, and the handover
+    assert level.top_limit == pytest.approx(TOP_LIMIT, rel=0.01)
+    assert level.level == pytest.approx(0.35, rel=0.01)
+    assert level.trip == pytest.approx(0.21, rel=0.01)
+    assert level.delay == pytest.approx(DELAY, abs=25e-12)
+    assert level.lag == pytest.approx(LAG, abs=25e-12)
+    assert lvl_ns == pytest.approx((crossing_time(KICK, LIMIT, SIGMA, 0.21) + DELAY) * 1e9, abs=0.005)
+    assert level.lvl_time(tank) == pytest.approx(lvl_ns * 1e-9, abs=25e-12)
 
-def test_block_fit_of_a_truncated_run(cases):
-    with pytest.raises(MeasureError, match="truncated"):
+
+def test_block_fit_where_lvl_never_rises(tmp_path):
+    tank, level, _, _, lvl_ns = block_fit(fit_run(tmp_path / "fit.txt", lvl=False), VDD)
+    assert lvl_ns is None
+    assert level.handover(tank) == math.inf
+    assert tank.limit == pytest.approx(LIMIT, rel=0.05)
+
+
+def test_block_fit_with_a_top_too_short_to_settle(tmp_path, monkeypatch):
+    monkeypatch.setattr(sys.modules[__name__], "FIT_BURSTS", FIT_BURSTS[:3] + ((66e-9, 0.06e-9, 0.5e-9, False),))
+    with pytest.raises(MeasureError, match="not settled"):
+        block_fit(fit_run(tmp_path / "fit.txt"), VDD)
+
+
+def test_block_fit_with_a_burst_missing(tmp_path, monkeypatch):
+    monkeypatch.setattr(sys.modules[__name__], "FIT_BURSTS", FIT_BURSTS[:3])
+    with pytest.raises(MeasureError, match="expected 4 rising edges, found 3"):
+        block_fit(fit_run(tmp_path / "fit.txt"), VDD)
+
+
+def test_block_fit_of_a_truncated_run(tmp_path):
+    path = fit_run(tmp_path / "fit.txt")
+    text = path.read_text()
+    path.write_text(text[:len(text) // 2].rstrip("\n").rsplit(" ", 3)[0] + "\n")
+    with pytest.raises(MeasureError, match="the last row is truncated"):
+        block_fit(path, VDD)
+
+
+def test_block_fit_of_a_run_without_lvl(cases):
+    # a fit run from before the handover, whose deck did not write LVL
+    with pytest.raises(MeasureError, match="column lvl is absent"):
         block_fit(cases / "model_fit_truncated.txt", VDD)
+
+
+def test_block_fit_with_a_garbled_lvl(tmp_path):
+    path = fit_run(tmp_path / "fit.txt")
+    lines = path.read_text().splitlines()
+    fields = lines[3000].split()
+    lines[3000] = " ".join(fields[:-1] + ["1.8e+00x"])
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match="line 3001 holds '1.8e\\+00x'"):
+        block_fit(path, VDD)
 
 
 def test_block_fit_of_a_missing_run(tmp_path):
@@ -84,7 +151,8 @@ def test_block_fit_of_a_missing_run(tmp_path):
 
 def transmitter_run(path, names="time v(outp) v(outn) v(xdut.a) v(xdut.ab) v(xdut.b) v(xdut.bb) v(xdut.buf_en)"):
     t = np.arange(0.0, 12e-9, STEP)
-    env = burst_envelope(t - 2e-9, KICK, LEVEL, SIGMA, 1.9e-9, TAU_OPEN, 0.1e-9, TAU_FALL)
+    env = burst_envelope(t - 2e-9, KICK, LIMIT, SIGMA, math.inf, TOP_LIMIT, TAU_OPEN, 1.9e-9, TAU_OPEN, 0.1e-9,
+                         TAU_FALL)
     out = BUFFER(env) * np.cos(2 * math.pi * CARRIER * t)
     a = drive(t, [1.9e-9, 4.0e-9], high=True)
     b = drive(t, [2e-9, 3.9e-9], high=False)
@@ -100,22 +168,42 @@ def test_transmitter_timing(tmp_path):
     assert tail_on == pytest.approx(2e-9, abs=2e-12)
     assert timing.tail == pytest.approx(1.9e-9, abs=4e-12)
     assert timing.gap == pytest.approx(0.1e-9, abs=4e-12)
-    assert np.max(out) == pytest.approx(BUFFER(LEVEL), rel=0.02)
+    assert np.max(out) == pytest.approx(BUFFER(growth(1.9e-9, KICK, LIMIT, SIGMA)), rel=0.02)
+
+
+def source_points(source):
+    numbers = np.array([float(x) for line in source.splitlines()[1:-1] for x in line[1:].split()])
+    return numbers[0::2], numbers[1::2]
 
 
 def test_transmitter_drives_replayed_at_each_burst(tmp_path):
     sources = fit_drives(transmitter_run(tmp_path / "transmitter.txt"), VDD)
     assert [source.split()[0] for source in sources] == [f"v{name}" for name in decks.DRIVES]
-    a = np.array([float(x) for line in sources[0].splitlines()[1:-1] for x in line[1:].split()])
-    t, v = a[0::2], a[1::2]
-    opening, hold, high = decks.BURSTS[0], decks.BURSTS[1], decks.BURSTS[2]
-    # SW1 opens at each burst, closes 2.1 ns later, and 2.1 ns plus the hold later in burst 2
-    assert np.interp(opening - 0.05e-9, t, v) == pytest.approx(VDD)
-    assert np.interp(opening + 0.05e-9, t, v) == pytest.approx(0.0)
-    assert np.interp(opening + 2.2e-9, t, v) == pytest.approx(VDD)
-    assert np.interp(hold + 2.2e-9, t, v) == pytest.approx(0.0)
-    assert np.interp(hold + 2.2e-9 + decks.SW1_HELD, t, v) == pytest.approx(VDD)
-    assert np.interp(high + 2.2e-9, t, v) == pytest.approx(VDD + decks.SUPPLY_STEP)
+    t, a = source_points(sources[0])
+    tb, b = source_points(sources[2])
+    fit, held, top, high = decks.FIT_BURST, decks.OPEN_BURST, decks.TOP_BURST, decks.STEPPED_BURST
+    # SW1 opens at each burst, closes 2.1 ns later, and 2.1 ns plus the hold later in the open burst
+    for start in decks.BURSTS:
+        assert np.interp(start - 0.05e-9, t, a) == pytest.approx(VDD * (1 + (start == high) * decks.SUPPLY_STEP / VDD))
+        assert np.interp(start + 0.05e-9, t, a) == pytest.approx(0.0)
+    assert np.interp(fit + 2.2e-9, t, a) == pytest.approx(VDD)
+    assert np.interp(held + 2.2e-9, t, a) == pytest.approx(0.0)
+    assert np.interp(held + 2.2e-9 + decks.SW1_HELD, t, a) == pytest.approx(VDD)
+    assert np.interp(high + 2.2e-9, t, a) == pytest.approx(VDD + decks.SUPPLY_STEP)
+    # the tail runs 0.1 to 2.0 ns, and the long top's runs on for TOP_HELD with SW1 open behind it
+    assert np.interp(fit + 1.95e-9, tb, b) == pytest.approx(VDD)
+    assert np.interp(fit + 2.05e-9, tb, b) == pytest.approx(0.0)
+    assert np.interp(top + 1.95e-9 + decks.TOP_HELD, tb, b) == pytest.approx(VDD)
+    assert np.interp(top + 2.05e-9 + decks.TOP_HELD, tb, b) == pytest.approx(0.0)
+    assert np.interp(top + 2.05e-9 + decks.TOP_HELD, t, a) == pytest.approx(0.0)
+    assert np.interp(top + 2.2e-9 + decks.TOP_HELD, t, a) == pytest.approx(VDD)
+
+
+def test_transmitter_drives_out_of_order(tmp_path):
+    path = transmitter_run(tmp_path / "transmitter.txt",
+                           "time v(outp) v(outn) v(xdut.b) v(xdut.ab) v(xdut.a) v(xdut.bb) v(xdut.buf_en)")
+    with pytest.raises(MeasureError, match="in that order"):
+        fit_drives(path, VDD)
 
 
 def test_transmitter_without_the_sw1_drive(tmp_path):

@@ -12,7 +12,7 @@ module ctrl_ref (
 );
 
   localparam int WAKE_CLOCKS = 64;
-  localparam int BAND_CLOCKS = 4;
+  localparam int BAND_CLOCKS = 16;
 
   int edges_since_release;
   bit asked;

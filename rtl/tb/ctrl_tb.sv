@@ -7,6 +7,7 @@ module ctrl_tb;
   localparam int RANDOM_CLOCKS = 100000;
   localparam int MAX_CLOCKS = 150000;
   localparam int SEED = 1;
+  localparam int BAND_CLOCKS = 16;
 
   logic       CLK = 1'b0;
   logic       RST_N = 1'b1;
@@ -168,7 +169,7 @@ module ctrl_tb;
     // wake-up and band change from ready
     wake("wake-up");
     change_band(2'd1, "band change");
-    ready_after(4, "band change");
+    ready_after(BAND_CLOCKS, "band change");
 
     // refused code, then the current band again: no move, no wait
     BAND_REQ = 2'd3;
@@ -184,7 +185,7 @@ module ctrl_tb;
     BAND_REQ = 2'd3;
     clocks(3);
     change_band(2'd2, "band change after code 3");
-    ready_after(4, "band change after code 3");
+    ready_after(BAND_CLOCKS, "band change after code 3");
 
     // band change early in the wake-up wait: READY waits for the wake-up
     sleep("sleep");
@@ -194,13 +195,13 @@ module ctrl_tb;
     change_band(2'd0, "band change in the wake-up wait");
     ready_after(43, "band change in the wake-up wait");
 
-    // band change at the end of the wake-up wait: READY waits 4 clocks after BAND
+    // band change at the end of the wake-up wait: READY waits the band hold-off after BAND
     sleep("sleep");
     clocks(5);
     EN_REQ = 1'b1;
     clocks(62);
     change_band(2'd2, "band change at the end of the wake-up wait");
-    ready_after(4, "band change at the end of the wake-up wait");
+    ready_after(BAND_CLOCKS, "band change at the end of the wake-up wait");
 
     // EN_REQ low in the wake-up wait, then a fresh wake-up
     sleep("sleep");
@@ -256,7 +257,7 @@ module ctrl_tb;
       clocks(1);
     end
     expect_that(BAND === 2'd0, "second request in flight: BAND did not reach the second request");
-    ready_after(4, "second request in flight");
+    ready_after(BAND_CLOCKS, "second request in flight");
 
     // code 3 while BAND is in flight: the move lands, the code is refused
     BAND_REQ = 2'd2;
@@ -264,7 +265,7 @@ module ctrl_tb;
     BAND_REQ = 2'd3;
     clocks(1);
     expect_that(BAND === 2'd2 && BAND_ERR === 1'b1, "code 3 in flight: BAND did not land or BAND_ERR not set");
-    ready_after(4, "code 3 in flight");
+    ready_after(BAND_CLOCKS, "code 3 in flight");
 
     // reset in the wake-up wait, asserted between edges and released through two flops
     sleep("sleep before reset");
@@ -293,7 +294,7 @@ module ctrl_tb;
     counting = 1'b0;
     $display("random run: %0d clocks, seed %0d, %0d READY rises, %0d band moves with EN high, %0d refusals, %0d resets",
              RANDOM_CLOCKS, SEED, ready_rises, band_moves, refusals, resets);
-    expect_that(ready_rises >= 250 && band_moves >= 1400 && refusals >= 500 && resets >= 5,
+    expect_that(ready_rises >= 120 && band_moves >= 1400 && refusals >= 500 && resets >= 5,
                 "random run: the stimulus reached too few events");
 
     $display("failures = %0d", failures);

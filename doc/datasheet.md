@@ -1,22 +1,23 @@
 # Meaflick datasheet
 
-Meaflick is the transmit pulse generator of a wearable medical patch on SKY130. Each 2 ns data pulse becomes one near-triangular RF burst at 3.8, 4.2 or 4.6 GHz in a 100 ohm differential antenna, drawn from the 1.8 V rail that the patch's sensor-hub core also uses. The burst comes from a dual-switch gated LC oscillator on an off-core 2 nH coil, as in "Energy-Efficient Low-Complexity CMOS Pulse Generator for Multiband UWB Impulse Radio" (Sections III and IV). The envelope rises by growth at the open-loop gain A_OL while the gated tail (SW2) runs, and a constant-gm bias holds A_OL over the corners. It falls with SW1's on-resistance across the tank, and a replica-biased PMOS clamp sets its level. No shaping filter follows. Two kick capacitors, one stepping LP down from a local inverter and one stepping LN up from AB as SW1 opens, give every burst the same differential start without moving the tank's common mode, so successive bursts are coherent. A small controller in sky130_fd_sc_hd cells sequences enable, band changes and the wake-up wait.
+Meaflick is the transmit pulse generator of a wearable medical patch on SKY130. Each 2 ns data pulse becomes one near-triangular RF burst at 3.8, 4.2 or 4.6 GHz in a 100 ohm differential antenna, drawn from the 1.8 V rail that the patch's sensor-hub core also uses. The burst comes from a dual-switch gated LC oscillator on an off-core 2 nH coil, as in "Energy-Efficient Low-Complexity CMOS Pulse Generator for Multiband UWB Impulse Radio" (Sections III and IV). The envelope rises by growth at the open-loop gain A_OL while the gated tail (SW2) runs on the constant-gm growth current and the top current together. When the envelope passes the level detector's trip point, LVL opens the growth half of SW2 and the top current, a copy of the bias's corner-flat ILVL, carries the tail to the burst's end about 0.5 ns later; the fall is SW1's on-resistance across the tank. No shaping filter follows. A step taken off B's edge kicks the tank by 0.14 to 0.17 of a 0.35 V level at tail-on (by hand calculation), so successive bursts are coherent. A small controller in sky130_fd_sc_hd cells sequences enable, band changes and the wake-up wait.
 
-Every figure below names the run that made it and whether it comes from the model, the schematic or the extracted layout. In the sign-off run the core is extracted from its drawn layout with capacitance only, and drv, bias and buf are schematics with estimated wire loads of about 5 fF on each internal node. signoff labels every row of that run "schematic", because one of its blocks is.
+Every figure below names the run that made it and whether it comes from the model, the schematic or the extracted layout. In the sign-off run every block is a schematic: the core has no wire loads of its own, and drv, bias and buf have estimated wire loads of about 5 fF on each internal node. The drawn core is checked on its own (signoff/core.toml) and is not yet used in the transmitter's run, because its wiring adds about 0.2 pF to the tank.
 
 ```
- DATA ---+                +------------------ core (drawn) ----------------------+
+ DATA ---+                +------------------ core -------------------------------+
  READY --+  +-----+ A AB  | tail:  SW1 (poly and switches behind MIM coupling),    |   LP
- EN ------->| drv |------>|        kick, band-switched tail mirror, SW2 (tail and |<=====> coil
- BAND1:0 -->|     | B BB  |        header), decay capacitors                      |   LN    2 nH, Q 10
+ EN ------->| drv |------>|        kick from B, growth mirror (IREF) and top      |<=====> coil
+ BAND1:0 -->|     | B BB  |        mirror (ILVL), SW2 in two halves, header       |   LN    2 nH, Q 10
     ^       |     |------>| pair:  LVT NMOS and PMOS cross-coupled pairs,         |
     |       |     | S0 S1 |        2-bit cap_mim_m3_1 bank (S0, S1)               |
-    |       +-----+------>| level: common-mode replica and hold, level clamp      |
-    |          | BUF_EN   +-------------------------------------------------------+
- +------+      v                 ^ IREF ^ ILVL                | LP LN
- | ctrl |  +------+   IBUF    +------+                    +------+ OUTP  100 ohm
- +------+  | buf  |<----------| bias |                    | buf  |=======> differential
-  ^ CLK    +------+           +------+                    +------+ OUTN  antenna
+    |       |     |<------| level: detector and comparator (LVL), common-mode     |
+    |       +-----+  LVL  |        replica and hold                               |
+    |        ^   | BUF_EN +-------------------------------------------------------+
+ +------+    |   v                 ^ IREF ^ ILVL                | LP LN
+ | ctrl |    | IDLY   IBUF    +------+                    +------+ OUTP  100 ohm
+ +------+    +----------------| bias |------------------->| buf  |=======> differential
+  ^ CLK                       +------+                    +------+ OUTN  antenna
   ^ RST_N EN_REQ BAND_REQ1:0
 ```
 
@@ -61,13 +62,15 @@ The controller (rtl/ctrl.sv, on the hub's clock and rail):
 
 ## Operation
 
-A burst starts when DATA rises while READY and EN are high. drv holds READY and EN in a latch that is transparent while DATA is low, so a burst whose DATA rose with both high runs its full width, and DATA that is already high when READY rises never starts one. In a burst, A falls first and opens SW1; a local inverter on AB steps LP down through one kick capacitor while AB itself steps LN up through the other, so the kick is differential and leaves the common mode alone. BB falls 45 to 87 ps ahead of B, after SW1 has opened, and turns on the header that supplies the PMOS pair, so the pair is supplied when the tail draws its first current. B rises 123 to 212 ps after A and closes the tail switch. When DATA falls, BB rises 28 to 36 ps ahead of B, B falls, and A follows 34 to 61 ps later. BUF_EN rises 14 to 35 ps ahead of A and falls 1.87 to 2.55 ns after the burst, so the buffer passes the decay. These times are from the drv_tb bench at tt, ss_cold and ff_hot (`signoff sim signoff/meaflick.toml drv_tb`, schematic).
+A burst starts when DATA rises while READY and EN are high. drv holds READY and EN in a latch that is transparent while DATA is low, so a burst whose DATA rose with both high runs to its end, and DATA that is already high when READY rises never starts one. In a burst, A falls first and opens SW1, BB closes the header a gate ahead of the tail, and B closes both halves of SW2. A chain of its own from B steps LP down from vkick and LN up from vkick_p through one capacitor each; the swing is 4 uA of ILVL through a poly string tapped by the code (nominally 0.69, 0.89 and 1.08 V on codes 2, 1 and 0), so the step holds its share of the level on every code (50 to 58 mV by hand).
 
-In the burst the cross-coupled pair grows the kick at A_OL until the level clamp across LP and LN takes the excess drive. The clamp's threshold is ILVL times a poly resistor above cmr, a replica of the burst's common mode, so it follows neither the tail current nor the growth rate. When the tail opens, the header has opened a gate before it, so the pair neither drives the tank nor pulls its common mode, and SW1 (poly through NMOS switches between two MIM-coupled nodes) carries 35 to 43% of the decay conductance. Two PMOS MOS capacitors on LP and LN, inverted while the tail is open, stand in for the pair's gate charge, so the decay rings near the burst's frequency.
+The pair grows the kick at A_OL on the growth current (a copy of IREF switched with the code) and the top current (a copy of ILVL, 188, 144 and 136 um of 4 um fingers on codes 0, 1 and 2) together. The level detector compares the larger of LP and LN with vref, the tank's common mode taken through two 21 fF capacitors and raised by 4 uA of ILVL through 19.4 kohm of poly, in three followers on one source; its comparator sets a latch once a blanking of two gates after B has passed, and LVL opens the growth half of SW2 through a 40 um pull-down on its gate. The tail then runs on the top current, and the header's large half opens too, so the PMOS pair runs from a 40 um half in series with a copy of ILVL. drv ends the burst from LVL through a ramp fed by IDLY (LVL to B falling 0.453, 0.561 and 0.390 ns at tt, ss_cold and ff_hot), or 0.35 ns after DATA's fall as a backstop, and holds it ended until DATA falls. At the end BB opens the header a gate ahead of B, B opens SW2 and A closes SW1 about 40 to 60 ps later. BUF_EN falls 2.7 to 3.5 ns after the end, so the buffer passes the decay. The drv times are from the drv_tb bench at tt, ss_cold and ff_hot (`signoff sim signoff/meaflick.toml drv_tb`, schematic).
 
-Between bursts the tail, the header and the buffer are off and SW1 is on. Four small switches tie LP and LN to cmr, so each burst starts from the burst's own common mode.
+SW1 (poly through NMOS switches between two MIM-coupled nodes, biased from a diode of its own) carries the decay. Two PMOS MOS capacitors of 80 um on LP and LN, inverted while the tail is open, stand in for the pair's gate charge, so the carrier keeps its frequency from the rise into the fall (pulse f_step_pct).
 
-The bias block holds a constant-gm beta multiplier on res_high_po (IREF, 20.0 uA at tt, 15.8 uA at ss_cold and 28.6 uA at ff_hot), a buffer reference (IBUF, 10.0 uA at tt, a sum of PTAT and V_BE/R currents) and ILVL, a half copy of IBUF (5.0 uA at tt) for the level clamp. Each self-biased loop has its own start-up circuit and settles to 1% within 1 us of EN or of power-up at the three corners (startup bench). These currents are from the bias_tb bench in the sign-off run (schematic).
+Between bursts the tail, the header, the detector and the buffer are off and SW1 is on. Four small switches tie LP and LN to cmr, so each burst starts from the burst's own common mode.
+
+The bias block holds a constant-gm beta multiplier on res_high_po (IREF, 20.0 uA at tt, 15.8 uA at ss_cold and 28.6 uA at ff_hot), a buffer reference (IBUF, 10.0 uA at tt, a sum of PTAT and V_BE/R currents), ILVL (3.77, 3.99 and 4.09 uA at ss_cold, tt and ff_hot) for the top mirror, the kick's swing and the detector's trip level, and IDLY (0.87, 1.01 and 1.12 uA) for drv's end delay. Each self-biased loop has its own start-up circuit and settles to 1% within 1 us of EN or of power-up at the three corners (startup bench). These currents are from the bias_tb bench in the sign-off run (schematic).
 
 **Power-down.** With EN low every block is off and no static path remains. The supply current with EN low is under the 1 uA stretch limit at ff_hot (sleep row).
 
@@ -79,7 +82,7 @@ ctrl sequences the IP for the hub. One hold-off counter serves every wait: a req
 |---|---|
 | EN_REQ rises | EN rises at k, the counter loads 64, READY rises at k + 64 |
 | EN_REQ falls | READY falls at k, EN falls at k + 1, so no burst outlives its bias |
-| BAND_REQ changes to 0, 1 or 2 | READY falls at k, BAND moves at k + 1, the counter loads 4, READY rises at k + 5 |
+| BAND_REQ changes to 0, 1 or 2 | READY falls at k, BAND moves at k + 1, the counter loads 16, READY rises at k + 17 (the bank's bottom plates move cmr for 150 to 300 ns) |
 | BAND_REQ is 3 | refused, BAND keeps its last legal code, BAND_ERR rises at k and falls on the first edge that sees a legal request |
 | RST_N falls | every output falls at once. The third rising edge after RST_N rises is the first that acts |
 
@@ -105,39 +108,39 @@ Minimum, typical (tt) and maximum over the corners and codes that each row cover
 
 | Parameter | Row | Min | Typ | Max | Unit | Limit | Corners | Source |
 |---|---|---|---|---|---|---|---|---|
-| Centre frequency, code 0 | fc_b0 | 3.751 | 3.802 | 3.802 | GHz | at least 3.61, at most 3.99 | tt, ss_cold, ff_hot | extracted core |
-| Centre frequency, code 1 | fc_b1 | 4.101 | 4.205 | 4.206 | GHz | at least 3.99, at most 4.41 | tt, ss_cold, ff_hot | extracted core |
-| Centre frequency, code 2 | fc_b2 | 4.401 | 4.562 | 4.656 | GHz | at least 4.37, at most 4.83 | tt, ss_cold, ff_hot | extracted core |
-| -10 dB bandwidth, code 0 | bw_b0 | 724.7 | 790.5 | 980.6 | MHz | at least 500 | tt, ss_cold, ff_hot | extracted core |
-| -10 dB bandwidth, code 1 | bw_b1 | 737.1 | 834.7 | 1033 | MHz | at least 500 | tt, ss_cold, ff_hot | extracted core |
-| -10 dB bandwidth, code 2 | bw_b2 | 755.5 | 872 | 1090 | MHz | at least 500 | tt, ss_cold, ff_hot | extracted core |
-| Lower -10 dB edge, code 0 | flo_b0 | 3.282 | 3.406 | 3.406 | GHz | at least 3.1 | tt, ss_cold, ff_hot | extracted core |
-| Lower -10 dB edge, code 1 | flo_b1 | 3.69 | 3.788 | 3.788 | GHz | at least 3.1 | tt, ss_cold, ff_hot | extracted core |
-| Lower -10 dB edge, code 2 | flo_b2 | 4.023 | 4.126 | 4.126 | GHz | at least 3.1 | tt, ss_cold, ff_hot | extracted core |
-| Sidelobe suppression, code 0 | sls_b0 | 19.51 | 23.23 | 33.31 | dB | at least 20 | tt, ss_cold, ff_hot | extracted core |
-| Sidelobe suppression, code 1 | sls_b1 | 18.81 | 21.45 | 30.98 | dB | at least 20 | tt, ss_cold, ff_hot | extracted core |
-| Sidelobe suppression, code 2 | sls_b2 | 19.88 | 21.57 | 29.42 | dB | at least 20 | tt, ss_cold, ff_hot | extracted core |
-| Rise-to-fall ratio, 10 to 90%, code 0 | rf_b0 | 0.8697 | 1.102 | 1.313 |  | at least 0.6, at most 1.6 | tt, ss_cold, ff_hot | extracted core |
-| Rise-to-fall ratio, 10 to 90%, code 1 | rf_b1 | 1.054 | 1.216 | 1.3 |  | at least 0.6, at most 1.6 | tt, ss_cold, ff_hot | extracted core |
-| Rise-to-fall ratio, 10 to 90%, code 2 | rf_b2 | 1.152 | 1.341 | 1.341 |  | at least 0.6, at most 1.6 | tt, ss_cold, ff_hot | extracted core |
-| Peak differential output, code 0 | vpp_b0 | 161.3 | 297.6 | 343.7 | mVpp | at least 150 | tt, ss_cold, ff_hot | extracted core |
-| Peak differential output, code 1 | vpp_b1 | 183.7 | 296.4 | 336 | mVpp | at least 150 | tt, ss_cold, ff_hot | extracted core |
-| Peak differential output, code 2 | vpp_b2 | 201 | 289.1 | 326.1 | mVpp | at least 150 | tt, ss_cold, ff_hot | extracted core |
-| Centre-frequency spread under 100 mVpp ripple | ripple_fc | 0.171 | not run | 0.7094 | % | at most 1 | ss_cold, ff_hot | extracted core |
-| Peak spread under 100 mVpp ripple | ripple_vpp | 0.3177 | not run | 4.093 | dB | at most 1 | ss_cold, ff_hot | extracted core |
-| Energy per pulse at 10 MHz | energy | 51.68 | 53.33 | 55.12 | pJ | at most 65 | tt | extracted core |
-| Bias settling to 1% after EN or power-up | startup | 0.8785 | 0.8785 | 0.9755 | us | at most 1 | tt, ss_cold, ff_hot | schematic (bias) |
-| Supply current with EN low | sleep | 0.05532 | not run | 0.05532 | uA | at most 1 (stretch) | ff_hot | extracted core |
+| Centre frequency, code 0 | fc_b0 | 3.806 | 3.865 | 3.954 | GHz | at least 3.61, at most 3.99 | tt, ss_cold, ff_hot | schematic |
+| Centre frequency, code 1 | fc_b1 | 4.161 | 4.195 | 4.251 | GHz | at least 3.99, at most 4.41 | tt, ss_cold, ff_hot | schematic |
+| Centre frequency, code 2 | fc_b2 | 4.571 | 4.571 | 4.585 | GHz | at least 4.37, at most 4.83 | tt, ss_cold, ff_hot | schematic |
+| -10 dB bandwidth, code 0 | bw_b0 | 873.3 | 1108 | 1540 | MHz | at least 500 | tt, ss_cold, ff_hot | schematic |
+| -10 dB bandwidth, code 1 | bw_b1 | 903.6 | 1125 | 1658 | MHz | at least 500 | tt, ss_cold, ff_hot | schematic |
+| -10 dB bandwidth, code 2 | bw_b2 | 941.8 | 1143 | 1674 | MHz | at least 500 | tt, ss_cold, ff_hot | schematic |
+| Lower -10 dB edge, code 0 | flo_b0 | 3.184 | 3.311 | 3.369 | GHz | at least 3.1 | tt, ss_cold, ff_hot | schematic |
+| Lower -10 dB edge, code 1 | flo_b1 | 3.422 | 3.633 | 3.709 | GHz | at least 3.1 | tt, ss_cold, ff_hot | schematic |
+| Lower -10 dB edge, code 2 | flo_b2 | 3.743 | 4 | 4.114 | GHz | at least 3.1 | tt, ss_cold, ff_hot | schematic |
+| Sidelobe suppression, code 0 | sls_b0 | 25.47 | 25.66 | 28.92 | dB | at least 20 | tt, ss_cold, ff_hot | schematic |
+| Sidelobe suppression, code 1 | sls_b1 | 29.86 | 30.75 | 31.27 | dB | at least 20 | tt, ss_cold, ff_hot | schematic |
+| Sidelobe suppression, code 2 | sls_b2 | 30.91 | 34.04 | 34.04 | dB | at least 20 | tt, ss_cold, ff_hot | schematic |
+| Rise-to-fall ratio, 10 to 90%, code 0 | rf_b0 | 0.3912 | 0.7452 | 1.057 |  | at least 0.6, at most 1.6 | tt, ss_cold, ff_hot | schematic |
+| Rise-to-fall ratio, 10 to 90%, code 1 | rf_b1 | 0.4691 | 0.8227 | 0.9769 |  | at least 0.6, at most 1.6 | tt, ss_cold, ff_hot | schematic |
+| Rise-to-fall ratio, 10 to 90%, code 2 | rf_b2 | 0.5028 | 0.7942 | 0.9437 |  | at least 0.6, at most 1.6 | tt, ss_cold, ff_hot | schematic |
+| Peak differential output, code 0 | vpp_b0 | 192 | 342.2 | 342.2 | mVpp | at least 150 | tt, ss_cold, ff_hot | schematic |
+| Peak differential output, code 1 | vpp_b1 | 185.8 | 340.7 | 348.4 | mVpp | at least 150 | tt, ss_cold, ff_hot | schematic |
+| Peak differential output, code 2 | vpp_b2 | 160.3 | 345.1 | 372.5 | mVpp | at least 150 | tt, ss_cold, ff_hot | schematic |
+| Centre-frequency spread under 100 mVpp ripple | ripple_fc | 0.5248 | not run | 2.244 | % | at most 1 | ss_cold, ff_hot | schematic |
+| Peak spread under 100 mVpp ripple | ripple_vpp | 0.9377 | not run | 5.786 | dB | at most 1 | ss_cold, ff_hot | schematic |
+| Energy per pulse at 10 MHz | energy | 61.63 | 62.4 | 62.92 | pJ | at most 65 | tt | schematic |
+| Bias settling to 1% after EN or power-up | startup | 0.8785 | 0.8785 | 0.9795 | us | at most 1 | tt, ss_cold, ff_hot | schematic (bias) |
+| Supply current with EN low | sleep | 6.214 | not run | 6.214 | uA | at most 1 (stretch) | ff_hot | schematic |
 | Buffer reference IBUF | ibuf | 9.293 | 9.998 | 10.4 | uA | at least 9, at most 11 | tt, ss_cold, ff_hot | schematic (bias) |
-| Open-loop gain A_OL | a_ol | 2.568 | 3.092 | 3.757 |  | at least 2 | tt, ss_cold, ff_hot | extracted core |
-| Fall with SW1 over fall with SW1 open | sw1_share | 0.5709 | 0.5967 | 0.6549 |  | at most 0.6666 | tt, ss_cold, ff_hot | extracted core |
-| Tail mirror Vds - Vdsat in the burst | tail_margin | 14.71 | 288.1 | 454.5 | mV | at least 50 | tt, ss_cold, ff_hot | extracted core |
-| Tank common mode error at tail-on | cm_settle | 0.1766 | 17.78 | 33.53 | mV | at most 50 | tt, ss_cold, ff_hot | extracted core |
-| Model -10 dB bandwidth error | model_bw | 0.04289 | 0.3892 | 3.558 | % | at most 10 | tt, ss_cold, ff_hot | model against extracted core |
-| 10 MHz train line margin to -41.3 dBm/MHz | psd_mask | 0.6637 | 3.638 | 12.22 | dB | at least 0 | tt, ss_cold, ff_hot | model |
-| 10 MHz train line margin to -41.3 dBm/MHz | psd_mask_tran | 0.5602 | 3.474 | 11.36 | dB | at least 0 | tt, ss_cold, ff_hot | extracted core |
-| Controller slack, slow corner, 5% derate | flow_slow | 0.6456 | 0.6456 | 0.6456 | ns | at least 0 | tt | routed layout |
-| Controller slack, fast corner, 5% derate | flow_fast | 0.1643 | 0.1643 | 0.1643 | ns | at least 0 | tt | routed layout |
+| Open-loop gain A_OL | a_ol | 3.357 | 4.654 | 6.043 |  | at least 2 | tt, ss_cold, ff_hot | schematic |
+| Fall with SW1 over fall with SW1 open | sw1_share | 0.4963 | 0.5379 | 0.5675 |  | at most 0.6666 | tt, ss_cold, ff_hot | schematic |
+| Tail mirrors' Vds - Vdsat with B above 90%, VDD - 50 mV | tail_margin | -41.48 | 173.3 | 430.2 | mV | at least 50 | tt, ss_cold, ff_hot | schematic |
+| Tank common mode error at tail-on | cm_settle | 2.914 | 16.28 | 62.25 | mV | at most 50 | tt, ss_cold, ff_hot | schematic |
+| Model -10 dB bandwidth error | model_bw | 2.814 | 5.306 | 9.014 | % | at most 10 | tt, ss_cold, ff_hot | model against schematic |
+| 10 MHz train line margin to -41.3 dBm/MHz | psd_mask | 4.967 | 6.64 | 16.11 | dB | at least 0 | tt, ss_cold, ff_hot | model |
+| 10 MHz train line margin to -41.3 dBm/MHz | psd_mask_tran | 3.778 | 6.178 | 15.7 | dB | at least 0 | tt, ss_cold, ff_hot | schematic |
+| Controller slack, slow corner, 5% derate | flow_slow | 0.2382 | 0.2382 | 0.2382 | ns | at least 0 | tt | routed layout |
+| Controller slack, fast corner, 5% derate | flow_fast | 0.0852 | 0.0852 | 0.0852 | ns | at least 0 | tt | routed layout |
 <!-- end of characteristics -->
 
 ## Energy per pulse
@@ -169,19 +172,19 @@ The emission is taken as a coherent 10 MHz train of one burst, the worst case fo
 <!-- model: written by doc/results.py -->
 ## Model
 
-The model (model/) builds each burst from the start-up and decay equations of "Energy-Efficient Low-Complexity CMOS Pulse Generator for Multiband UWB Impulse Radio" (Section III). The envelope grows as exp(t (A_OL - 1) / (2 R_T C)) from the kick's swing to the clamp's level while the tail runs, and decays as exp(-t / (2 R_D C)), on a carrier at 1 / (2 pi sqrt(L C)), through the buffer's fitted compression into the antenna. The model bench fits A_OL, R_T, R_D, C, the kick and the level from block runs of the extracted core at the same corner and code, and compares its -10 dB bandwidth with one transistor burst of the whole transmitter in the same run. The figures are from the sign-off run of the results below. Pushing and peak against supply come from the block runs at two supplies, and the jitter is an estimate (see below).
+The model (model/) builds each burst from the start-up and decay equations of "Energy-Efficient Low-Complexity CMOS Pulse Generator for Multiband UWB Impulse Radio" (Section III). The envelope grows as exp(t (A_OL - 1) / (2 R_T C)) from the kick's swing, passes the tail to the top current at LVL with the comparator's fitted delay and the tail's fitted lag, moves toward the top current's limit at the fitted time constant until the recorded end, and decays as exp(-t / (2 R_D C)), on a carrier at 1 / (2 pi sqrt(L C)), through the buffer's fitted gain into the antenna. The model bench fits A_OL, R_T, R_D, C, the kick, the top current's limit and LVL's timing from block runs of the core at the same corner and code (each figure's source is in model_figures.csv), and compares its -10 dB bandwidth with one transistor burst of the whole transmitter in the same run. The figures are from the sign-off run of the results below. Pushing and peak against supply come from the block runs at two supplies, and the jitter is an estimate (see below).
 
-| Corner | Code | A_OL | R_T (ohm) | R_D (ohm) | C (pF) | Kick (mV) | Level (mV) | bw model (MHz) | bw transistors (MHz) | bw error (%) | Line margin, model (dB) | Line margin, transistors (dB) | Pushing (MHz/V) | Peak (dB/V) | Jitter estimate (fs) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 3.08 | 363 | 205 | 0.873 | 32.3 | 809 | 798 | 791 | 0.931 | 3.05 | 2.88 | -68.7 | 4.72 | 90.4 |
-| tt | 1 | 3.15 | 451 | 241 | 0.716 | 28.6 | 745 | 836 | 835 | 0.194 | 3.57 | 3.4 | -75.5 | 4.77 | 103 |
-| tt | 2 | 3.21 | 555 | 284 | 0.607 | 25.2 | 675 | 872 | 872 | 0.0429 | 4.3 | 4.13 | -58.4 | 3.77 | 118 |
-| ss_cold | 0 | 2.59 | 349 | 213 | 0.94 | 9.37 | 427 | 982 | 981 | 0.192 | 12.2 | 11.4 | 39.9 | 29.7 | 305 |
-| ss_cold | 1 | 2.86 | 470 | 268 | 0.751 | 8.25 | 438 | 1044 | 1033 | 1.08 | 11.4 | 10.7 | 65.1 | 23.2 | 348 |
-| ss_cold | 2 | 3.02 | 621 | 332 | 0.62 | 7.84 | 475 | 1107 | 1090 | 1.56 | 11.4 | 10.5 | -107 | 17.5 | 371 |
-| ff_hot | 0 | 3.8 | 363 | 199 | 0.899 | 41.7 | 982 | 743 | 725 | 2.52 | 0.664 | 0.56 | -111 | 4.09 | 75.7 |
-| ff_hot | 1 | 3.7 | 427 | 226 | 0.754 | 44.1 | 889 | 760 | 737 | 3.07 | 1.05 | 0.865 | -89.1 | 3.43 | 71.4 |
-| ff_hot | 2 | 3.49 | 483 | 253 | 0.652 | 42.9 | 793 | 782 | 756 | 3.56 | 1.71 | 1.46 | -68.6 | 3.34 | 73.1 |
+| Corner | Code | A_OL | R_T (ohm) | R_D (ohm) | C (pF) | Kick (mV) | Level (mV) | Kick over level | bw model (MHz) | bw transistors (MHz) | bw error (%) | Line margin, model (dB) | Line margin, transistors (dB) | Pushing (MHz/V) | Peak (dB/V) | Jitter estimate (fs) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 3.59 | 338 | 183 | 0.851 | 27 | 192 | 0.14 | 1204 | 1108 | 8.62 | 7.08 | 6.37 | 7.1 | 6.99 | 104 |
+| tt | 1 | 3.59 | 412 | 212 | 0.729 | 20.2 | 270 | 0.0749 | 1175 | 1125 | 4.48 | 6.53 | 6.14 | 197 | 6.73 | 141 |
+| tt | 2 | 3.74 | 506 | 251 | 0.614 | 15.5 | 364 | 0.0425 | 1175 | 1143 | 2.81 | 6.31 | 6.02 | 206 | 5.67 | 188 |
+| ss_cold | 0 | 2.68 | 324 | 183 | 0.883 | 17.6 | 69.2 | 0.254 | 952 | 873 | 9.01 | 6.1 | 4.5 | -24.4 | 17.2 | 154 |
+| ss_cold | 1 | 2.8 | 399 | 217 | 0.737 | 14.1 | 138 | 0.102 | 950 | 904 | 5.1 | 5.39 | 4.18 | -93.9 | 17.8 | 194 |
+| ss_cold | 2 | 3.1 | 511 | 262 | 0.613 | 9.48 | 228 | 0.0416 | 985 | 942 | 4.58 | 4.97 | 3.78 | 47.9 | 14 | 294 |
+| ff_hot | 0 | 5.1 | 346 | 181 | 0.787 | 11.8 | 265 | 0.0447 | 1664 | 1540 | 8.07 | 14.1 | 13.4 | -556 | 27.7 | 245 |
+| ff_hot | 1 | 5.19 | 408 | 204 | 0.692 | 8.47 | 299 | 0.0283 | 1753 | 1658 | 5.75 | 14.8 | 14.3 | 85.2 | 9.78 | 347 |
+| ff_hot | 2 | 5.54 | 487 | 236 | 0.61 | 5.2 | 353 | 0.0147 | 1738 | 1674 | 3.84 | 16.1 | 15.7 | 109 | 7.2 | 579 |
 <!-- end of model -->
 
 The jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. A burst's start phase is set by the kick's initial swing against the tank's noise, so the phase error is about v_noise / V_kick and the jitter is that over 2 pi fc. v_noise is the differential noise of the idle core (SW1 on, tail off) from a .noise run over 0.96 to 10.6 GHz, 66 to 87 uV. The kit's poly resistors make noise in this installation (a lone res_high_po across 1 pF gives 64.34 uV against 64.36 uV for kT/C, checked in every model run), so no 4kT/R is added by hand. The .noise run feeds the core ideal reference currents at their tt values (IREF 20 uA, ILVL 5 uA, IBUF 10 uA) at every corner, because an operating point of the bias can settle in its zero-current state; the idle tank's noise comes within 3.4% of kT/C for its capacitance at every corner and code (tank_noise_uv_estimate against ktc_noise_uv_estimate in the model bench), so the references' corner moves it little. The estimate is largest at ss_cold, where the kick is smallest. Pushing is taken from a burst after a 0.1 V supply step up in the block run (at ff_hot the step reaches 2.08 V, 0.1 V over the operating range) and differs by about 1.3 MHz from a fresh run at the higher supply, so it is good to about 15 MHz/V. doc/supply.md gives the pulse bench over five supplies at tt (-53 to -99 MHz/V).
@@ -196,107 +199,130 @@ layout/core.py draws the core alone with gdstk into build/gds/core.gds: the pair
 
 | Cell | Contents |
 |---|---|
-| drv | DATA latch, non-overlapping drives for SW1 and SW2, BB = NAND(go, a_off) for the header, a gate ahead of B, BUF_EN stretch, band decode |
+| drv | DATA latch, non-overlapping drives for SW1 and SW2, BB for the header a gate ahead of B, the end from LVL through an IDLY ramp, DATA's backstop 0.35 ns late, BUF_EN stretch from the end, band decode |
 | core: pair | LVT cross-coupled NMOS (130/0.15 um) and PMOS (110/0.35 um), fixed MIM, 2-bit MIM bank |
-| core: tail | SW1 (three poly segments with NMOS switches behind 17 um MIMs), kick, tail mirror with two band segments (76, 18 and 24 fingers of 4 um against two), tail switch, header, decay capacitors |
-| core: level | common-mode replica (cmr) and idle hold, level clamp (120 um PMOS) with its replica, ILVL mirrors |
+| core: tail | SW1 (three poly segments with NMOS switches behind 17 um MIMs), kick with its coded swing, growth mirror with two band segments (76, 18 and 24 fingers of 4 um against two), top mirror from ILVL (34, 2 and 11 fingers), SW2 in a growth half and a top half, header in two halves, decay capacitors |
+| core: level | common-mode replica (cmr) and idle hold, trip level, detector followers and comparator gated by B, latch, LVL driver |
 | bias | beta multiplier, PTAT and V_BE/R loops, ILVL copy, start-up, power-down |
-| buf | degenerated LVT pair (88 um, 195 ohm), 124 sink fingers a side against the diode's one, gated by BUF_EN, 200 ohm res_high_po loads |
+| buf | AC-coupled pseudo-differential stage, 100 um LVT a side with 65 ohm n-diffusion degeneration and a BUF_EN switch, 350 ohm res_high_po loads, gate bias from a replica on IBUF |
 | coil | 2 nH in series with 5.28 ohm, outside the IP |
 | ctrl | 56 sky130_fd_sc_hd cells (18 flip-flops) from rtl/ctrl.sv |
 
 ## Results
 
 <!-- results: written by doc/results.py -->
-From `signoff run signoff/meaflick.toml` (signoff 1.6c, verdict OPEN), simulated with the core extracted from its drawn layout (capacitance only) and drv, bias and buf as schematics with estimated wire loads, so signoff calls every row's netlist a schematic. model_bw and psd_mask compare the model with the transistors, ctrl_bench and ctrl_reset come from Icarus, and the flow rows from OpenROAD. Worst is the worst value over the corners and samples that the row covers.
+From `signoff run signoff/meaflick.toml` (signoff 1.6c, verdict OPEN), simulated on the schematic netlists, the core without wire loads and drv, bias and buf with estimated wire loads. model_bw and psd_mask compare the model with the transistors, ctrl_bench and ctrl_reset come from Icarus, and the flow rows from OpenROAD. Worst is the worst value over the corners and samples that the row covers.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Center frequency, band 0 (3.8 GHz +-5%) | at least 3.61, at most 3.99 | 3.7515 | GHz | ff_hot band=0 | 3.7515 | 3.8016 | met on the schematic |
-| Center frequency, band 1 (4.2 GHz +-5%) | at least 3.99, at most 4.41 | 4.1011 | GHz | ff_hot band=1 | 4.1011 | 4.2063 | met on the schematic |
-| Center frequency, band 2 (4.6 GHz +-5%) | at least 4.37, at most 4.83 | 4.4007 | GHz | ff_hot band=2 | 4.4007 | 4.6562 | met on the schematic |
-| -10 dB bandwidth, band 0 | at least 500 | 724.65 | MHz | ff_hot band=0 | 724.65 | 980.56 | met on the schematic |
-| -10 dB bandwidth, band 1 | at least 500 | 737.13 | MHz | ff_hot band=1 | 737.13 | 1033 | met on the schematic |
-| -10 dB bandwidth, band 2 | at least 500 | 755.52 | MHz | ff_hot band=2 | 755.52 | 1090.4 | met on the schematic |
-| Lower -10 dB edge, band 0 | at least 3.1 | 3.2823 | GHz | ss_cold band=0 | 3.2823 | 3.4063 | met on the schematic |
-| Lower -10 dB edge, band 1 | at least 3.1 | 3.6898 | GHz | ss_cold band=1 | 3.6898 | 3.7877 | met on the schematic |
-| Lower -10 dB edge, band 2 | at least 3.1 | 4.0229 | GHz | ff_hot band=2 | 4.0229 | 4.1259 | met on the schematic |
-| Sidelobe suppression, band 0 | at least 20 | 19.512 | dB | ff_hot band=0 | 19.512 | 33.314 | missed on the schematic |
-| Sidelobe suppression, band 1 | at least 20 | 18.806 | dB | ff_hot band=1 | 18.806 | 30.978 | missed on the schematic |
-| Sidelobe suppression, band 2 | at least 20 | 19.881 | dB | ff_hot band=2 | 19.881 | 29.415 | missed on the schematic |
-| Sidelobe suppression of 25 dB, band 0 | at least 25 | 19.512 | dB | ff_hot band=0 | 19.512 | 33.314 | missed on the schematic (stretch) |
-| Sidelobe suppression of 25 dB, band 1 | at least 25 | 18.806 | dB | ff_hot band=1 | 18.806 | 30.978 | missed on the schematic (stretch) |
-| Sidelobe suppression of 25 dB, band 2 | at least 25 | 19.881 | dB | ff_hot band=2 | 19.881 | 29.415 | missed on the schematic (stretch) |
-| Envelope rise-to-fall ratio (10-90%), band 0 | at least 0.6, at most 1.6 | 0.8697 |  | ff_hot band=0 | 0.8697 | 1.3127 | met on the schematic |
-| Envelope rise-to-fall ratio (10-90%), band 1 | at least 0.6, at most 1.6 | 1.2999 |  | ss_cold band=1 | 1.054 | 1.2999 | met on the schematic |
-| Envelope rise-to-fall ratio (10-90%), band 2 | at least 0.6, at most 1.6 | 1.3413 |  | tt band=2 | 1.1521 | 1.3413 | met on the schematic |
-| Peak differential output at the antenna, band 0 | at least 150 | 161.34 | mV | ss_cold band=0 | 161.34 | 343.74 | met on the schematic |
-| Peak differential output at the antenna, band 1 | at least 150 | 183.71 | mV | ss_cold band=1 | 183.71 | 336.03 | met on the schematic |
-| Peak differential output at the antenna, band 2 | at least 150 | 201 | mV | ss_cold band=2 | 201 | 326.11 | met on the schematic |
-| Greatest peak differential output over corners, band 0 | at most 3960 | 343.74 | mV | ff_hot band=0 | 161.34 | 343.74 | met on the schematic |
-| Greatest peak differential output over corners, band 1 | at most 3960 | 336.03 | mV | ff_hot band=1 | 183.71 | 336.03 | met on the schematic |
-| Greatest peak differential output over corners, band 2 | at most 3960 | 326.11 | mV | ff_hot band=2 | 201 | 326.11 | met on the schematic |
-| Center frequency under mismatch, band 0 | at least 3.61, at most 3.99 | 3.7937 | GHz | tt band=0 sample 10 | 3.7937 | 3.8039 | met on the schematic |
-| Center frequency under mismatch, band 1 | at least 3.99, at most 4.41 | 4.2083 | GHz | tt band=1 sample 1 | 4.1936 | 4.2083 | met on the schematic |
-| Center frequency under mismatch, band 2 | at least 4.37, at most 4.83 | 4.5516 | GHz | tt band=2 sample 10 | 4.5516 | 4.5673 | met on the schematic |
-| -10 dB bandwidth under mismatch, band 0 | at least 500 | 770.55 | MHz | tt band=0 sample 10 | 770.55 | 799.08 | met on the schematic |
-| -10 dB bandwidth under mismatch, band 1 | at least 500 | 810.44 | MHz | tt band=1 sample 10 | 810.44 | 846.14 | met on the schematic |
-| -10 dB bandwidth under mismatch, band 2 | at least 500 | 847.5 | MHz | tt band=2 sample 10 | 847.5 | 885.73 | met on the schematic |
-| Lower -10 dB edge under mismatch, band 0 | at least 3.1 | 3.4033 | GHz | tt band=0 sample 3 | 3.4033 | 3.4102 | met on the schematic |
-| Lower -10 dB edge under mismatch, band 1 | at least 3.1 | 3.7814 | GHz | tt band=1 sample 3 | 3.7814 | 3.7945 | met on the schematic |
-| Lower -10 dB edge under mismatch, band 2 | at least 3.1 | 4.1172 | GHz | tt band=2 sample 3 | 4.1172 | 4.1352 | met on the schematic |
-| Center-frequency spread over ten pulses under supply ripple | at most 1 | 0.70942 | % | ss_cold band=1 | 0.17097 | 0.70942 | met on the schematic |
-| Peak-output spread over ten pulses under supply ripple | at most 1 | 4.0934 | dB | ss_cold band=0 | 0.31767 | 4.0934 | missed on the schematic |
-| Energy per pulse at 10 MHz PRF, bias and buffer included | at most 65 | 55.12 | pJ | tt band=0 | 51.682 | 55.12 | met on the schematic |
-| OOK train at 10 MHz: slots in error | at most 0 | 0 |  | tt band=0 | 0 | 0 | met on the schematic |
-| Whole IP with its logic, long sequence: slots in error | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Bias reference settled to 1% after enable and after power-up | at most 1 | 0.9755 | us | ss_cold | 0.8785 | 0.9755 | met on the schematic |
-| Model -10 dB bandwidth against the transistors | at most 10 | 3.5576 | % | ff_hot band=2 | 0.042888 | 3.5576 | met on the schematic |
+| Center frequency, band 0 (3.8 GHz +-5%) | at least 3.61, at most 3.99 | 3.9537 | GHz | ff_hot band=0 | 3.8055 | 3.9537 | met on the schematic |
+| Center frequency, band 1 (4.2 GHz +-5%) | at least 3.99, at most 4.41 | 4.2511 | GHz | ff_hot band=1 | 4.1608 | 4.2511 | met on the schematic |
+| Center frequency, band 2 (4.6 GHz +-5%) | at least 4.37, at most 4.83 | 4.5709 | GHz | tt band=2 | 4.5709 | 4.5846 | met on the schematic |
+| -10 dB bandwidth, band 0 | at least 500 | 873.33 | MHz | ss_cold band=0 | 873.33 | 1539.9 | met on the schematic |
+| -10 dB bandwidth, band 1 | at least 500 | 903.61 | MHz | ss_cold band=1 | 903.61 | 1658 | met on the schematic |
+| -10 dB bandwidth, band 2 | at least 500 | 941.81 | MHz | ss_cold band=2 | 941.81 | 1673.5 | met on the schematic |
+| Lower -10 dB edge, band 0 | at least 3.1 | 3.1837 | GHz | ff_hot band=0 | 3.1837 | 3.3689 | met on the schematic |
+| Lower -10 dB edge, band 1 | at least 3.1 | 3.4221 | GHz | ff_hot band=1 | 3.4221 | 3.709 | met on the schematic |
+| Lower -10 dB edge, band 2 | at least 3.1 | 3.7434 | GHz | ff_hot band=2 | 3.7434 | 4.1136 | met on the schematic |
+| Sidelobe suppression, band 0 | at least 20 | 25.468 | dB | ff_hot band=0 | 25.468 | 28.92 | met on the schematic |
+| Sidelobe suppression, band 1 | at least 20 | 29.856 | dB | ff_hot band=1 | 29.856 | 31.27 | met on the schematic |
+| Sidelobe suppression, band 2 | at least 20 | 30.906 | dB | ss_cold band=2 | 30.906 | 34.038 | met on the schematic |
+| Sidelobe suppression of 25 dB, band 0 | at least 25 | 25.468 | dB | ff_hot band=0 | 25.468 | 28.92 | met on the schematic (stretch) |
+| Sidelobe suppression of 25 dB, band 1 | at least 25 | 29.856 | dB | ff_hot band=1 | 29.856 | 31.27 | met on the schematic (stretch) |
+| Sidelobe suppression of 25 dB, band 2 | at least 25 | 30.906 | dB | ss_cold band=2 | 30.906 | 34.038 | met on the schematic (stretch) |
+| Envelope rise-to-fall ratio (10-90%), band 0 | at least 0.6, at most 1.6 | 0.39115 |  | ff_hot band=0 | 0.39115 | 1.057 | missed on the schematic |
+| Envelope rise-to-fall ratio (10-90%), band 1 | at least 0.6, at most 1.6 | 0.46915 |  | ff_hot band=1 | 0.46915 | 0.97693 | missed on the schematic |
+| Envelope rise-to-fall ratio (10-90%), band 2 | at least 0.6, at most 1.6 | 0.50276 |  | ff_hot band=2 | 0.50276 | 0.94374 | missed on the schematic |
+| Peak differential output at the antenna, band 0 | at least 150 | 192.02 | mV | ff_hot band=0 | 192.02 | 342.2 | met on the schematic |
+| Peak differential output at the antenna, band 1 | at least 150 | 185.79 | mV | ff_hot band=1 | 185.79 | 348.43 | met on the schematic |
+| Peak differential output at the antenna, band 2 | at least 150 | 160.33 | mV | ff_hot band=2 | 160.33 | 372.49 | met on the schematic |
+| Greatest peak differential output over corners, band 0 | at most 3960 | 342.2 | mV | tt band=0 | 192.02 | 342.2 | met on the schematic |
+| Greatest peak differential output over corners, band 1 | at most 3960 | 348.43 | mV | ss_cold band=1 | 185.79 | 348.43 | met on the schematic |
+| Greatest peak differential output over corners, band 2 | at most 3960 | 372.49 | mV | ss_cold band=2 | 160.33 | 372.49 | met on the schematic |
+| Center frequency under mismatch, band 0 | at least 3.61, at most 3.99 | 3.9236 | GHz | tt band=0 sample 6 | 3.8725 | 3.9236 | met on the schematic |
+| Center frequency under mismatch, band 1 | at least 3.99, at most 4.41 | 4.273 | GHz | tt band=1 sample 2 | 4.1976 | 4.273 | met on the schematic |
+| Center frequency under mismatch, band 2 | at least 4.37, at most 4.83 | 4.685 | GHz | tt band=2 sample 10 | 4.5647 | 4.685 | met on the schematic |
+| -10 dB bandwidth under mismatch, band 0 | at least 500 | 1103.2 | MHz | tt band=0 sample 5 | 1103.2 | 1391.7 | met on the schematic |
+| -10 dB bandwidth under mismatch, band 1 | at least 500 | 1107.1 | MHz | tt band=1 sample 3 | 1107.1 | 1439.3 | met on the schematic |
+| -10 dB bandwidth under mismatch, band 2 | at least 500 | 1119.4 | MHz | tt band=2 sample 3 | 1119.4 | 1507.4 | met on the schematic |
+| Lower -10 dB edge under mismatch, band 0 | at least 3.1 | 3.2067 | GHz | tt band=0 sample 7 | 3.2067 | 3.3376 | met on the schematic |
+| Lower -10 dB edge under mismatch, band 1 | at least 3.1 | 3.5289 | GHz | tt band=1 sample 6 | 3.5289 | 3.6508 | met on the schematic |
+| Lower -10 dB edge under mismatch, band 2 | at least 3.1 | 3.8769 | GHz | tt band=2 sample 2 | 3.8769 | 4.0207 | met on the schematic |
+| Center-frequency spread over ten pulses under supply ripple | at most 1 | 2.2444 | % | ff_hot band=0 | 0.52481 | 2.2444 | missed on the schematic |
+| Peak-output spread over ten pulses under supply ripple | at most 1 | 5.7856 | dB | ff_hot band=2 | 0.93773 | 5.7856 | missed on the schematic |
+| Energy per pulse at 10 MHz PRF, bias and buffer included | at most 65 | 62.923 | pJ | tt band=0 | 61.628 | 62.923 | met on the schematic |
+| OOK train at 10 MHz: slots in error | at most 0 | 3 |  | ss_cold band=2 | 0 | 3 | missed on the schematic |
+| Whole IP with its logic, long sequence: slots in error | at most 0 | 1 |  | tt | 1 | 1 | missed on the schematic |
+| Bias reference settled to 1% after enable and after power-up | at most 1 | 0.9795 | us | ss_cold | 0.8785 | 0.9795 | met on the schematic |
+| Model -10 dB bandwidth against the transistors | at most 10 | 9.0137 | % | ss_cold band=0 | 2.8136 | 9.0137 | met on the schematic |
 | Controller self-checking bench: failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Controller reset test: unknown outputs after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Controller place and route: routing violations | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Controller worst setup or hold slack, slow corner, 5% derate | at least 0 | 0.6456 | ns | tt | 0.6456 | 0.6456 | met |
-| Controller worst setup or hold slack, fast corner, 5% derate | at least 0 | 0.1643 | ns | tt | 0.1643 | 0.1643 | met |
-| Supply current with enable low, fast corner at 85 C | at most 1 | 0.055325 | uA | ff_hot | 0.055325 | 0.055325 | met on the schematic (stretch) |
-| Open-loop gain fitted from the envelope's growth, core with its bias | at least 2 | 2.5684 |  | ss_cold band=0 | 2.5684 | 3.7567 | met on the schematic |
-| Fall with SW1 over fall with SW1 held open (SW1 at least a third of the decay conductance) | at most 0.6666 | 0.65489 |  | ss_cold band=0 | 0.57092 | 0.65489 | met on the schematic |
-| Tail mirror Vds - Vdsat in the burst | at least 50 | 14.709 | mV | ss_cold band=0 | 14.709 | 454.48 | missed on the schematic |
-| Tank common mode 0.1 ns after tail-on against its burst value | at most 50 | 33.534 | mV | ss_cold band=2 | 0.17661 | 33.534 | met on the schematic |
+| Controller worst setup or hold slack, slow corner, 5% derate | at least 0 | 0.2382 | ns | tt | 0.2382 | 0.2382 | met |
+| Controller worst setup or hold slack, fast corner, 5% derate | at least 0 | 0.0852 | ns | tt | 0.0852 | 0.0852 | met |
+| Supply current with enable low, fast corner at 85 C | at most 1 | 6.2137 | uA | ff_hot | 6.2137 | 6.2137 | missed on the schematic (stretch) |
+| Open-loop gain fitted from the envelope's growth, core with its bias | at least 2 | 3.3572 |  | ss_cold band=0 | 3.3572 | 6.0434 | met on the schematic |
+| Fall with SW1 over fall with SW1 held open (SW1 at least a third of the decay conductance) | at most 0.6666 | 0.56747 |  | ss_cold band=0 | 0.49629 | 0.56747 | met on the schematic |
+| Tail mirror Vds - Vdsat in the burst | at least 50 | -41.482 | mV | ss_cold band=0 | -41.482 | 430.17 | missed on the schematic |
+| Tank common mode 0.1 ns after tail-on against its burst value | at most 50 | 62.247 | mV | ss_cold band=0 | 2.9143 | 62.247 | missed on the schematic |
+| LVL's end of the burst (A rising) ahead of DATA's fall | at least 0.1 | -1.0285 | ns | ss_cold band=1 | -1.0285 | 0.69512 | missed on the schematic |
+| Tank envelope when LVL rises over the level, (4/pi) I_top R_T / 1.2 | at least 0.5, at most 1.2 | 5.6647 |  | ss_cold band=0 | 0.37347 | 5.6647 | missed on the schematic |
+| Tank envelope when SW2 opens over the level, (4/pi) I_top R_T / 1.2 | at least 0.9 | 1.0322 |  | ff_hot band=2 | 1.0322 | 4.8184 | met on the schematic |
+| Bursts (A falls) for one data pulse | at least 1, at most 1 | 1 |  | tt band=0 | 1 | 1 | met on the schematic |
+| Bursts (A falls) for one 3 ns data pulse | at least 1, at most 1 | 1 |  | ff_hot band=0 t_width=3n | 1 | 1 | met on the schematic |
+| Carrier in the fall over the carrier in the rise, less one | at least -2, at most 2 | 1.0906 | % | ss_cold band=2 | 0.039463 | 1.0906 | met on the schematic |
+| Center frequency of the first burst after a change from code 0 to code 2 | at least 4.37, at most 4.83 | 4.5886 | GHz | ss_cold | 4.5886 | 4.5886 | met on the schematic |
+| Peak differential output of the first burst after a change from code 0 to code 2 | at least 150 | 346.1 | mV | ss_cold | 346.1 | 346.1 | met on the schematic |
+| Buffer gain, antenna over tank differential, at 0.35 V differential peak | at least 0.261, at most 0.279 | 0.26566 |  | ff_hot band=2 | 0.26566 | 0.27404 | met on the schematic |
+| Buffer gain at 0.1 V over gain at 0.35 V differential peak | at least -0.3, at most 0.3 | 0.22026 | dB | ss_cold band=0 | 0.15299 | 0.22026 | met on the schematic |
+| Buffer supply current with BUF_EN low and the bias on | at most 100 | 10.613 | nA | ff_hot | 6.1179 | 10.613 | met on the schematic |
+| Envelope at LVL's rise over 0.21 V on a slow climb (static trip point) | at least 0.9, at most 1.1 | 0.78619 |  | ff_hot band=0 | 0.78619 | 0.83667 | missed on the schematic |
+| LVL rises on a 150 mV common-mode step with no differential part | at most 0 | 1 |  | tt band=0 | 1 | 1 | missed on the schematic |
+| Level supply current with B low and the bias on, less the common-mode replica and the trip level | at least -0.01, at most 0.1 | 0.57095 | uA | ff_hot band=0 | 4.4e-05 | 0.57095 | missed on the schematic |
+| Driver: LVL rising to SW2 opening (B falling) | at least 0.43, at most 0.58 | 0.39 | ns | ff_hot | 0.39 | 0.561 | missed on the schematic |
+| Driver: end from LVL ahead of the end that DATA would make | at least 0.1 | 0.844 | ns | ss_cold | 0.844 | 1.122 | met on the schematic |
+| Driver: bursts for one 3 ns DATA pulse with LVL 0.3 ns after B | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Driver: BUF_EN falling after the end from LVL (3 ns) | at least 2.4, at most 3.6 | 3.548 | ns | ss_cold | 2.698 | 3.548 | met on the schematic |
+| Driver: supply current with EN low, the bias off | at most 50 | 8.6704 | nA | ff_hot | 1.5113 | 8.6704 | met on the schematic |
+| Driver: order, overlap, latch, backstop and power-up checks, failures | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Buffer reference current within 10% of 10 uA | at least 9, at most 11 | 9.2931 | uA | ss_cold | 9.2931 | 10.402 | met on the schematic |
 | Buffer reference at 0 C with low resistors, within 10% of 10 uA | at least 9, at most 11 | 11.89 | uA | ff_hot temp=0 | 11.89 | 11.89 | missed on the schematic |
 | Buffer reference at 85 C with high resistors, within 10% of 10 uA | at least 9, at most 11 | 8.1512 | uA | ss_cold temp=85 | 8.1512 | 8.1512 | missed on the schematic |
-| Model: highest 10 MHz line under -41.3 dBm/MHz | at least 0 | 0.66374 | dB | ff_hot band=0 | 0.66374 | 12.222 | met on the schematic |
-| Transistor burst: highest 10 MHz line under -41.3 dBm/MHz | at least 0 | 0.56023 | dB | ff_hot band=0 | 0.56023 | 11.365 | met on the schematic |
+| Model: highest 10 MHz line under -41.3 dBm/MHz | at least 0 | 4.9668 | dB | ss_cold band=2 | 4.9668 | 16.11 | met on the schematic |
+| Transistor burst: highest 10 MHz line under -41.3 dBm/MHz | at least 0 | 3.7776 | dB | ss_cold band=2 | 3.7776 | 15.7 | met on the schematic |
+| Kick over the level, block fits of the core at tail-on and of a long top | at least 0.07, at most 0.13 | 0.25368 |  | ss_cold band=0 | 0.014735 | 0.25368 | missed on the schematic |
 
 | Goal | Limit | Value |
 |---|---|---|
-| vpp_spread_b0 (greatest over least peak output) | at most 1.4125 (3 dB) | 2.13 |
-| vpp_spread_b1 (greatest over least peak output) | at most 1.4125 (3 dB) | 1.829 |
-| vpp_spread_b2 (greatest over least peak output) | at most 1.4125 (3 dB) | 1.622 |
+| vpp_spread_b0 (greatest over least peak output) | at most 1.4125 (3 dB) | 1.782 |
+| vpp_spread_b1 (greatest over least peak output) | at most 1.4125 (3 dB) | 1.875 |
+| vpp_spread_b2 (greatest over least peak output) | at most 1.4125 (3 dB) | 2.323 |
+
+Over the ones of the train bench (13 bursts at 10 MHz) the carrier phase at the peak spreads 4.4 to 24 degrees and the peaks 0.55 to 5.5 dB over the nine corners and codes (same run).
 <!-- end of results -->
 
 <!-- technique: written by doc/results.py -->
-The extracted core's centre frequencies at each corner, with the least margin to a limit:
+The centre frequencies at each corner, with the least margin to a limit:
 
 | Centre frequency | Limits (GHz) | tt (GHz) | ss_cold (GHz) | ff_hot (GHz) | Least margin |
 |---|---|---|---|---|---|
-| code 0 | 3.61 to 3.99 | 3.802 | 3.773 | 3.751 | 3.7% of 3.8 GHz |
-| code 1 | 3.99 to 4.41 | 4.205 | 4.206 | 4.101 | 2.6% of 4.2 GHz |
-| code 2 | 4.37 to 4.83 | 4.562 | 4.656 | 4.401 | 0.7% of 4.6 GHz |
+| code 0 | 3.61 to 3.99 | 3.865 | 3.806 | 3.954 | 1.0% of 3.8 GHz |
+| code 1 | 3.99 to 4.41 | 4.195 | 4.161 | 4.251 | 3.8% of 4.2 GHz |
+| code 2 | 4.37 to 4.83 | 4.571 | 4.585 | 4.580 | 4.4% of 4.6 GHz |
 
-The technique at each corner, from core_tb (the core with its bias and drivers) and the pulse bench in the same run. A_OL is fitted from the envelope's growth, the fall ratio is the 90 to 10% fall with SW1 over the fall with SW1 held open, and the tail margin is the mirror's Vds - Vdsat in the burst.
+The technique at each corner, from core_tb (the core with its bias and drivers) and the pulse bench in the same run. A_OL is fitted from the envelope's growth, the fall ratio is the 90 to 10% fall with SW1 over the fall with SW1 held open, and the tail margin is the least of the two mirrors' Vds - Vdsat while B is above 90% of its swing at VDD - 50 mV. The level is the pulse bench's reference core's settled envelope over 1.2; env_gate and lvl_env are the tank's envelope when SW2 opens and when LVL rises over it.
 
-| Corner | Code | A_OL | Rise (ns) | Fall (ns) | Fall, SW1 open (ns) | Fall ratio | Tail margin (mV) | Tank (mVpp) | Output (mVpp) | env_gate | cm_err (mV) |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 3.08 | 1.09 | 0.754 | 1.21 | 0.624 | 231 | 1656 | 298 | 0.992 | 20.4 |
-| tt | 1 | 3.11 | 1 | 0.707 | 1.19 | 0.595 | 296 | 1520 | 296 | 0.987 | 4.8 |
-| tt | 2 | 3.09 | 1.01 | 0.672 | 1.18 | 0.571 | 337 | 1396 | 289 | 0.995 | 28.1 |
-| ss_cold | 0 | 2.57 | 1.17 | 0.869 | 1.33 | 0.655 | 14.7 | 760 | 161 | 0.974 | 12.1 |
-| ss_cold | 1 | 2.59 | 1.16 | 0.834 | 1.34 | 0.625 | 73.1 | 801 | 184 | 0.913 | 13.2 |
-| ss_cold | 2 | 2.62 | 1.13 | 0.814 | 1.36 | 0.6 | 105 | 925 | 201 | 0.938 | 33.5 |
-| ff_hot | 0 | 3.71 | 0.826 | 0.774 | 1.24 | 0.623 | 333 | 1964 | 344 | 0.956 | 25.7 |
-| ff_hot | 1 | 3.76 | 0.852 | 0.711 | 1.22 | 0.581 | 427 | 1777 | 336 | 0.996 | 9.81 |
-| ff_hot | 2 | 3.59 | 0.92 | 0.675 | 1.15 | 0.587 | 454 | 1614 | 326 | 0.978 | 0.177 |
+| Corner | Code | A_OL | Rise (ns) | Fall (ns) | Fall, SW1 open (ns) | Fall ratio | Tail margin (mV) | Tank (mVpp) | Output (mVpp) | Level (mV) | LVL (ns) | lvl_env | env_gate | lvl_end (ns) | cm_err (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 4.69 | 0.651 | 0.786 | 1.43 | 0.548 | 105 | 1815 | 342 | 265 | 0.888 | 3.03 | 2.99 | 0.0775 | 32.9 |
+| tt | 1 | 4.56 | 0.651 | 0.748 | 1.4 | 0.533 | 186 | 1702 | 341 | 314 | 0.964 | 2.32 | 2.4 | 0.000927 | 2.91 |
+| tt | 2 | 4.71 | 0.638 | 0.758 | 1.43 | 0.532 | 228 | 1730 | 345 | 385 | 1.01 | 1.92 | 1.97 | -0.04 | 13 |
+| ss_cold | 0 | 3.36 | 1.06 | 0.778 | 1.37 | 0.567 | -41.5 | 1756 | 328 | 142 | 1.53 | 5.66 | 4.82 | -1 | 62.2 |
+| ss_cold | 1 | 3.57 | 0.989 | 0.769 | 1.39 | 0.554 | -11.4 | 1769 | 348 | 200 | 1.55 | 3.93 | 3.48 | -1.03 | 32.7 |
+| ss_cold | 2 | 3.98 | 0.904 | 0.749 | 1.44 | 0.52 | 12.7 | 1882 | 372 | 282 | 1.53 | 3.01 | 2.71 | -1 | 22.9 |
+| ff_hot | 0 | 6.04 | 0.38 | 0.783 | 1.49 | 0.527 | 246 | 968 | 192 | 314 | 0.443 | 0.874 | 1.55 | 0.695 | 26.1 |
+| ff_hot | 1 | 5.87 | 0.382 | 0.737 | 1.45 | 0.507 | 356 | 839 | 186 | 297 | 0.443 | 0.662 | 1.42 | 0.695 | 56 |
+| ff_hot | 2 | 5.83 | 0.42 | 0.736 | 1.48 | 0.496 | 430 | 711 | 160 | 346 | 0.443 | 0.373 | 1.03 | 0.695 | 58.8 |
 
-Crossings (doc/crossings.md, `make crossings`, outside CI): 4 of 8 rows fail at one crossing or more: ibuf, startup, core_fall_ratio, core_tail_margin.
+Crossings (doc/crossings.md, `make crossings`, outside CI, run on the clamped core and not yet on this one): 4 of 8 rows fail at one crossing or more: ibuf, startup, core_fall_ratio, core_tail_margin.
 <!-- end of technique -->

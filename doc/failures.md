@@ -20,7 +20,7 @@ Each entry gives what failed, its cause and the fix. Figures are from schematic 
 
 **The tank level rode on the tail current.** The first core ran current-limited from the kick on, so its level followed the constant-gm current (1.19, 1.88 and 2.75 mA on code 0 at ss_cold, tt and ff_hot) and the output spread 6.0 dB. A replica-biased PMOS clamp across LP and LN now sets a level, with its threshold I*R above the tank's common mode (ILVL from the bias block through a poly resistor above cmr, a replica of the burst's common mode). An NMOS clamp did not fit, because its gate would need to sit near VDD at the tank's 1.1 to 1.3 V common mode.
 
-**The clamp is too soft to hold 3 dB.** A square-law clamp has to absorb the pair's excess drive, which grows 2.3 times from ss_cold to ff_hot with the constant-gm current. Holding the level within 0.5 dB needs a clamp transconductance near 5 A/V (about 20 mm of PMOS), and the tank's fixed-capacitance budget allows about 0.2 to 0.4 mm. The clamp (200 um at first, 120 um in the drawn core) rounds the top and keeps the buffer out of hard limiting. A trim current from IREF that lowered its threshold where the tail drove harder was tried and left out of the drawn core, because it moved the threshold with the tail's corner instead of holding it. The output spread in the sign-off run on the extracted core is 6.8, 5.1 and 3.9 dB on codes 0, 1 and 2 (goal 3 dB), listed in signoff/pending. A later reading of the sign-off waveforms (design review D1) found the excess drive over the threshold nearly constant over the corners and the threshold itself moving 2.1 times, because it follows cmr while the burst's common mode moves with the swing, so the threshold and not the softness sets most of the spread.
+**The clamp is too soft to hold 3 dB.** A square-law clamp has to absorb the pair's excess drive, which grows 2.3 times from ss_cold to ff_hot with the constant-gm current. Holding the level within 0.5 dB needs a clamp transconductance near 5 A/V (about 20 mm of PMOS), and the tank's fixed-capacitance budget allows about 0.2 to 0.4 mm. The clamp (200 um at first, 120 um in the drawn core) rounds the top and keeps the buffer out of hard limiting. A trim current from IREF that lowered its threshold where the tail drove harder was tried and left out of the drawn core, because it moved the threshold with the tail's corner instead of holding it. The output spread in the sign-off run on the extracted core was 6.8, 5.1 and 3.9 dB on codes 0, 1 and 2 (goal 3 dB). A later reading of the sign-off waveforms (design review D1) found the excess drive over the threshold nearly constant over the corners and the threshold itself moving 2.1 times, because it follows cmr while the burst's common mode moves with the swing, so the threshold and not the softness sets most of the spread.
 
 **The tank's common mode rose by 0.35 V in the decay.** With the tail open the PMOS pair kept its supply and pulled the common mode up, which turned the clamp on (its gate is fixed against the common mode at burst level) and made it a second SW1. A header PMOS now opens the pair's supply with the tail (SW2's top half), and the idle common mode is held at a replica of the burst's (cmr), so the common mode stays within about 50 mV through the decay. The header must open before the tail and close after it: BB is go NAND B. With BB from a slower buffer the header stayed on 150 ps after the tail opened and the common mode rose 0.3 V.
 
@@ -42,7 +42,7 @@ Figures in this section come from `signoff run signoff/meaflick.toml` with the c
 
 **The core's figures depend on the drivers' edges.** core_tb first drove A, AB, B and BB from ideal sources, so SW1 and the header switched faster than in the product. The bench now drives them through sky130_fd_sc_hd__buf_16 cells, and fits A_OL from 2.48 to 3.76 and a fall ratio of 0.56 to 0.65 over the codes and corners on the extracted core.
 
-**Sidelobes under 20 dB at ff_hot.** With the extracted core the sign-off run gives 19.46, 18.85 and 19.78 dB on codes 0, 1 and 2 at ff_hot (20 dB needed); tt has 21.4 to 23.2 dB and ss_cold 25.1 to 33.6 dB. At ff_hot the pair drives hardest and the buffer limits harder (see Buffer), which flattens the envelope's top. Three attempts: (1) the first clamp and buffer, 16.6 to 19.3 dB; (2) the tail current 1.25 times larger, for a faster rise, 16 to 17 dB, because the tank reached the clamp earlier and spent longer at the flat top; (3) the clamp threshold and the trim current in three variants, 19.1 to 20.0 dB, none at or over 20 dB on all three codes. The row stays open in signoff/pending with its best figure; the likely fix is a clamp that holds the level over the corners (see "The clamp is too soft").
+**Sidelobes under 20 dB at ff_hot.** With the extracted core the sign-off run gives 19.46, 18.85 and 19.78 dB on codes 0, 1 and 2 at ff_hot (20 dB needed); tt has 21.4 to 23.2 dB and ss_cold 25.1 to 33.6 dB. At ff_hot the pair drives hardest and the buffer limits harder (see Buffer), which flattens the envelope's top. Three attempts: (1) the first clamp and buffer, 16.6 to 19.3 dB; (2) the tail current 1.25 times larger, for a faster rise, 16 to 17 dB, because the tank reached the clamp earlier and spent longer at the flat top; (3) the clamp threshold and the trim current in three variants, 19.1 to 20.0 dB, none at or over 20 dB on all three codes. The row stayed open with its best figure until the clamp gave way to the handover of the tail, on whose schematic the sign-off run gives 25.6 to 30.3 dB at worst (see "The handover of the tail").
 
 **Ripple pushes the output at ss_cold by up to 3.7 dB.** The ripple bench gives 3.74, 2.02 and 1.46 dB at ss_cold on codes 0, 1 and 2 and 0.32 to 0.34 dB at ff_hot (1 dB allowed). At ss_cold the tank does not reach the clamp within the gate, so its level follows the supply through the tail mirror, whose margin is 12 mV there (next entry). Attempts are recorded in signoff/pending with the first core: 1.76 dB (first core), 1.50 dB (tail 1.25 times), 1.44 dB (mirror at l = 1 um). The drawn core gave 3.74 dB; with the header closing ahead of the tail and the kick balanced (the common-mode entry below) the sign-off run gives 4.09, 2.45 and 2.02 dB. Holding the gate width over the supply (design review D4) and the mirror's headroom (F4) are the open causes.
 
@@ -81,6 +81,34 @@ Figures in this section come from `signoff run signoff/meaflick.toml` with the c
 **BUF_EN stretch of 2.5 to 4.05 ns over corners.** A weak-PMOS detector was too slow at ss. A 4:1 inverter that trips near 0.7 V with a MOS capacitor holds the stretch at 2.65 to 3.46 ns.
 
 **Timestep too small.** The BAND0 and BAND1 edges of the drive bench fell at the same instant. BAND1 now moves 0.5 ns later in that bench.
+
+## The handover of the tail
+
+Figures in this part come from a scratch bench of pair, tail, coil and buffer with LVL from a source (not kept in the project) and from `signoff sim` of pulse, drv_tb and level_tb on the schematic, as named.
+
+**Switched kick capacitors loaded the tank.** The first kick put unit capacitors in series with stacked 2 um switches, so in the burst each plate sat on the rail through 1.4 kohm, close to the capacitors' own reactance: about 1.4 kohm differential across the tank, which cut R_T on code 0 from about 440 to 335 ohm and the top current's level with it (scratch bench, tt). The capacitor is now one per side behind a 12 um nfet and a 30 um pfet, and the code switches the swing on a tapped poly string instead (about 8 kohm differential left).
+
+**The handover gates loaded LVL with 250 fF.** With LVL driving both NOR gates of SW2's halves, a kit buf_4 took 0.5 ns to raise it, and the growth current ran 0.14 ns past LVL at tt. LVL now sees one inverter and a 40 um pull-down on the growth half's gate, and the level cell's driver is three stages.
+
+**A top half closed at LVL kicked its own reference.** The top mirror's drain sat at 0 V until LVL, so its step to the tail node coupled 12 to 17 mV onto ILVL and raised the top current by about a third for the rest of the burst, and the late closing left the tail open for 50 to 90 ps while the tank grew on the tail node's and the common mode's charge (peaks 0.39, 0.53 and 0.62 V at ss_cold, tt and ff_hot on code 0, scratch bench). The top half now closes with B and LVL opens the growth half alone.
+
+**The first level detector tripped 0.6 to 1.0 ns late.** Followers into 55 ps filters and a low-gain comparator needed 20 to 40 mV of overdrive on a signal that grows at 0.1 to 0.15 mV/ps, so LVL came when the envelope had passed twice the trip point, and on code 2 at ss_cold not inside the burst at all (level_tb and pulse, schematic). A second cut with a reference shifted by ILVL through 40 um poly segments was slower still, because each segment's end capacitance gives about 120 ps. A peak follower against a matched follower of the reference then tripped late by the follower's conduction angle (about 80 mV more Vgs at the crest than the reference's steady current). The detector is now three followers of LP, LN and a capacitively coupled reference on one source with 5 kohm loads, into a comparator and a latch: LVL comes 0.07 to 0.19 ns after the envelope passes 0.156 V in the scratch bench, but at the trip level of the landing (78 mV a side) it trips late at tt and ss_cold in pulse (lvl_env up to 5.5), and the level_tb rows miss. Open.
+
+**The detector drew 160 uA between bursts.** Pulling the comparator's output low with B low fought its PMOS mirror, whose gate the two input devices (both gates at VDD through the followers' loads) pulled down. Every comparator node is now held high with B low, and the level cell draws 2 nA at tt past its common-mode replica and trip level (level_tb).
+
+**drv's end from LVL spread 1.45 times over the corners.** Five gates from the ramp's detector to B took 0.35 ns at tt and 0.5 ns at ss_cold, and IDLY is low where MIM is high (ss_cold). The detector now drives b_n, BB and the latch directly (LVL to B falling 0.453, 0.561 and 0.390 ns at tt, ss_cold and ff_hot, drv_tb); ff_hot stays 0.04 ns under 0.43 ns. Open.
+
+**The first burst at ss_cold ran on an unsettled IDLY.** drv's IDLY gate carries 1.3 pF against the copy's charge step and settles in 1.65 us at ss_cold, but pulse fired DATA 1.5 us after EN, so the ramp ran on 0.13 uA and DATA ended the burst. The whole-IP benches now fire 2 us after EN, as ctrl's 64-clock wait does.
+
+**The tank sat 10 to 15% high without the clamp.** Removing the clamp's 120 um PMOS and the switched kick units took about 0.15 pF from the fixed tank: code 0 ran at 4.14 GHz and code 2 at 5.28 GHz (pulse at tt). The fixed MIM grew from 2 to 6.8 um and bank unit b shrank from 13.3 to 11.5 um; code 0 sits at 3.81 to 3.95 GHz on the schematic (3.87 at tt, K4).
+
+**The carrier stepped up 6 to 11% into the fall.** With the pair's current gone the tank lost about 0.095 pF of gate capacitance; the 16 um decay capacitors made up less than half of it (pulse at tt, codes 0 to 2). They are 80 um now, and the step is within 2% at the nine points on the schematic except code 2 at ss_cold in some runs (2.1 to 3.3%).
+
+**The rise at ff_hot is too fast for rf_bN.** With both tail currents in the growth, A_OL at ff_hot is 5.7 to 6.2 (core_tb) and the envelope rises in under half its fall time (rf 0.39, 0.47 and 0.50 on codes 0 to 2, sign-off run, schematic). Two attempts, both in pulse at ss_cold and ff_hot on the schematic: the top half closed at LVL again (btop from a NOR with lvl_n) gave rf 0.43 to 0.79 at ff_hot but 1.76 and 1.77 at ss_cold on codes 1 and 2 and 101 mV on code 2 at ff_hot; SW1 at twice the conductance gave rf 0.40 to 0.66 at ff_hot, a lower edge of 3.12 GHz on code 0 and 132 mV on code 2 there. Neither was kept. A third, after a reading review found the header's current-limited half starving the pair in the top: with the full header kept through the top, rf was 0.60, 0.69 and 0.74 at ff_hot (pulse, schematic), but the carrier stepped 2.0 to 4.6% into the fall at tt and ss_cold with 120 um decay capacitors and flo_b0 fell to 3.10 GHz at ff_hot, so it waits for the tank's recentring. Open.
+
+**The trip moves in half periods.** The detector compares the crests of LP and LN with vref, so LVL falls on a crest, and a burst whose crest just misses the trip lands half a period (about 120 ps) later. Over the train's ones the carrier phase at the peak spreads 4.4 to 23.6 degrees and the peaks up to 5.5 dB (train bench, sign-off run), against 1.3 to 4.5 degrees on the clamped core, and ripple_vpp and main follow it (H7). A filter of about half a period on the detector's loads is the plan's fix; it was not built. Open.
+
+**The drawn core's wiring lowers the tank by 13%.** The redrawn core passes DRC and LVS, but its extraction adds about 0.2 pF differential at code 1 (0.12 pF of it on LP and LN), so fc_tank_b1 reads 3.69 to 3.96 GHz against 3.99 to 4.41 GHz, and vref's 21 fF of wiring against its 21 fF coupling capacitors delays LVL past the burst's end at tt (core.toml run and probe runs of tank_tb). The transmitter's configuration takes the core's schematic until the core is recentred and its detector re-placed. Open.
 
 ## Bias
 
