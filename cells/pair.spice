@@ -11,8 +11,6 @@ XMN2 LN LP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=130 l=0.15 nf=65 ad=18.85 as=1
 XMP1 LP LN TOP VDD sky130_fd_pr__pfet_01v8_lvt w=110 l=0.35 nf=55 ad=15.95 as=15.95 pd=142 ps=142
 XMP2 LN LP TOP VDD sky130_fd_pr__pfet_01v8_lvt w=110 l=0.35 nf=55 ad=15.95 as=15.95 pd=142 ps=142
 
-* fixed mim, centres code 2 on the extracted core with the pads on LP and LN
-XCFIX LP LN sky130_fd_pr__cap_mim_m3_1 w=6.8 l=6.8
 
 * bank unit a, on for codes 0 and 1, about 0.12 pF differential
 * the switch sits at VSS when on (pull-downs) and at VDD when off (pull-ups)
@@ -26,9 +24,10 @@ XPDA2 na_n S0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42
 XPUA1 na_p S0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPUA2 na_n S0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* bank unit b, on for code 0 only, about 0.12 pF differential
-XCB1 LP nb_p sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
-XCB2 LN nb_n sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
+* bank unit b, on for code 0 only, about 0.1 pF differential, so code 0's lower edge at ff_hot keeps
+* above 3.1 GHz
+XCB1 LP nb_p sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
+XCB2 LN nb_n sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45
 XSWB nb_p S1 nb_n VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=8.7 as=8.7 pd=72 ps=72
 XPDB1 nb_p S1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPDB2 nb_n S1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -221,7 +221,7 @@ The drawn core was read by one reviewer who had no part in its design, given the
 Review of the revised level plan
 --------------------------------
 
-The revised plan (the handover of the tail from the growth current to a top current at LVL, the burst ended by LVL, a kick of a tenth of the level) answers the drawn core's review (K1 to K9) and the review of the plan itself (H1 to H7). The table gives the state in the sign-off run recorded in the README, on the core's schematic, because the redrawn core was not in that run.
+The revised plan (the handover of the tail from the growth current to a top current at LVL, the burst ended by LVL, a kick of a tenth of the level) answers the drawn core's review (K1 to K9) and the review of the plan itself (H1 to H7). The table gives the state in the sign-off run recorded in the README, on the core's schematic, because the drawn core is not in that run.
 
 .. list-table::
    :header-rows: 1
@@ -233,36 +233,36 @@ The revised plan (the handover of the tail from the growth current to a top curr
      - Covered by, and now
    * - K1
      - The clamp never set the level: the tank was current-limited at every corner.
-     - Clamp and replica removed. LVL opens the growth half of SW2; the top half, a copy of ILVL, carries the tail to the end.
-     - pulse level_mv, env_gate (met, 1.03 to 4.8) and the goals vpp_spread_bN (1.78, 1.88 and 2.32, open): the landing follows the detector's late trip at ss_cold and the short top at ff_hot.
+     - Clamp and replica removed. LVL closes the top half of SW2, a copy of ILVL, and opens the growth half a gate later; the header stays closed through the top, so the pair carries the top current in full.
+     - pulse level_mv, env_gate (1.60 to 1.98, met) and the goals vpp_spread_bN (1.12, 1.22 and 1.20, met).
    * - K2
      - The top lasted from the level's reach to DATA's end.
      - drv ends the burst from LVL through a delay from IDLY into its ramp, DATA's fall as backstop.
-     - drv_tb drv_lvl_end (0.453 and 0.561 ns at tt and ss_cold, 0.390 ns at ff_hot, open) and pulse lvl_end (met at ff_hot). At tt LVL ends the bursts, but lvl_end reads -0.05 to 0.09 ns because pulse measures against DATA's fall at its pin, not against DATA's backstop 0.35 ns later as drv_tb does; at ss_cold LVL comes over 1 ns late and the backstop ends the burst. Open.
+     - drv_tb drv_lvl_end (0.453 and 0.561 ns at tt and ss_cold, 0.390 ns at ff_hot, open) and pulse lvl_end (0.19 to 0.76 ns at tt and ff_hot, down to -0.81 ns at ss_cold): met at tt and ff_hot; at ss_cold the growth to LVL takes 1.15 to 1.33 ns and DATA's backstop ends the burst. Open.
    * - K3
      - The kick was 0.02 to 0.04 of the level.
-     - A step off B's edge through one capacitor a side, its swing from a poly string fed from ILVL with code taps (nominally 0.69, 0.89 and 1.08 V on codes 2, 1 and 0), the plates on the rails through low-resistance switches in the burst.
-     - The model bench prints kick_mv over level_mv (row model_kick_level): 0.015 to 0.25 over the nine points, because the fitted level moves with the trip and at ss_cold the top current alone barely holds the tank. Open.
+     - A step off B's edge through one 5.8 um capacitor a side, its swing from a poly string fed from ILVL with code taps (nominally 0.69, 0.89 and 1.08 V on codes 2, 1 and 0), the plates on the rails through low-resistance switches in the burst.
+     - The model bench prints kick_mv over level_mv (row model_kick_level): 0.047 to 0.103, six of nine points inside 0.07 to 0.13. By hand the step is 0.2 of the level. Open.
    * - K4
      - Code 0's lower edge near 3.17 GHz at ff_hot.
-     - Tank recentred after the clamp's removal: code 0 at 3.87 GHz on the schematic at tt. The drawn core's wiring would lower it by about 13% (core_extraction in signoff/pending).
-     - flo_b0 at ff_hot, met on the schematic (figure in the results).
+     - Bank unit b at 10.45 um, code 0 at 3.89 GHz at tt on the schematic. The drawn core's wiring would lower every code by about 10% (core_extraction in signoff/pending).
+     - flo_b0 at ff_hot, 3.125 GHz on the schematic, met with 25 MHz above 3.1 GHz rather than 50 MHz.
    * - K5
      - The buffer compressed and its gain rode on its gm.
      - AC-coupled pseudo-differential stage with n-diffusion degeneration, its gate bias from a replica on IBUF. The degeneration is about equal to 1/gm, not above it; the gain holds because n-diffusion's process step and temperature coefficient cancel at the locked corner pairings.
      - buf_tb buf_gain (0.266 to 0.274 at the locked corners, one 0.58 dB window) and buf_compression. Met on the block bench; the crossings spread it 1.5 dB low and 1.2 dB high.
    * - K6
      - tail_margin missed the burst's start and was taken at the corner's VDD.
-     - Both mirrors' margins over the whole time B is above 90% of its swing, core_tb at VDD - 50 mV; the growth mirror while its half of SW2 conducts.
-     - core_tb tail_margin_mv, grow_margin_mv, top_margin_mv: -41.5 mV at ss_cold on code 0, up to 430 mV at tt and ff_hot. Open.
+     - Each mirror's margin over the whole time B is above 90% of its swing while its half of SW2 conducts, core_tb at VDD - 50 mV.
+     - core_tb tail_margin_mv: -73.9 mV at ss_cold on code 0, where the top mirror dips at the handover (up to 411 mV elsewhere). Open.
    * - K7
      - The carrier phase and the peaks spread over a train.
-     - Held level and a kick far above noise.
-     - train phase_spread_deg and peak_spread_db, printed and in the README: 4.4 to 23.6 degrees and 0.55 to 5.5 dB, because the trip moves in half periods (H7). Open.
+     - Held level, a kick far above noise, and a tail keeper so the first burst starts like the rest.
+     - train phase_spread_deg and peak_spread_db, printed and in the README (7.7 to 42 degrees and 0.06 to 0.74 dB); main has 0 errors at tt, and at ss_cold and on code 2 at ff_hot the kick's reference droops after the first burst. Open.
    * - K8
      - The carrier stepped up 3 to 5% from the rise to the fall.
-     - Decay make-up capacitors 80 um a side (were 16 um).
-     - pulse f_step_pct and the row carrier_step: 0.04 to 1.1%, met.
+     - 80 um PMOS make-up capacitors and a switched MIM pair of about 0.045 pF differential, both engaged while the tail is open.
+     - pulse f_step_pct and the row carrier_step: -1.99 to 1.61%, met.
    * - K9
      - The main job wrote over a committed plot.
      - make burst writes build/burst.png; doc/burst.png is drawn from the sign-off run by make plots.
@@ -273,12 +273,12 @@ The revised plan (the handover of the tail from the growth current to a top curr
      - As K1.
    * - H2
      - A detector that sees the common mode trips early.
-     - Followers of LP and LN against a follower of vref, the common mode taken through two 21 fF capacitors and raised by the trip level; the reference follower is twice one crest follower.
-     - level_tb level_cm_step: the detector now takes the common mode through capacitors (60 to 83% of the step at vref), and trips on the bench's 150 mV step at every corner. Open.
+     - Followers of LP and LN against a follower of vref, the common mode taken through two 150 fF capacitors and raised by the trip level; the reference follower is twice one crest follower.
+     - level_tb level_cm_step: 0 at tt and ss_cold, 1 at ff_hot, where the 9 mV the capacitors leave behind is 40% of the trip step. Open.
    * - H3
      - The model grows to the tail's limit and holds to DATA's end.
-     - The model grows on both tail currents from the fitted kick, passes the tail at LVL with the comparator's fitted delay and the handover's fitted lag, moves toward the fitted top limit at its fitted time constant, ends at the recorded B fall and decays on SW1.
-     - model_bw: 2.8 to 9.0%, met.
+     - The model grows on the growth current from the fitted kick, passes the tail at LVL with the comparator's fitted delay and the handover's fitted lag, moves toward the fitted top limit at its fitted time constant, ends at the recorded B fall and decays on SW1.
+     - model_bw: 5.5 to 10.9%, open at ff_hot on code 0 (10.9%).
    * - H4
      - The Start budget at ss_cold.
      - Kick at tail-on, delay from IDLY into a 6 fF MIM beside about 40 fF of device capacitance, DATA's backstop 0.35 ns after DATA's fall.
@@ -289,20 +289,23 @@ The revised plan (the handover of the tail from the growth current to a top curr
      - pulse bursts_per_data and bursts_per_long_data, drv_tb drv_bursts_per_data: exactly one, met.
    * - H6
      - Bias and level current, tx length, buffer degeneration, stack, code 2's growth segment.
-     - Detector and comparator gated by B; tx under 5.5 us (5.45 us); the tail's stack has the two halves of SW2 and no series device, but the header's top half puts a current source in series with the PMOS pair in the top (a departure, below); the growth segments unchanged (on code 2 at ss_cold the tank passes 0.70 V on the growth current in the scratch bench, against 0.6 of 0.35 V).
-     - energy (61.6 to 62.9 pJ at tt, met), tx (5.45 us), buf_tb. The detector draws current only while B is high; its trip level (8 uA) and the common-mode replica run while EN is high.
+     - Detector and comparator gated by B; tx under 5.5 us (5.45 us); the tail's stack has the two halves of SW2 and no series device; the growth mirror 1.26 times its earlier width on every code.
+     - energy (61.8 to 62.5 pJ at tt, met), tx (5.45 us), buf_tb. The common-mode replica, the trip level and the kick strings run while EN is high (departures below).
    * - H7
      - A detector that steps once a half period moves the landing in steps.
-     - Not met: the detector that lands here trips on crests (the filtered first cut was 0.6 to 1.0 ns late).
-     - ripple_vpp (5.8 dB), ripple_fc (2.2%) and main. Open.
+     - The followers' 5 kohm loads with the comparator's 8 um gates average their current over about 100 ps, so the comparator sees the rectified envelope rather than each crest.
+     - ripple_vpp (1.00 to 1.48 dB), ripple_fc (0.57 to 1.68%), lvl_env (0.60 to 1.19, met). Ripple open.
 
 Departures from the plan
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-One reviewer with no part in the design read these departures, the netlists and the pending list after the sign-off run, by hand and with no simulation, not before the tuning as the plan asks. Its findings are folded into the bullets below and into signoff/pending.
+The departures below were written down after the tuning, not before it as the plan asks; one reviewer with no part in the design read them, the netlists and the pending list by hand and with no simulation, and its findings are folded into the bullets below and into signoff/pending.
 
-- The top half of SW2 closes with B, not at LVL, so the tail runs on the growth and the top currents together until LVL opens the growth half. A top half closed at LVL started from a discharged mirror: its drain step kicked ILVL by 12 to 17 mV and the top current with it, and its late closing left the tail open for 50 to 90 ps, in which the pair grew the tank on the tail node's and the common mode's charge. In a scratch bench of pair, tail, coil and buffer with LVL from a source (not kept in the project), the tank peaked at 0.39, 0.53 and 0.62 V at ss_cold, tt and ff_hot on code 0 with the halves apart and LVL 0.12 to 0.16 ns after a 0.21 V crossing, and at 0.40, 0.48 and 0.55 V with both halves closed from tail-on, 0.6 of that top current and LVL 0.12 ns after a 0.15 V crossing. The two are not like for like; the mirror's kick and the open tail decided it. A_OL is fitted on the sum.
-- The header has a second half: in the top the PMOS pair runs from 40 um in series with a copy of ILVL of about 0.6 mA, so it cannot run ahead of the top current. A reading of these departures after the sign-off run found the copy under the code 0 top current (the mirror grew after the copy was sized), so in the top two current sources meet through the pair and the common mode sags: it reads as tail_margin -41 mV, cm_settle 64 mV and a reference level of 78 mV at ss_cold on code 0. With the full header kept through the top, pulse gave rf 0.60 to 0.74 at ff_hot and levels of 290 to 500 mV, but the carrier stepped 2.0 to 4.6% into the fall at tt and ss_cold even with 120 um decay capacitors, and flo_b0 fell to 3.10 GHz at ff_hot; that change waits for the tank's recentring (doc/failures.md).
-- The kick's swing is switched by code on a poly string instead of the capacitor, because switched capacitor units behind stacked 2 um switches loaded the tank with about 1.4 kohm differential (R_T fell from about 440 to 335 ohm on code 0); units behind wide single switches were not tried. The strings and their mirror draw 12 uA while EN is high, about 2 pJ a pulse at 10 MHz, and their 0.5 pF references recover with a time constant of 100 to 150 ns.
+- The top half of SW2 closes at LVL and the growth half opens a gate later, so the handover makes before it breaks, and the tank grows on the constant-gm current alone. The top mirror's drain sits at 0 V until LVL, so its margin dips at the handover. A path for the top current to VDD until LVL held that mirror saturated but cost 2.6 pJ a pulse at tt and put the energy row over its limit, so it was taken out (doc/failures.md).
+- The header is one device from BB's fall to its rise. The current-limited half of the last landing starved the pair in the top and is gone.
+- The kick's swing is switched by code on a poly string instead of the capacitor, because switched capacitor units behind stacked 2 um switches loaded the tank with about 1.4 kohm differential (R_T fell from about 440 to 335 ohm on code 0); units behind wide single switches were not tried. The strings and their mirror draw 12 uA while EN is high, about 2 pJ a pulse at 10 MHz, and their 0.5 pF references recover with a time constant of 100 to 150 ns, which moves the kick from the first burst of a train to the next at ss_cold (main in signoff/pending).
 - bias has a fifth output, IDLY (about 1 uA), for drv's end delay, so the ramp's current does not load ILVL.
-- The level detector is not the plan's filtered full-wave detector. Followers of LP, LN and a capacitively coupled reference share one source, so the reference's follower lets go at each crest that passes the trip level, and a comparator sets a latch. A first cut with filters after the followers came 0.6 to 1.0 ns late, and a peak follower against a matched reference tripped late by its conduction angle (doc/failures.md). This one trips 0.07 to 0.19 ns after the envelope crosses 0.156 V in the scratch bench, but on crests (H7, level_detector_h7 in signoff/pending), and at the landing's trip level of 78 mV a side it trips late at tt and ss_cold in the sign-off run. Every row that LVL's timing sets stands in signoff/pending.
+- The level detector is a full-wave detector in current mode. Followers of LP, LN and a reference share one source, the reference's follower lets go as the crests pass vref, and the followers' 5 kohm loads with the comparator's gates average the current over about 100 ps instead of a separate RC. vref is the tank's common mode through two 150 fF capacitors, which in series take the place of the tank's fixed capacitor, plus 22 mV of ILVL times poly. The followers share the current softly, so that step trips near 0.17 V differential peak on level_tb's slow climb, about 0.4 of the level, and the comparator, latch and driver (about 0.2 ns at tt) bring the envelope at LVL to the figures of lvl_env. level_tb's level_trip holds the plan's 0.21 V and stands in signoff/pending.
+- The decay's make-up is two parts: the 80 um PMOS capacitors, which track the pair at ff_hot, and a switched MIM pair of about 0.045 pF differential, which is the same at every corner.
+- The common-mode replica (8 to 12 uA by code) and the trip level's two 4 uA branches run whenever EN is high, about 3.5 pJ a pulse at 10 MHz on code 0, because vref and the idle hold need cmr settled before DATA; the plan gates only the detector and comparator to the burst, and they are.
+- A keeper of about 1 uA from IREF holds the tail node between bursts, so the first burst of a train starts from the same tail node as the rest; it draws about 0.2 pJ a pulse at 10 MHz.

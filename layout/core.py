@@ -33,27 +33,32 @@ MOS = {
 
     # growth mirror
     "MD": ("nfet_01v8_lvt", 8, 0.5, 2, "IREF", "IREF", "VSS", 2),
-    "MO": ("nfet_01v8_lvt", 304, 0.5, 76, "xtail_mgrow", "IREF", "VSS", 4),
-    "MS0": ("nfet_01v8_lvt", 72, 0.5, 18, "xtail_mseg0", "IREF", "VSS", 2),
-    "MS1": ("nfet_01v8_lvt", 96, 0.5, 24, "xtail_mseg1", "IREF", "VSS", 2),
+    "MO": ("nfet_01v8_lvt", 384, 0.5, 96, "xtail_mgrow", "IREF", "VSS", 4),
+    "MS0": ("nfet_01v8_lvt", 88, 0.5, 22, "xtail_mseg0", "IREF", "VSS", 2),
+    "MS1": ("nfet_01v8_lvt", 120, 0.5, 30, "xtail_mseg1", "IREF", "VSS", 2),
     "ES0": ("nfet_01v8_lvt", 8, 0.15, 2, "xtail_mgrow", "S0", "xtail_mseg0", 1),
     "ES1": ("nfet_01v8_lvt", 12, 0.15, 3, "xtail_mgrow", "S1", "xtail_mseg1", 1),
 
     # top mirror
     "MLD": ("nfet_01v8_lvt", 1, 0.5, 1, "ILVL", "ILVL", "VSS", 1),
-    "MT": ("nfet_01v8_lvt", 136, 0.5, 34, "xtail_mtop", "ILVL", "VSS", 2),
+    "MT": ("nfet_01v8_lvt", 144, 0.5, 36, "xtail_mtop", "ILVL", "VSS", 2),
     "MT0": ("nfet_01v8_lvt", 8, 0.5, 2, "xtail_mtseg0", "ILVL", "VSS", 1),
     "ET0": ("nfet_01v8_lvt", 8, 0.15, 2, "xtail_mtop", "S0", "xtail_mtseg0", 1),
-    "MT1": ("nfet_01v8_lvt", 44, 0.5, 11, "xtail_mtseg1", "ILVL", "VSS", 1),
+    "MT1": ("nfet_01v8_lvt", 48, 0.5, 12, "xtail_mtseg1", "ILVL", "VSS", 1),
     "ET1": ("nfet_01v8_lvt", 12, 0.15, 3, "xtail_mtop", "S1", "xtail_mtseg1", 1),
 
     # sw2 halves and their handover gates
-    "SW2G": ("nfet_01v8_lvt", 150, 0.15, 30, "tail_node", "xtail_bgrow", "xtail_mgrow", 2),
+    "SW2G": ("nfet_01v8_lvt", 260, 0.15, 52, "tail_node", "xtail_bgrow", "xtail_mgrow", 2),
     "SW2T": ("nfet_01v8_lvt", 120, 0.15, 24, "tail_node", "xtail_btop", "xtail_mtop", 2),
+    "TK": ("nfet_01v8_lvt", 0.42, 0.5, 1, "tail_node", "IREF", "VSS", 1),
     "BNN": ("nfet_01v8", 16, 0.15, 2, "xtail_b_n", "B", "VSS", 1),
     "BNP": ("pfet_01v8", 32, 0.15, 4, "xtail_b_n", "B", "VDD", 1),
-    "HTN": ("nfet_01v8", 16, 0.15, 2, "xtail_btop", "xtail_b_n", "VSS", 1),
-    "HTP": ("pfet_01v8", 40, 0.15, 4, "xtail_btop", "xtail_b_n", "VDD", 1),
+    "TNA": ("nfet_01v8", 8, 0.15, 1, "xtail_btop_n", "B", "xtail_btop_x", 1),
+    "TNB": ("nfet_01v8", 8, 0.15, 1, "xtail_btop_x", "LVL", "VSS", 1),
+    "TPA": ("pfet_01v8", 8, 0.15, 1, "xtail_btop_n", "B", "VDD", 1),
+    "TPB": ("pfet_01v8", 8, 0.15, 1, "xtail_btop_n", "LVL", "VDD", 1),
+    "HTN": ("nfet_01v8", 16, 0.15, 2, "xtail_btop", "xtail_btop_n", "VSS", 1),
+    "HTP": ("pfet_01v8", 40, 0.15, 4, "xtail_btop", "xtail_btop_n", "VDD", 1),
     "LIN": ("nfet_01v8", 2, 0.15, 1, "xtail_lvl_n", "LVL", "VSS", 1),
     "LIP": ("pfet_01v8", 4, 0.15, 1, "xtail_lvl_n", "LVL", "VDD", 1),
     "LDN": ("nfet_01v8", 8, 0.15, 1, "xtail_lvl_d", "xtail_lvl_n", "VSS", 1),
@@ -61,20 +66,10 @@ MOS = {
     "HGP1": ("pfet_01v8", 60, 0.15, 6, "xtail_hg_x", "xtail_lvl_d", "VDD", 1),
     "HGP2": ("pfet_01v8", 60, 0.15, 6, "xtail_bgrow", "xtail_b_n", "xtail_hg_x", 1),
     "HGN1": ("nfet_01v8", 40, 0.15, 4, "xtail_bgrow", "xtail_b_n", "VSS", 1),
-    "HGN2": ("nfet_01v8", 40, 0.15, 4, "xtail_bgrow", "LVL", "VSS", 1),
+    "HGN2": ("nfet_01v8", 40, 0.15, 4, "xtail_bgrow", "xtail_lvl_d", "VSS", 1),
 
-    # header halves, the top half's current source and their gate
-    "SWH": ("pfet_01v8_hvt", 260, 0.15, 52, "top_node", "xtail_hdr_g", "VDD", 2),
-    "SWT": ("pfet_01v8_hvt", 40, 0.15, 8, "top_node", "BB", "xtail_hdr_m", 1),
-    "SWC": ("pfet_01v8_lvt", 150, 0.5, 30, "xtail_hdr_m", "xtail_vhdr", "VDD", 2),
-    "HDM": ("nfet_01v8_lvt", 1, 0.5, 1, "xtail_vhdr", "ILVL", "VSS", 1),
-    "HDP": ("pfet_01v8_lvt", 1, 0.5, 1, "xtail_vhdr", "xtail_vhdr", "VDD", 1),
-    "HHN1": ("nfet_01v8", 4, 0.15, 1, "xtail_hdr_x", "BB", "VSS", 1),
-    "HHN2": ("nfet_01v8", 4, 0.15, 1, "xtail_hdr_x", "LVL", "VSS", 1),
-    "HHP1": ("pfet_01v8", 16, 0.15, 2, "xtail_hdr_y", "BB", "VDD", 1),
-    "HHP2": ("pfet_01v8", 16, 0.15, 2, "xtail_hdr_x", "LVL", "xtail_hdr_y", 1),
-    "HHON": ("nfet_01v8", 16, 0.15, 2, "xtail_hdr_g", "xtail_hdr_x", "VSS", 1),
-    "HHOP": ("pfet_01v8", 40, 0.15, 4, "xtail_hdr_g", "xtail_hdr_x", "VDD", 1),
+    # header
+    "SWH": ("pfet_01v8_hvt", 360, 0.15, 72, "top_node", "BB", "VDD", 2),
 
     # kick and sw1 references
     "RM": ("nfet_01v8_lvt", 1, 0.5, 1, "xtail_kref_n", "ILVL", "VSS", 1),
@@ -127,6 +122,11 @@ MOS = {
     "FCP": ("pfet_01v8_lvt", 80, 1, 16, "xtail_fcs", "LP", "xtail_fcs", 1),
     "FCN": ("pfet_01v8_lvt", 80, 1, 16, "xtail_fcs", "LN", "xtail_fcs", 1),
     "FIN": ("nfet_01v8", 8, 0.15, 1, "xtail_fcs", "B", "VSS", 1),
+    "SWM": ("nfet_01v8_lvt", 30, 0.15, 6, "xtail_nm_p", "xtail_fcs", "xtail_nm_n", 1),
+    "PDM1": ("nfet_01v8", 0.42, 1, 1, "xtail_nm_p", "xtail_fcs", "VSS", 1),
+    "PDM2": ("nfet_01v8", 0.42, 1, 1, "xtail_nm_n", "xtail_fcs", "VSS", 1),
+    "PUM1": ("pfet_01v8", 0.42, 1, 1, "xtail_nm_p", "xtail_fcs", "VDD", 1),
+    "PUM2": ("pfet_01v8", 0.42, 1, 1, "xtail_nm_n", "xtail_fcs", "VDD", 1),
     "FIP": ("pfet_01v8", 16, 0.15, 1, "xtail_fcs", "B", "VDD", 1),
 
     # level: common-mode replica and idle hold
@@ -161,33 +161,33 @@ MOS = {
     "MSS": ("nfet_01v8_lvt", 25, 0.5, 5, "xlevel_src_x", "ILVL", "VSS", 1),
 
     # level: comparator
-    "Q1": ("nfet_01v8_lvt", 4, 0.15, 1, "xlevel_c_m", "xlevel_d_r", "xlevel_c_tail", 1),
-    "Q2": ("nfet_01v8_lvt", 4, 0.15, 1, "xlevel_cmp", "xlevel_d_t", "xlevel_c_tail", 1),
-    "QP1": ("pfet_01v8", 2, 0.15, 1, "xlevel_c_m", "xlevel_c_m", "VDD", 1),
-    "QP2": ("pfet_01v8", 2, 0.15, 1, "xlevel_cmp", "xlevel_c_m", "VDD", 1),
-    "SWCL": ("nfet_01v8", 4, 0.15, 1, "xlevel_c_tail", "B", "xlevel_c_x", 1),
-    "MCC": ("nfet_01v8_lvt", 10, 0.5, 2, "xlevel_c_x", "ILVL", "VSS", 1),
-    "CZ": ("pfet_01v8", 0.42, 0.15, 1, "xlevel_cmp", "B", "VDD", 1),
+    "Q1": ("nfet_01v8_lvt", 8, 0.15, 2, "xlevel_c_m", "xlevel_d_r", "xlevel_c_tail", 1),
+    "Q2": ("nfet_01v8_lvt", 8, 0.15, 2, "xlevel_cmp", "xlevel_d_t", "xlevel_c_tail", 1),
+    "QP1": ("pfet_01v8", 6, 0.15, 1, "xlevel_c_m", "xlevel_c_m", "VDD", 1),
+    "QP2": ("pfet_01v8", 6, 0.15, 1, "xlevel_cmp", "xlevel_c_m", "VDD", 1),
+    "SWCL": ("nfet_01v8", 12, 0.15, 2, "xlevel_c_tail", "B", "xlevel_c_x", 1),
+    "MCC": ("nfet_01v8_lvt", 40, 0.5, 8, "xlevel_c_x", "ILVL", "VSS", 1),
+    "CZ": ("pfet_01v8", 1, 0.15, 1, "xlevel_cmp", "B", "VDD", 1),
     "CZP": ("pfet_01v8", 0.42, 0.15, 1, "xlevel_c_m", "B", "VDD", 1),
 
     # level: latch and LVL driver
-    "TIN": ("nfet_01v8", 1, 0.15, 1, "xlevel_trip_n", "xlevel_cmp", "VSS", 1),
-    "TIP": ("pfet_01v8", 2, 0.15, 1, "xlevel_trip_n", "xlevel_cmp", "VDD", 1),
-    "TN": ("nfet_01v8", 1, 0.15, 1, "xlevel_trip", "xlevel_trip_n", "VSS", 1),
-    "TP": ("pfet_01v8", 2, 0.15, 1, "xlevel_trip", "xlevel_trip_n", "VDD", 1),
-    "SN1": ("nfet_01v8", 4, 0.15, 1, "xlevel_q_b", "xlevel_trip", "xlevel_set_1", 1),
-    "SN2": ("nfet_01v8", 4, 0.15, 1, "xlevel_set_1", "xlevel_b_dly", "VSS", 1),
-    "QP": ("pfet_01v8", 0.42, 0.5, 1, "xlevel_q_b", "xlevel_q", "VDD", 1),
-    "QRP": ("pfet_01v8", 2, 0.15, 1, "xlevel_q_b", "AB", "VDD", 1),
-    "QN": ("nfet_01v8", 0.42, 0.15, 1, "xlevel_q", "xlevel_q_b", "VSS", 1),
-    "QPP": ("pfet_01v8", 0.84, 0.15, 1, "xlevel_q", "xlevel_q_b", "VDD", 1),
-    "LAN": ("nfet_01v8", 4, 0.15, 1, "xlevel_lvl_a", "xlevel_q_b", "VSS", 1),
-    "LAP": ("pfet_01v8", 8, 0.15, 2, "xlevel_lvl_a", "xlevel_q_b", "VDD", 1),
-    "LBN": ("nfet_01v8", 16, 0.15, 2, "xlevel_lvl_b", "xlevel_lvl_a", "VSS", 1),
-    "LBP": ("pfet_01v8", 32, 0.15, 4, "xlevel_lvl_b", "xlevel_lvl_a", "VDD", 1),
-    "LN": ("nfet_01v8", 32, 0.15, 4, "LVL", "xlevel_lvl_b", "VSS", 1),
-    "LP": ("pfet_01v8", 120, 0.15, 12, "LVL", "xlevel_lvl_b", "xlevel_lvl_p", 1),
-    "LS": ("pfet_01v8", 120, 0.15, 12, "xlevel_lvl_p", "xlevel_b_n", "VDD", 1),
+    "TIN": ("nfet_01v8", 4, 0.15, 1, "xlevel_trip_n", "xlevel_cmp", "xlevel_trip_x", 1),
+    "TIB": ("nfet_01v8", 4, 0.15, 1, "xlevel_trip_x", "xlevel_b_dly", "VSS", 1),
+    "TIP": ("pfet_01v8", 8, 0.15, 1, "xlevel_trip_n", "xlevel_cmp", "VDD", 1),
+    "TIQ": ("pfet_01v8", 2, 0.15, 1, "xlevel_trip_n", "xlevel_b_dly", "VDD", 1),
+    "LQN1": ("nfet_01v8", 4, 0.15, 1, "xlevel_q", "xlevel_trip_n", "xlevel_q_x", 1),
+    "LQN2": ("nfet_01v8", 4, 0.15, 1, "xlevel_q_x", "xlevel_qbar", "VSS", 1),
+    "LQP1": ("pfet_01v8", 8, 0.15, 1, "xlevel_q", "xlevel_trip_n", "VDD", 1),
+    "LQP2": ("pfet_01v8", 1, 0.15, 1, "xlevel_q", "xlevel_qbar", "VDD", 1),
+    "RN1": ("nfet_01v8", 1, 0.15, 1, "xlevel_qbar", "xlevel_q", "xlevel_r_x", 1),
+    "RN2": ("nfet_01v8", 1, 0.15, 1, "xlevel_r_x", "AB", "VSS", 1),
+    "RP1": ("pfet_01v8", 1, 0.15, 1, "xlevel_qbar", "xlevel_q", "VDD", 1),
+    "RP2": ("pfet_01v8", 1, 0.15, 1, "xlevel_qbar", "AB", "VDD", 1),
+    "LBN": ("nfet_01v8", 4, 0.15, 1, "xlevel_lvl_b", "xlevel_q", "VSS", 1),
+    "LBP": ("pfet_01v8", 8, 0.15, 1, "xlevel_lvl_b", "xlevel_q", "VDD", 1),
+    "LN": ("nfet_01v8", 8, 0.15, 1, "LVL", "xlevel_lvl_b", "VSS", 1),
+    "LP": ("pfet_01v8", 32, 0.15, 4, "LVL", "xlevel_lvl_b", "xlevel_lvl_p", 1),
+    "LS": ("pfet_01v8", 32, 0.15, 4, "xlevel_lvl_p", "xlevel_b_n", "VDD", 1),
 }
 
 # dummies have every terminal on their rail, so LVS drops them
@@ -200,25 +200,25 @@ DUMMY = {
 
 # cap_mim_m3_1: top plate, bottom plate, side of the square
 MIM = {
-    "CFIX": ("LP", "LN", 6.8),
     "CA1": ("LP", "xpair_na_p", 11.13),
     "CA2": ("LN", "xpair_na_n", 11.13),
-    "CB1": ("LP", "xpair_nb_p", 11.5),
-    "CB2": ("LN", "xpair_nb_n", 11.5),
+    "CB1": ("LP", "xpair_nb_p", 10.45),
+    "CB2": ("LN", "xpair_nb_n", 10.45),
     "CREF": ("IREF", "VSS", 22),
     "CLVL": ("ILVL", "VSS", 45),
-    "CHD": ("xtail_vhdr", "VDD", 20),
     "CKR": ("xtail_vkick", "VSS", 16),
     "CKL": ("xtail_vkick_p", "VDD", 16),
     "CSR": ("xtail_sw1_ref", "VSS", 10),
     "CC1": ("LP", "xtail_s1_p", 17),
     "CC2": ("LN", "xtail_s1_n", 17),
-    "CKP": ("LP", "xtail_kick_p", 4.5),
-    "CKN": ("LN", "xtail_kick_n", 4.5),
+    "CKP": ("LP", "xtail_kick_p", 5.8),
+    "CM1": ("LP", "xtail_nm_p", 6.8),
+    "CM2": ("LN", "xtail_nm_n", 6.8),
+    "CKN": ("LN", "xtail_kick_n", 5.8),
     "CCR": ("xlevel_cmr", "VDD", 10),
     "CTH": ("xlevel_vth_dc", "VSS", 10),
-    "CRP": ("LP", "xlevel_vref", 3.2),
-    "CRN": ("LN", "xlevel_vref", 3.2),
+    "CRP": ("LP", "xlevel_vref", 8.5),
+    "CRN": ("LN", "xlevel_vref", 8.5),
 }
 
 # res_high_po: width, body length, net at the left head, net at the right head
@@ -250,8 +250,8 @@ RES = {
     "R1B": (2, 1.2, "xtail_s1_p", "xtail_s1_bm"),
     "R1A": (2, 14, "xtail_s1_p", "xtail_s1_am"),
     "R1S": (2, 14, "xtail_s1_p", "xtail_s1_sm"),
-    "RT1": (0.35, 41.7, "xlevel_vth_dc", "xlevel_cmr"),
-    "RT2": (0.35, 41.7, "xlevel_vth_dc", "xlevel_cmr"),
+    "RT1": (0.35, 12, "xlevel_vth_dc", "xlevel_cmr"),
+    "RT2": (0.35, 12, "xlevel_vth_dc", "xlevel_cmr"),
     "RB1": (0.35, 41.7, "xlevel_vth_dc", "xlevel_vb1"),
     "RB2": (0.35, 41.7, "xlevel_vb1", "xlevel_vb2"),
     "RB3": (0.35, 41.7, "xlevel_vb2", "xlevel_vb3"),
@@ -265,26 +265,26 @@ RES = {
 # a trailing r draws it mirrored, with its upper and lower nets (or its heads' exits) exchanged,
 # and a | in a mim row leaves the tank trunks a gap at x = 0
 ROWS = [
-    ("mim", ["CKL", "CHD", "CREF", "CLVL", "CKR", "CSR"]),
+    ("mim", ["CKL", "CREF", "CLVL", "CKR", "CSR"]),
     ("n", ["ES0", "DMN", "MS0.0", "MO.0", "MD.0", "MO.1", "MS1.0", "DMN", "ES1"]),
     ("n", ["DMN", "MS1.1", "MO.2", "MD.1", "MO.3", "MS0.1", "DMN"]),
-    ("n", ["RSD", "RM", "ET0", "DMN", "MT0", "MT.0", "MLD", "MT.1", "MT1", "DMN", "ET1", "HDM", "RMK"]),
+    ("n", ["RSD", "RM", "TK", "ET0", "DMN", "MT0", "MT.0", "MLD", "MT.1", "MT1", "DMN", "ET1", "RMK"]),
     ("res", ["RK1", "RK2.r", "RK3", "RK4.r"]),
     ("res", ["RK8.r", "RK7", "RK6.r", "RK5"]),
     ("res", ["RK9", "RK10.r", "RK11", "RL1"]),
     ("res", ["RL5", "RL4.r", "RL3", "RL2.r"]),
     ("res", ["RL6.r", "RL7", "RL8.r", "RL9"]),
     ("res", ["RL11", "RL10.r"]),
-    ("n", ["KT2", "KT1", "S0N", "S1N", "KPR", "KNQ", "BBN", "KIN", "KON", "LIN", "LDN", "HHN1", "HHN2", "HHON",
+    ("n", ["KT2", "KT1", "S0N", "S1N", "KPR", "KNQ", "BBN", "KIN", "KON", "LIN", "LDN", "TNA", "TNB",
            "BNN", "HTN", "HGN1", "HGN2", "FIN", "GA1", "GA2", "GA5", "S1A", "S1B", "S1S", "GB5", "GB2", "GB1"]),
-    ("p", ["RPS", "RPD", "RPK", "HDP", "S0P", "S1P", "LT2", "LT1", "KPQ", "KNR", "BBP", "KIP", "KOP", "LIP", "LDP",
-           "HHP1", "HHP2", "HHOP", "BNP", "HTP", "HGP1", "HGP2", "FIP", "GA3", "GA4", "GA6", "GB6", "GB4", "GB3"]),
+    ("p", ["RPS", "RPD", "RPK", "S0P", "S1P", "LT2", "LT1", "KPQ", "KNR", "BBP", "KIP", "KOP", "LIP", "LDP",
+           "TPA", "TPB", "BNP", "HTP", "HGP1", "HGP2", "FIP", "GA3", "GA4", "GA6", "GB6", "GB4", "GB3"]),
     ("res", ["RH1", "R1A", "R1B", "R1S", "RH2.r"]),
     ("n", ["DPN", "MN1.0", "MN2.0", "SW2G.0r", "SW2T.0r", "SW2T.1r", "SW2G.1r", "MN2.1", "MN1.1", "DPN"]),
-    ("p", ["DPP", "MP1.0", "MP2.0", "SWH.0r", "SWT.r", "SWH.1r", "MP2.1", "MP1.1", "DPP"]),
-    ("p", ["PUA1", "PUB1", "SWC.0", "FCP", "KN", "FCN", "SWC.1", "PUB2", "PUA2"]),
-    ("n", ["PDA1", "PDB1", "SWA", "KP", "SWB", "PDB2", "PDA2"]),
-    ("mim", ["CC1", "DC", "CB1", "CA1", "CKP", "CFIX", "CKN", "CA2", "CB2", "DC", "CC2"]),
+    ("p", ["DPP", "MP1.0", "MP2.0", "SWH.0r", "SWH.1r", "MP2.1", "MP1.1", "DPP"]),
+    ("p", ["PUM1", "PUA1", "PUB1", "FCP", "KN", "FCN", "PUB2", "PUA2", "PUM2"]),
+    ("n", ["PDM1", "PDA1", "PDB1", "SWA", "SWM", "KP", "SWB", "PDB2", "PDA2", "PDM2"]),
+    ("mim", ["CC1", "DC", "CB1", "CA1", "CM1", "CKP", "|", "CKN", "CM2", "CA2", "CB2", "DC", "CC2"]),
 
     # level, above the tank's mim row, so that its own mim row stands in the way of no tail net
     ("res", ["RT1", "RT2"]),
@@ -292,9 +292,9 @@ ROWS = [
     ("res", ["RB5.r", "RB4"]),
     ("res", ["RLT.r", "RLR.r"]),
     ("n", ["MCS1", "MCE1", "MCS", "MCE0", "MCS0", "TSK", "TNR", "HNP", "SWCL", "MCC", "MSS", "SWS", "FA", "FR", "FB",
-           "Q1", "Q2", "HNN", "BN1", "BN2", "TIN", "TN", "SN1", "SN2", "QN", "LAN", "LBN", "LN"]),
-    ("p", ["MCR", "TPD", "TPS", "HPP", "QP1", "QP2", "CZP", "CZ", "HPN", "BP1", "BP2", "TIP", "TP", "QP", "QRP", "QPP",
-           "LAP", "LBP", "LP", "LS"]),
+           "Q1", "Q2", "HNN", "BN1", "BN2", "TIN", "TIB", "LQN1", "LQN2", "RN1", "RN2", "LBN", "LN"]),
+    ("p", ["MCR", "TPD", "TPS", "HPP", "QP1", "QP2", "CZP", "CZ", "HPN", "BP1", "BP2", "TIP", "TIQ", "LQP1", "LQP2", "RP1",
+           "RP2", "LBP", "LP", "LS"]),
     ("mim", ["CTH", "CRP", "|", "CRN", "CCR"]),
 ]
 
@@ -326,6 +326,9 @@ TRUNK = 0.6
 SIDE_SPACE = 0.6
 RAIL_TRUNK = 2.0
 TANK_TRUNK = 1.2
+# half the space between the tank trunks, where the fixed tank capacitor stood until the level's
+# reference capacitors took its place
+TANK_CENTRE = 4.4
 STRAP = 2.0
 MIM_GAP = 2.0
 END_CONTACT = 2.5
@@ -574,7 +577,7 @@ def row_width(kind, names):
 
 def tank_gap():
     """Half the gap that a mim row leaves at x = 0 for the tank trunks."""
-    return footprint("CFIX")[0] / 2 + MIM_GAP + TANK_TRUNK / 2
+    return TANK_CENTRE + MIM_GAP + TANK_TRUNK / 2
 
 
 def draw_row(layout, kind, names, y):
@@ -724,12 +727,12 @@ def reach(tracks, channels):
 def place_trunks(rows, ports, spans, stubs_x, blocked, channels, top_edge):
     """Give every net found in more than one channel, and every port, a met4 trunk.
 
-    The tank pair runs in the gaps beside CFIX, ports and rails at the sides, and
+    The tank pair runs either side of the centre line, ports and rails at the sides, and
     any other net beside its own stubs, unless that would cross a mim row.
     """
     trunks, placed = {}, []
     if all(net in spans for net in TANK):
-        centre = footprint("CFIX")[0] / 2 + MIM_GAP / 2
+        centre = TANK_CENTRE + MIM_GAP / 2
         trunks = {TANK[0]: (-centre, TANK_TRUNK), TANK[1]: (centre, TANK_TRUNK)}
         lowest = min(min(spans[net]) for net in TANK)
         placed = [(x, w, lowest, top_edge) for x, w in trunks.values()]

@@ -27,6 +27,7 @@ INTERNAL = {
     "mgrow": ("xcore.xtail.mgrow", "xcore.xtail_mgrow"),
     "mtop": ("xcore.xtail.mtop", "xcore.xtail_mtop"),
     "bgrow": ("xcore.xtail.bgrow", "xcore.xtail_bgrow"),
+    "btop": ("xcore.xtail.btop", "xcore.xtail_btop"),
 }
 
 
@@ -114,20 +115,22 @@ def figures():
     fall = decay_time(tu, env, falls[0])
     found = spectrum_figures(tb, vb)
 
-    # mirror margins over the whole first tail pulse with B above 90% of its swing, the growth
-    # mirror while its half of SW2 conducts
+    # mirror margins over the whole first tail pulse with B above 90% of its swing, each mirror
+    # while its half of SW2 conducts: the growth half from tail-on to LVL, the top half from LVL on
     swing = waves["b"].max()
     on = (t > rises[0] - BEFORE) & (t < falls[0] + BEFORE) & (waves["b"] > B_ON * swing)
     growing = on & (waves["bgrow"] > B_ON * swing)
+    topping = on & (waves["btop"] > B_ON * swing)
     grow_margin = margin(waves["mgrow"], waves[GROW_VDSAT], growing)
-    top_margin = margin(waves["mtop"], waves[TOP_VDSAT], on)
+    # a burst that LVL never reaches runs on the growth half alone, whose margin then covers it
+    top_margin = margin(waves["mtop"], waves[TOP_VDSAT], topping) if topping.any() else None
 
     # burst 2, SW1 held open through the decay
     tb2, vb2 = burst(t, tank, rises[1] - BEFORE, falls[1] + AFTER_OPEN)
     tu2, env2 = envelope(tb2, vb2)
     fall_open = decay_time(tu2, env2, falls[1])
 
-    return {
+    found = {
         "fc_ghz": found["fc_ghz"],
         "sigma_per_ns": sigma * 1e-9,
         "a_ol": open_loop_gain(sigma),
@@ -137,9 +140,11 @@ def figures():
         "fall_ratio": fall / fall_open,
         "tank_vpp_mv": (vb.max() - vb.min()) * 1e3,
         "grow_margin_mv": grow_margin * 1e3,
-        "top_margin_mv": top_margin * 1e3,
-        "tail_margin_mv": min(grow_margin, top_margin) * 1e3,
+        "tail_margin_mv": (grow_margin if top_margin is None else min(grow_margin, top_margin)) * 1e3,
     }
+    if top_margin is not None:
+        found["top_margin_mv"] = top_margin * 1e3
+    return found
 
 
 if __name__ == "__main__":

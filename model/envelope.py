@@ -30,7 +30,7 @@ def decay(t, peak, tau):
 
 
 def tail_envelope(t, kick, limit, sigma, handover, top_limit, tau_top):
-    """envelope while the tail conducts, t = 0 at tail-on: growth on both tail currents up to the handover,
+    """envelope while the tail conducts, t = 0 at tail-on: growth on the growth current up to the handover,
     then the climb or fall toward the top current's own limit"""
     t = np.asarray(t, dtype=float)
     grown = growth(np.minimum(t, handover), kick, limit, sigma)

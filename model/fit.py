@@ -59,8 +59,8 @@ def growth_fit(t, env, tail_on, tail_off):
 
 
 def tail_fit(t, env, tail_on, tail_off, lvl_on, top_limit, tau_top):
-    """kick, limit, growth rate and the handover's time after tail-on, for an envelope that grows on both
-    tail currents until the tail passes to the top current, no sooner than LVL, and then moves toward
+    """kick, limit, growth rate and the handover's time after tail-on, for an envelope that grows on the
+    growth current until the tail passes to the top current, no sooner than LVL, and then moves toward
     top_limit with tau_top; with no LVL (None) the growth runs to tail-off"""
     if lvl_on is None:
         return (*growth_fit(t, env, tail_on, tail_off), math.inf)

@@ -8,11 +8,20 @@ TIMEOUT = 1200
 FATAL = re.compile(r"error|abort|fail|timestep too small|singular|not positive", re.IGNORECASE)
 
 
+# ngspice falls back from dynamic gmin stepping to true gmin or source stepping, and only a failed
+# fallback leaves the operating point unsolved
+FALLBACK_FAILED = "Warning: Dynamic gmin stepping failed"
+FALLBACK_DONE = re.compile(r"^Note: (True gmin|Source) stepping completed$")
+
+
 def check_log(path):
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: simulation log is missing")
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+    lines = path.read_text(errors="replace").splitlines()
+    for number, line in enumerate(lines, start=1):
+        if line.strip() == FALLBACK_FAILED and any(FALLBACK_DONE.match(later.strip()) for later in lines[number:]):
+            continue
         if FATAL.search(line):
             raise MeasureError(f"{path}: line {number}: {line.strip()}")
 

@@ -29,15 +29,18 @@ def tank_run(folder, sigma=2.5e9, tau_closed=0.35e-9, tau_open=0.55e-9, vdd=1.8)
         tank += 0.5 * shaped_burst(t, rise, sigma, 0.03, fall - rise, tau) * np.cos(2 * np.pi * CARRIER * t)
     path = folder / "core_tb.txt"
     with open(path, "w") as stream:
-        stream.write("time v(lp) v(ln) v(b) v(xcore.xtail.mgrow) v(xcore.xtail.mtop) v(xcore.xtail.bgrow) "
+        stream.write("time v(lp) v(ln) v(b) v(xcore.xtail.mgrow) v(xcore.xtail.mtop) v(xcore.xtail.bgrow) v(xcore.xtail.btop) "
                      "@m.xrep_grow.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xrep_top.msky130_fd_pr__nfet_01v8_lvt[vdsat]\n")
         # the growth half conducts for the first 0.6 ns of each tail pulse, its drain at 0.3 V, then
-        # falls to 0 once its half of SW2 opens; the top mirror drops to 0.2 V late in the first pulse
+        # falls to 0 once its half of SW2 opens; the top half closes 0.5 ns into the pulse, its
+        # mirror's drain at 0 before that, and drops to 0.2 V late in the first pulse
         bgrow = np.where((b > 0) & ((t - 5e-9) % 35e-9 < 0.6e-9), vdd, 0.0)
+        btop = np.where((b > 0) & ((t - 5e-9) % 35e-9 > 0.5e-9), vdd, 0.0)
         mgrow = np.where(bgrow > 0, 0.3, 0.0)
-        mtop = np.where(b > 0, 0.25 - 0.05 * (t > 6e-9), 0.0)
+        mtop = np.where(btop > 0, 0.25 - 0.05 * (t > 6e-9), 0.0)
         vdsat = np.full_like(t, 0.1)
-        np.savetxt(stream, np.column_stack([t, 0.9 + tank / 2, 0.9 - tank / 2, b, mgrow, mtop, bgrow, vdsat, vdsat]),
+        np.savetxt(stream, np.column_stack([t, 0.9 + tank / 2, 0.9 - tank / 2, b, mgrow, mtop, bgrow, btop, vdsat,
+                                            vdsat]),
                    fmt="%.9e")
     return path
 
@@ -71,8 +74,8 @@ def test_figures_of_a_synthetic_pair_of_bursts(run):
     assert found["fall_open_ns"] == pytest.approx(0.55 * math.log(9), rel=0.03)
     assert found["fall_ratio"] == pytest.approx(0.35 / 0.55, rel=0.04)
     assert found["tank_vpp_mv"] == pytest.approx(1000, rel=0.02)
-    # the top mirror drops to 0.2 V late in the first tail pulse against a 0.1 V vdsat; the growth
-    # mirror's drain falls to 0 only once its half of SW2 is open, which its margin leaves out
+    # the top mirror drops to 0.2 V late in the first tail pulse against a 0.1 V vdsat; each mirror's
+    # drain sits at 0 only while its half of SW2 is open, which its margin leaves out
     assert found["grow_margin_mv"] == pytest.approx(200, abs=1)
     assert found["top_margin_mv"] == pytest.approx(100, abs=1)
     assert found["tail_margin_mv"] == pytest.approx(100, abs=1)
@@ -148,3 +151,16 @@ def test_fall_is_taken_from_the_tail_opening_not_the_peak():
     assert core.decay_time(t, env, 2e-9) == pytest.approx(0.35e-9 * math.log(9), rel=0.02)
     with pytest.raises(MeasureError, match="after the tail opens"):
         core.decay_time(t, env, 7.999e-9)
+
+
+def test_a_burst_without_lvl_reads_the_growth_half_alone(run):
+    # the top half never closes: its mirror sits at 0 V, which the margin must not read
+    path = tank_run(run)
+    rows = np.loadtxt(path, skiprows=1)
+    rows[:, 5] = 0.0
+    rows[:, 7] = 0.0
+    header = path.read_text().split("\n", 1)[0]
+    np.savetxt(path, rows, fmt="%.9e", header=header, comments="")
+    found = core.figures()
+    assert "top_margin_mv" not in found
+    assert found["tail_margin_mv"] == pytest.approx(200, abs=1)

@@ -234,6 +234,14 @@ def test_simulation_errors_in_the_log(cases):
         check_log(cases / "model_ngspice_error.log")
 
 
+def test_gmin_fallback_that_completes_passes_and_one_that_fails_does_not(cases):
+    # dynamic gmin stepping failed, true gmin stepping solved the operating point
+    check_log(cases / "model_gmin_fallback.log")
+    # every fallback failed: the first failure is reported
+    with pytest.raises(MeasureError, match="line 7: Warning: Dynamic gmin stepping failed"):
+        check_log(cases / "model_gmin_failed.log")
+
+
 def test_kt_over_c_and_jitter():
     # 1 pF at 27 C holds 64.4 uV
     assert thermal_rms(27.0, 1e-12) == pytest.approx(64.36e-6, rel=1e-3)

@@ -56,13 +56,13 @@ cpad_outp outp 0 100f
 cpad_outn outn 0 100f
 
 .option reltol=1e-4 trtol=1
-.save v(lp) v(ln) v(b) v(xcore.xtail.mgrow) v(xcore.xtail.mtop) v(xcore.xtail.bgrow) @m.xrep_grow.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xrep_top.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+.save v(lp) v(ln) v(b) v(xcore.xtail.mgrow) v(xcore.xtail.mtop) v(xcore.xtail.bgrow) v(xcore.xtail.btop) @m.xrep_grow.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xrep_top.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 .tran 1p {t1+30n} {t0-2n} 1n
 .control
 run
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata core_tb.txt v(lp) v(ln) v(b) v(xcore.xtail.mgrow) v(xcore.xtail.mtop) v(xcore.xtail.bgrow) @m.xrep_grow.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xrep_top.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+wrdata core_tb.txt v(lp) v(ln) v(b) v(xcore.xtail.mgrow) v(xcore.xtail.mtop) v(xcore.xtail.bgrow) v(xcore.xtail.btop) @m.xrep_grow.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xrep_top.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 .endc
 .end

@@ -92,18 +92,18 @@ cw_c_tail xlevel.c_tail 0 5f
 cw_c_x xlevel.c_x 0 5f
 cw_cmp xlevel.cmp 0 5f
 cw_trip_n xlevel.trip_n 0 5f
-cw_trip xlevel.trip 0 5f
-cw_set_1 xlevel.set_1 0 5f
+cw_b_blank xlevel.b_blank 0 5f
 cw_q xlevel.q 0 5f
-cw_q_b xlevel.q_b 0 5f
-cw_lvl_a xlevel.lvl_a 0 5f
+cw_q_x xlevel.q_x 0 5f
+cw_qbar xlevel.qbar 0 5f
+cw_r_x xlevel.r_x 0 5f
 cw_lvl_b xlevel.lvl_b 0 5f
 cw_lvl_p xlevel.lvl_p 0 5f
 
 .option reltol=1e-4 trtol=1
 .save v(vdd) v(a) v(b) v(lvl) i(vcell) v(env) v(lp) v(ln) @m.xlevel.xmcr.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xlevel.xtpd.msky130_fd_pr__pfet_01v8_lvt[id] @m.xlevel.xtps.msky130_fd_pr__pfet_01v8_lvt[id]
-+ v(xlevel.vref) v(xlevel.d_t) v(xlevel.d_r) v(xlevel.src) v(xlevel.cmp) v(xlevel.trip) v(xlevel.q) v(xlevel.b_n) v(xlevel.b_dly) v(ilvl) v(iref)
++ v(xlevel.vref) v(xlevel.d_t) v(xlevel.d_r) v(xlevel.src) v(xlevel.cmp) v(xlevel.trip_n) v(xlevel.q) v(xlevel.b_n) v(xlevel.b_dly) v(ilvl) v(iref)
 .csparam t0={t0}
 .csparam t1={t1}
 .csparam t2={t2}
@@ -192,6 +192,6 @@ echo "idd_off_ua = $&idd_off_ua"
 echo "e_burst_pj = $&e_burst_pj"
 set wr_singlescale
 set wr_vecnames
-wrdata level_tb.txt v(lvl) v(lp) v(ln) v(env) v(b) v(a) i(vcell) v(xlevel.vref) v(xlevel.d_t) v(xlevel.d_r) v(xlevel.src) v(xlevel.cmp) v(xlevel.trip) v(xlevel.q) v(xlevel.b_n) v(xlevel.b_dly) v(ilvl) v(iref)
+wrdata level_tb.txt v(lvl) v(lp) v(ln) v(env) v(b) v(a) i(vcell) v(xlevel.vref) v(xlevel.d_t) v(xlevel.d_r) v(xlevel.src) v(xlevel.cmp) v(xlevel.trip_n) v(xlevel.q) v(xlevel.b_n) v(xlevel.b_dly) v(ilvl) v(iref)
 .endc
 .end

@@ -1,6 +1,6 @@
 # Meaflick datasheet
 
-Meaflick is the transmit pulse generator of a wearable medical patch on SKY130. Each 2 ns data pulse becomes one near-triangular RF burst at 3.8, 4.2 or 4.6 GHz in a 100 ohm differential antenna, drawn from the 1.8 V rail that the patch's sensor-hub core also uses. The burst comes from a dual-switch gated LC oscillator on an off-core 2 nH coil, as in "Energy-Efficient Low-Complexity CMOS Pulse Generator for Multiband UWB Impulse Radio" (Sections III and IV). The envelope rises by growth at the open-loop gain A_OL while the gated tail (SW2) runs on the constant-gm growth current and the top current together. When the envelope passes the level detector's trip point, LVL opens the growth half of SW2 and the top current, a copy of the bias's corner-flat ILVL, carries the tail to the burst's end about 0.5 ns later; the fall is SW1's on-resistance across the tank. No shaping filter follows. A step taken off B's edge kicks the tank by 0.14 to 0.17 of a 0.35 V level at tail-on (by hand calculation), so successive bursts are coherent. A small controller in sky130_fd_sc_hd cells sequences enable, band changes and the wake-up wait.
+Meaflick is the transmit pulse generator of a wearable medical patch on SKY130. Each 2 ns data pulse becomes one near-triangular RF burst at 3.8, 4.2 or 4.6 GHz in a 100 ohm differential antenna, drawn from the 1.8 V rail that the patch's sensor-hub core also uses. The burst comes from a dual-switch gated LC oscillator on an off-core 2 nH coil, as in "Energy-Efficient Low-Complexity CMOS Pulse Generator for Multiband UWB Impulse Radio" (Sections III and IV). The envelope rises by growth at the open-loop gain A_OL while the gated tail (SW2) runs on the constant-gm growth current alone. When the envelope passes the level detector's trip point, LVL closes the top half of SW2 on the top current, a copy of the bias's corner-flat ILVL, and a gate later opens the growth half; the top current's own limit (4/pi) I_top R_T sets the level, and the burst ends about 0.5 ns after LVL. The fall is SW1's on-resistance across the tank. No shaping filter follows. A step taken off B's edge kicks the tank at tail-on, so successive bursts are coherent. A small controller in sky130_fd_sc_hd cells sequences enable, band changes and the wake-up wait.
 
 Every figure below names the run that made it and whether it comes from the model, the schematic or the extracted layout. In the sign-off run every block is a schematic: the core has no wire loads of its own, and drv, bias and buf have estimated wire loads of about 5 fF on each internal node. The drawn core is checked on its own (signoff/core.toml) and is not yet used in the transmitter's run, because its wiring adds about 0.2 pF to the tank.
 
@@ -62,11 +62,11 @@ The controller (rtl/ctrl.sv, on the hub's clock and rail):
 
 ## Operation
 
-A burst starts when DATA rises while READY and EN are high. drv holds READY and EN in a latch that is transparent while DATA is low, so a burst whose DATA rose with both high runs to its end, and DATA that is already high when READY rises never starts one. In a burst, A falls first and opens SW1, BB closes the header a gate ahead of the tail, and B closes both halves of SW2. A chain of its own from B steps LP down from vkick and LN up from vkick_p through one capacitor each; the swing is 4 uA of ILVL through a poly string tapped by the code (nominally 0.69, 0.89 and 1.08 V on codes 2, 1 and 0), so the step holds its share of the level on every code (50 to 58 mV by hand).
+A burst starts when DATA rises while READY and EN are high. drv holds READY and EN in a latch that is transparent while DATA is low, so a burst whose DATA rose with both high runs to its end, and DATA that is already high when READY rises never starts one. In a burst, A falls first and opens SW1, BB closes the header a gate ahead of the tail, and B closes both halves of SW2. A chain of its own from B steps LP down from vkick and LN up from vkick_p through one 5.8 um capacitor each; the swing is 4 uA of ILVL through a poly string tapped by the code (nominally 0.69, 0.89 and 1.08 V on codes 2, 1 and 0), so the step follows the level's reference. The model bench's block fit of the kick over the level is in the results (model_kick_level).
 
-The pair grows the kick at A_OL on the growth current (a copy of IREF switched with the code) and the top current (a copy of ILVL, 188, 144 and 136 um of 4 um fingers on codes 0, 1 and 2) together. The level detector compares the larger of LP and LN with vref, the tank's common mode taken through two 21 fF capacitors and raised by 4 uA of ILVL through 19.4 kohm of poly, in three followers on one source; its comparator sets a latch once a blanking of two gates after B has passed, and LVL opens the growth half of SW2 through a 40 um pull-down on its gate. The tail then runs on the top current, and the header's large half opens too, so the PMOS pair runs from a 40 um half in series with a copy of ILVL. drv ends the burst from LVL through a ramp fed by IDLY (LVL to B falling 0.453, 0.561 and 0.390 ns at tt, ss_cold and ff_hot), or 0.35 ns after DATA's fall as a backstop, and holds it ended until DATA falls. At the end BB opens the header a gate ahead of B, B opens SW2 and A closes SW1 about 40 to 60 ps later. BUF_EN falls 2.7 to 3.5 ns after the end, so the buffer passes the decay. The drv times are from the drv_tb bench at tt, ss_cold and ff_hot (`signoff sim signoff/meaflick.toml drv_tb`, schematic).
+The pair grows the kick at A_OL on the growth current alone, a copy of IREF switched with the code (96, 22 and 30 fingers of 4 um against two). The top current is a copy of ILVL (200, 152 and 144 um of 4 um fingers on codes 0, 1 and 2). The level detector compares the larger of LP and LN with vref, the tank's common mode taken through two 150 fF capacitors (in series they are the tank's fixed capacitor) and raised by 4 uA of ILVL through 5.5 kohm of poly, in three followers on one source whose 5 kohm loads average their current over about 100 ps; a 160 uA comparator sets a latch through cmp nand b_dly, so nothing trips in the first two gates after B. LVL closes the top half of SW2 two gates later and opens the growth half a gate after that, so the handover makes before it breaks. The header stays closed through the top, so the PMOS pair carries the top current in full. A keeper of about 1 uA from IREF holds the tail node a subthreshold vgs under the tank's common mode between bursts, so every burst starts from the same tail node. drv ends the burst from LVL through a ramp fed by IDLY (LVL to B falling 0.453, 0.561 and 0.390 ns at tt, ss_cold and ff_hot), or 0.35 ns after DATA's fall as a backstop, and holds it ended until DATA falls. At the end BB opens the header a gate ahead of B, B opens SW2 and A closes SW1 about 40 to 60 ps later. BUF_EN falls 2.7 to 3.5 ns after the end, so the buffer passes the decay. The drv times are from the drv_tb bench at tt, ss_cold and ff_hot (`signoff sim signoff/meaflick.toml drv_tb`, schematic).
 
-SW1 (poly through NMOS switches between two MIM-coupled nodes, biased from a diode of its own) carries the decay. Two PMOS MOS capacitors of 80 um on LP and LN, inverted while the tail is open, stand in for the pair's gate charge, so the carrier keeps its frequency from the rise into the fall (pulse f_step_pct).
+SW1 (poly through NMOS switches between two MIM-coupled nodes, biased from a diode of its own) carries the decay. Two PMOS MOS capacitors of 80 um on LP and LN, inverted while the tail is open, and a switched MIM pair of about 0.045 pF differential, closed while the tail is open, stand in for the pair's gate charge, so the carrier keeps its frequency from the rise into the fall (pulse f_step_pct).
 
 Between bursts the tail, the header, the detector and the buffer are off and SW1 is on. Four small switches tie LP and LN to cmr, so each burst starts from the burst's own common mode.
 
@@ -108,37 +108,37 @@ Minimum, typical (tt) and maximum over the corners and codes that each row cover
 
 | Parameter | Row | Min | Typ | Max | Unit | Limit | Corners | Source |
 |---|---|---|---|---|---|---|---|---|
-| Centre frequency, code 0 | fc_b0 | 3.806 | 3.865 | 3.954 | GHz | at least 3.61, at most 3.99 | tt, ss_cold, ff_hot | schematic |
-| Centre frequency, code 1 | fc_b1 | 4.161 | 4.195 | 4.251 | GHz | at least 3.99, at most 4.41 | tt, ss_cold, ff_hot | schematic |
-| Centre frequency, code 2 | fc_b2 | 4.571 | 4.571 | 4.585 | GHz | at least 4.37, at most 4.83 | tt, ss_cold, ff_hot | schematic |
-| -10 dB bandwidth, code 0 | bw_b0 | 873.3 | 1108 | 1540 | MHz | at least 500 | tt, ss_cold, ff_hot | schematic |
-| -10 dB bandwidth, code 1 | bw_b1 | 903.6 | 1125 | 1658 | MHz | at least 500 | tt, ss_cold, ff_hot | schematic |
-| -10 dB bandwidth, code 2 | bw_b2 | 941.8 | 1143 | 1674 | MHz | at least 500 | tt, ss_cold, ff_hot | schematic |
-| Lower -10 dB edge, code 0 | flo_b0 | 3.184 | 3.311 | 3.369 | GHz | at least 3.1 | tt, ss_cold, ff_hot | schematic |
-| Lower -10 dB edge, code 1 | flo_b1 | 3.422 | 3.633 | 3.709 | GHz | at least 3.1 | tt, ss_cold, ff_hot | schematic |
-| Lower -10 dB edge, code 2 | flo_b2 | 3.743 | 4 | 4.114 | GHz | at least 3.1 | tt, ss_cold, ff_hot | schematic |
-| Sidelobe suppression, code 0 | sls_b0 | 25.47 | 25.66 | 28.92 | dB | at least 20 | tt, ss_cold, ff_hot | schematic |
-| Sidelobe suppression, code 1 | sls_b1 | 29.86 | 30.75 | 31.27 | dB | at least 20 | tt, ss_cold, ff_hot | schematic |
-| Sidelobe suppression, code 2 | sls_b2 | 30.91 | 34.04 | 34.04 | dB | at least 20 | tt, ss_cold, ff_hot | schematic |
-| Rise-to-fall ratio, 10 to 90%, code 0 | rf_b0 | 0.3912 | 0.7452 | 1.057 |  | at least 0.6, at most 1.6 | tt, ss_cold, ff_hot | schematic |
-| Rise-to-fall ratio, 10 to 90%, code 1 | rf_b1 | 0.4691 | 0.8227 | 0.9769 |  | at least 0.6, at most 1.6 | tt, ss_cold, ff_hot | schematic |
-| Rise-to-fall ratio, 10 to 90%, code 2 | rf_b2 | 0.5028 | 0.7942 | 0.9437 |  | at least 0.6, at most 1.6 | tt, ss_cold, ff_hot | schematic |
-| Peak differential output, code 0 | vpp_b0 | 192 | 342.2 | 342.2 | mVpp | at least 150 | tt, ss_cold, ff_hot | schematic |
-| Peak differential output, code 1 | vpp_b1 | 185.8 | 340.7 | 348.4 | mVpp | at least 150 | tt, ss_cold, ff_hot | schematic |
-| Peak differential output, code 2 | vpp_b2 | 160.3 | 345.1 | 372.5 | mVpp | at least 150 | tt, ss_cold, ff_hot | schematic |
-| Centre-frequency spread under 100 mVpp ripple | ripple_fc | 0.5248 | not run | 2.244 | % | at most 1 | ss_cold, ff_hot | schematic |
-| Peak spread under 100 mVpp ripple | ripple_vpp | 0.9377 | not run | 5.786 | dB | at most 1 | ss_cold, ff_hot | schematic |
-| Energy per pulse at 10 MHz | energy | 61.63 | 62.4 | 62.92 | pJ | at most 65 | tt | schematic |
+| Centre frequency, code 0 | fc_b0 | 3.846 | 3.886 | 3.905 | GHz | at least 3.61, at most 3.99 | tt, ss_cold, ff_hot | schematic |
+| Centre frequency, code 1 | fc_b1 | 4.153 | 4.183 | 4.183 | GHz | at least 3.99, at most 4.41 | tt, ss_cold, ff_hot | schematic |
+| Centre frequency, code 2 | fc_b2 | 4.461 | 4.564 | 4.618 | GHz | at least 4.37, at most 4.83 | tt, ss_cold, ff_hot | schematic |
+| -10 dB bandwidth, code 0 | bw_b0 | 884.6 | 1157 | 1560 | MHz | at least 500 | tt, ss_cold, ff_hot | schematic |
+| -10 dB bandwidth, code 1 | bw_b1 | 877.9 | 1150 | 1548 | MHz | at least 500 | tt, ss_cold, ff_hot | schematic |
+| -10 dB bandwidth, code 2 | bw_b2 | 901.8 | 1141 | 1539 | MHz | at least 500 | tt, ss_cold, ff_hot | schematic |
+| Lower -10 dB edge, code 0 | flo_b0 | 3.125 | 3.308 | 3.403 | GHz | at least 3.1 | tt, ss_cold, ff_hot | schematic |
+| Lower -10 dB edge, code 1 | flo_b1 | 3.406 | 3.608 | 3.714 | GHz | at least 3.1 | tt, ss_cold, ff_hot | schematic |
+| Lower -10 dB edge, code 2 | flo_b2 | 3.691 | 3.993 | 4.167 | GHz | at least 3.1 | tt, ss_cold, ff_hot | schematic |
+| Sidelobe suppression, code 0 | sls_b0 | 26.33 | 26.33 | 34.85 | dB | at least 20 | tt, ss_cold, ff_hot | schematic |
+| Sidelobe suppression, code 1 | sls_b1 | 28.4 | 28.4 | 33.28 | dB | at least 20 | tt, ss_cold, ff_hot | schematic |
+| Sidelobe suppression, code 2 | sls_b2 | 30.01 | 37.3 | 37.3 | dB | at least 20 | tt, ss_cold, ff_hot | schematic |
+| Rise-to-fall ratio, 10 to 90%, code 0 | rf_b0 | 0.6145 | 1.022 | 1.486 |  | at least 0.6, at most 1.6 | tt, ss_cold, ff_hot | schematic |
+| Rise-to-fall ratio, 10 to 90%, code 1 | rf_b1 | 0.7424 | 1.175 | 1.474 |  | at least 0.6, at most 1.6 | tt, ss_cold, ff_hot | schematic |
+| Rise-to-fall ratio, 10 to 90%, code 2 | rf_b2 | 0.7616 | 1.148 | 1.443 |  | at least 0.6, at most 1.6 | tt, ss_cold, ff_hot | schematic |
+| Peak differential output, code 0 | vpp_b0 | 348.1 | 389.2 | 389.2 | mVpp | at least 150 | tt, ss_cold, ff_hot | schematic |
+| Peak differential output, code 1 | vpp_b1 | 311.1 | 379.6 | 379.6 | mVpp | at least 150 | tt, ss_cold, ff_hot | schematic |
+| Peak differential output, code 2 | vpp_b2 | 309.8 | 371.4 | 371.4 | mVpp | at least 150 | tt, ss_cold, ff_hot | schematic |
+| Centre-frequency spread under 100 mVpp ripple | ripple_fc | 0.5686 | not run | 1.678 | % | at most 1 | ss_cold, ff_hot | schematic |
+| Peak spread under 100 mVpp ripple | ripple_vpp | 0.9952 | not run | 1.478 | dB | at most 1 | ss_cold, ff_hot | schematic |
+| Energy per pulse at 10 MHz | energy | 61.85 | 62.23 | 62.54 | pJ | at most 65 | tt | schematic |
 | Bias settling to 1% after EN or power-up | startup | 0.8785 | 0.8785 | 0.9795 | us | at most 1 | tt, ss_cold, ff_hot | schematic (bias) |
-| Supply current with EN low | sleep | 6.214 | not run | 6.214 | uA | at most 1 (stretch) | ff_hot | schematic |
+| Supply current with EN low | sleep | 5.886 | not run | 5.886 | uA | at most 1 (stretch) | ff_hot | schematic |
 | Buffer reference IBUF | ibuf | 9.293 | 9.998 | 10.4 | uA | at least 9, at most 11 | tt, ss_cold, ff_hot | schematic (bias) |
-| Open-loop gain A_OL | a_ol | 3.357 | 4.654 | 6.043 |  | at least 2 | tt, ss_cold, ff_hot | schematic |
-| Fall with SW1 over fall with SW1 open | sw1_share | 0.4963 | 0.5379 | 0.5675 |  | at most 0.6666 | tt, ss_cold, ff_hot | schematic |
-| Tail mirrors' Vds - Vdsat with B above 90%, VDD - 50 mV | tail_margin | -41.48 | 173.3 | 430.2 | mV | at least 50 | tt, ss_cold, ff_hot | schematic |
-| Tank common mode error at tail-on | cm_settle | 2.914 | 16.28 | 62.25 | mV | at most 50 | tt, ss_cold, ff_hot | schematic |
-| Model -10 dB bandwidth error | model_bw | 2.814 | 5.306 | 9.014 | % | at most 10 | tt, ss_cold, ff_hot | model against schematic |
-| 10 MHz train line margin to -41.3 dBm/MHz | psd_mask | 4.967 | 6.64 | 16.11 | dB | at least 0 | tt, ss_cold, ff_hot | model |
-| 10 MHz train line margin to -41.3 dBm/MHz | psd_mask_tran | 3.778 | 6.178 | 15.7 | dB | at least 0 | tt, ss_cold, ff_hot | schematic |
+| Open-loop gain A_OL | a_ol | 2.773 | 4.802 | 6.274 |  | at least 2 | tt, ss_cold, ff_hot | schematic |
+| Fall with SW1 over fall with SW1 open | sw1_share | 0.5317 | 0.5731 | 0.6121 |  | at most 0.6666 | tt, ss_cold, ff_hot | schematic |
+| Tail mirrors' Vds - Vdsat with B above 90%, VDD - 50 mV | tail_margin | -73.92 | 169.6 | 411.3 | mV | at least 50 | tt, ss_cold, ff_hot | schematic |
+| Tank common mode error at tail-on | cm_settle | 5.159 | 85.75 | 128 | mV | at most 50 | tt, ss_cold, ff_hot | schematic |
+| Model -10 dB bandwidth error | model_bw | 5.53 | 6.524 | 10.87 | % | at most 10 | tt, ss_cold, ff_hot | model against schematic |
+| 10 MHz train line margin to -41.3 dBm/MHz | psd_mask | 5.277 | 6.098 | 10.54 | dB | at least 0 | tt, ss_cold, ff_hot | model |
+| 10 MHz train line margin to -41.3 dBm/MHz | psd_mask_tran | 3.968 | 5.598 | 9.966 | dB | at least 0 | tt, ss_cold, ff_hot | schematic |
 | Controller slack, slow corner, 5% derate | flow_slow | 0.2382 | 0.2382 | 0.2382 | ns | at least 0 | tt | routed layout |
 | Controller slack, fast corner, 5% derate | flow_fast | 0.0852 | 0.0852 | 0.0852 | ns | at least 0 | tt | routed layout |
 <!-- end of characteristics -->
@@ -176,15 +176,15 @@ The model (model/) builds each burst from the start-up and decay equations of "E
 
 | Corner | Code | A_OL | R_T (ohm) | R_D (ohm) | C (pF) | Kick (mV) | Level (mV) | Kick over level | bw model (MHz) | bw transistors (MHz) | bw error (%) | Line margin, model (dB) | Line margin, transistors (dB) | Pushing (MHz/V) | Peak (dB/V) | Jitter estimate (fs) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 3.59 | 338 | 183 | 0.851 | 27 | 192 | 0.14 | 1204 | 1108 | 8.62 | 7.08 | 6.37 | 7.1 | 6.99 | 104 |
-| tt | 1 | 3.59 | 412 | 212 | 0.729 | 20.2 | 270 | 0.0749 | 1175 | 1125 | 4.48 | 6.53 | 6.14 | 197 | 6.73 | 141 |
-| tt | 2 | 3.74 | 506 | 251 | 0.614 | 15.5 | 364 | 0.0425 | 1175 | 1143 | 2.81 | 6.31 | 6.02 | 206 | 5.67 | 188 |
-| ss_cold | 0 | 2.68 | 324 | 183 | 0.883 | 17.6 | 69.2 | 0.254 | 952 | 873 | 9.01 | 6.1 | 4.5 | -24.4 | 17.2 | 154 |
-| ss_cold | 1 | 2.8 | 399 | 217 | 0.737 | 14.1 | 138 | 0.102 | 950 | 904 | 5.1 | 5.39 | 4.18 | -93.9 | 17.8 | 194 |
-| ss_cold | 2 | 3.1 | 511 | 262 | 0.613 | 9.48 | 228 | 0.0416 | 985 | 942 | 4.58 | 4.97 | 3.78 | 47.9 | 14 | 294 |
-| ff_hot | 0 | 5.1 | 346 | 181 | 0.787 | 11.8 | 265 | 0.0447 | 1664 | 1540 | 8.07 | 14.1 | 13.4 | -556 | 27.7 | 245 |
-| ff_hot | 1 | 5.19 | 408 | 204 | 0.692 | 8.47 | 299 | 0.0283 | 1753 | 1658 | 5.75 | 14.8 | 14.3 | 85.2 | 9.78 | 347 |
-| ff_hot | 2 | 5.54 | 487 | 236 | 0.61 | 5.2 | 353 | 0.0147 | 1738 | 1674 | 3.84 | 16.1 | 15.7 | 109 | 7.2 | 579 |
+| tt | 0 | 3.52 | 361 | 191 | 0.844 | 49.3 | 526 | 0.0937 | 1245 | 1157 | 7.64 | 6.01 | 5.46 | 195 | 5.58 | 56.3 |
+| tt | 1 | 3.32 | 425 | 218 | 0.732 | 44 | 429 | 0.103 | 1224 | 1150 | 6.41 | 6.15 | 5.69 | 315 | 3.16 | 63.2 |
+| tt | 2 | 3.32 | 518 | 257 | 0.611 | 36 | 490 | 0.0735 | 1204 | 1141 | 5.53 | 6.13 | 5.65 | 264 | 6.63 | 77.9 |
+| ss_cold | 0 | 2.49 | 348 | 191 | 0.862 | 34.5 | 489 | 0.0706 | 966 | 885 | 9.21 | 5.32 | 4.33 | -6.15 | 14.7 | 76.4 |
+| ss_cold | 1 | 2.48 | 411 | 220 | 0.745 | 28.6 | 407 | 0.0703 | 944 | 878 | 7.49 | 5.45 | 4.18 | 203 | 14 | 92.9 |
+| ss_cold | 2 | 2.49 | 513 | 265 | 0.609 | 22.8 | 488 | 0.0467 | 973 | 902 | 7.89 | 5.28 | 3.97 | 80.3 | 13.2 | 117 |
+| ff_hot | 0 | 4.72 | 360 | 186 | 0.809 | 31.4 | 460 | 0.0684 | 1730 | 1560 | 10.9 | 9.39 | 8.69 | 228 | 2.49 | 93 |
+| ff_hot | 1 | 4.57 | 414 | 207 | 0.717 | 25.5 | 359 | 0.0709 | 1651 | 1548 | 6.68 | 10.5 | 9.69 | -311 | 8.16 | 115 |
+| ff_hot | 2 | 4.6 | 494 | 239 | 0.634 | 19.2 | 398 | 0.0481 | 1676 | 1539 | 8.93 | 10.5 | 9.97 | 612 | -2.64 | 156 |
 <!-- end of model -->
 
 The jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. A burst's start phase is set by the kick's initial swing against the tank's noise, so the phase error is about v_noise / V_kick and the jitter is that over 2 pi fc. v_noise is the differential noise of the idle core (SW1 on, tail off) from a .noise run over 0.96 to 10.6 GHz, 66 to 87 uV. The kit's poly resistors make noise in this installation (a lone res_high_po across 1 pF gives 64.34 uV against 64.36 uV for kT/C, checked in every model run), so no 4kT/R is added by hand. The .noise run feeds the core ideal reference currents at their tt values (IREF 20 uA, ILVL 5 uA, IBUF 10 uA) at every corner, because an operating point of the bias can settle in its zero-current state; the idle tank's noise comes within 3.4% of kT/C for its capacitance at every corner and code (tank_noise_uv_estimate against ktc_noise_uv_estimate in the model bench), so the references' corner moves it little. The estimate is largest at ss_cold, where the kick is smallest. Pushing is taken from a burst after a 0.1 V supply step up in the block run (at ff_hot the step reaches 2.08 V, 0.1 V over the operating range) and differs by about 1.3 MHz from a fresh run at the higher supply, so it is good to about 15 MHz/V. doc/supply.md gives the pulse bench over five supplies at tt (-53 to -99 MHz/V).
@@ -200,9 +200,9 @@ layout/core.py draws the core alone with gdstk into build/gds/core.gds: the pair
 | Cell | Contents |
 |---|---|
 | drv | DATA latch, non-overlapping drives for SW1 and SW2, BB for the header a gate ahead of B, the end from LVL through an IDLY ramp, DATA's backstop 0.35 ns late, BUF_EN stretch from the end, band decode |
-| core: pair | LVT cross-coupled NMOS (130/0.15 um) and PMOS (110/0.35 um), fixed MIM, 2-bit MIM bank |
-| core: tail | SW1 (three poly segments with NMOS switches behind 17 um MIMs), kick with its coded swing, growth mirror with two band segments (76, 18 and 24 fingers of 4 um against two), top mirror from ILVL (34, 2 and 11 fingers), SW2 in a growth half and a top half, header in two halves, decay capacitors |
-| core: level | common-mode replica (cmr) and idle hold, trip level, detector followers and comparator gated by B, latch, LVL driver |
+| core: pair | LVT cross-coupled NMOS (130/0.15 um) and PMOS (110/0.35 um), 2-bit MIM bank |
+| core: tail | SW1 (three poly segments with NMOS switches behind 17 um MIMs), kick with its coded swing, growth mirror with two band segments (96, 22 and 30 fingers of 4 um against two), top mirror from ILVL (36, 2 and 12 fingers), SW2 in a growth half and a top half handed over at LVL, tail keeper, header, decay capacitors (PMOS and a switched MIM pair) |
+| core: level | common-mode replica (cmr) and idle hold, trip level, reference capacitors (the tank's fixed capacitor), detector followers with averaging loads and comparator gated by B, latch, LVL driver |
 | bias | beta multiplier, PTAT and V_BE/R loops, ILVL copy, start-up, power-down |
 | buf | AC-coupled pseudo-differential stage, 100 um LVT a side with 65 ohm n-diffusion degeneration and a BUF_EN switch, 350 ohm res_high_po loads, gate bias from a replica on IBUF |
 | coil | 2 nH in series with 5.28 ohm, outside the IP |
@@ -211,74 +211,74 @@ layout/core.py draws the core alone with gdstk into build/gds/core.gds: the pair
 ## Results
 
 <!-- results: written by doc/results.py -->
-From `signoff run signoff/meaflick.toml` (signoff 1.6c, verdict OPEN), simulated on the schematic netlists, the core without wire loads and drv, bias and buf with estimated wire loads. model_bw and psd_mask compare the model with the transistors, ctrl_bench and ctrl_reset come from Icarus, and the flow rows from OpenROAD. Worst is the worst value over the corners and samples that the row covers.
+From `signoff run signoff/meaflick.toml` (signoff 1.6c, verdict FAIL), simulated on the schematic netlists, the core without wire loads and drv, bias and buf with estimated wire loads. model_bw and psd_mask compare the model with the transistors, ctrl_bench and ctrl_reset come from Icarus, and the flow rows from OpenROAD. Worst is the worst value over the corners and samples that the row covers.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Center frequency, band 0 (3.8 GHz +-5%) | at least 3.61, at most 3.99 | 3.9537 | GHz | ff_hot band=0 | 3.8055 | 3.9537 | met on the schematic |
-| Center frequency, band 1 (4.2 GHz +-5%) | at least 3.99, at most 4.41 | 4.2511 | GHz | ff_hot band=1 | 4.1608 | 4.2511 | met on the schematic |
-| Center frequency, band 2 (4.6 GHz +-5%) | at least 4.37, at most 4.83 | 4.5709 | GHz | tt band=2 | 4.5709 | 4.5846 | met on the schematic |
-| -10 dB bandwidth, band 0 | at least 500 | 873.33 | MHz | ss_cold band=0 | 873.33 | 1539.9 | met on the schematic |
-| -10 dB bandwidth, band 1 | at least 500 | 903.61 | MHz | ss_cold band=1 | 903.61 | 1658 | met on the schematic |
-| -10 dB bandwidth, band 2 | at least 500 | 941.81 | MHz | ss_cold band=2 | 941.81 | 1673.5 | met on the schematic |
-| Lower -10 dB edge, band 0 | at least 3.1 | 3.1837 | GHz | ff_hot band=0 | 3.1837 | 3.3689 | met on the schematic |
-| Lower -10 dB edge, band 1 | at least 3.1 | 3.4221 | GHz | ff_hot band=1 | 3.4221 | 3.709 | met on the schematic |
-| Lower -10 dB edge, band 2 | at least 3.1 | 3.7434 | GHz | ff_hot band=2 | 3.7434 | 4.1136 | met on the schematic |
-| Sidelobe suppression, band 0 | at least 20 | 25.468 | dB | ff_hot band=0 | 25.468 | 28.92 | met on the schematic |
-| Sidelobe suppression, band 1 | at least 20 | 29.856 | dB | ff_hot band=1 | 29.856 | 31.27 | met on the schematic |
-| Sidelobe suppression, band 2 | at least 20 | 30.906 | dB | ss_cold band=2 | 30.906 | 34.038 | met on the schematic |
-| Sidelobe suppression of 25 dB, band 0 | at least 25 | 25.468 | dB | ff_hot band=0 | 25.468 | 28.92 | met on the schematic (stretch) |
-| Sidelobe suppression of 25 dB, band 1 | at least 25 | 29.856 | dB | ff_hot band=1 | 29.856 | 31.27 | met on the schematic (stretch) |
-| Sidelobe suppression of 25 dB, band 2 | at least 25 | 30.906 | dB | ss_cold band=2 | 30.906 | 34.038 | met on the schematic (stretch) |
-| Envelope rise-to-fall ratio (10-90%), band 0 | at least 0.6, at most 1.6 | 0.39115 |  | ff_hot band=0 | 0.39115 | 1.057 | missed on the schematic |
-| Envelope rise-to-fall ratio (10-90%), band 1 | at least 0.6, at most 1.6 | 0.46915 |  | ff_hot band=1 | 0.46915 | 0.97693 | missed on the schematic |
-| Envelope rise-to-fall ratio (10-90%), band 2 | at least 0.6, at most 1.6 | 0.50276 |  | ff_hot band=2 | 0.50276 | 0.94374 | missed on the schematic |
-| Peak differential output at the antenna, band 0 | at least 150 | 192.02 | mV | ff_hot band=0 | 192.02 | 342.2 | met on the schematic |
-| Peak differential output at the antenna, band 1 | at least 150 | 185.79 | mV | ff_hot band=1 | 185.79 | 348.43 | met on the schematic |
-| Peak differential output at the antenna, band 2 | at least 150 | 160.33 | mV | ff_hot band=2 | 160.33 | 372.49 | met on the schematic |
-| Greatest peak differential output over corners, band 0 | at most 3960 | 342.2 | mV | tt band=0 | 192.02 | 342.2 | met on the schematic |
-| Greatest peak differential output over corners, band 1 | at most 3960 | 348.43 | mV | ss_cold band=1 | 185.79 | 348.43 | met on the schematic |
-| Greatest peak differential output over corners, band 2 | at most 3960 | 372.49 | mV | ss_cold band=2 | 160.33 | 372.49 | met on the schematic |
-| Center frequency under mismatch, band 0 | at least 3.61, at most 3.99 | 3.9236 | GHz | tt band=0 sample 6 | 3.8725 | 3.9236 | met on the schematic |
-| Center frequency under mismatch, band 1 | at least 3.99, at most 4.41 | 4.273 | GHz | tt band=1 sample 2 | 4.1976 | 4.273 | met on the schematic |
-| Center frequency under mismatch, band 2 | at least 4.37, at most 4.83 | 4.685 | GHz | tt band=2 sample 10 | 4.5647 | 4.685 | met on the schematic |
-| -10 dB bandwidth under mismatch, band 0 | at least 500 | 1103.2 | MHz | tt band=0 sample 5 | 1103.2 | 1391.7 | met on the schematic |
-| -10 dB bandwidth under mismatch, band 1 | at least 500 | 1107.1 | MHz | tt band=1 sample 3 | 1107.1 | 1439.3 | met on the schematic |
-| -10 dB bandwidth under mismatch, band 2 | at least 500 | 1119.4 | MHz | tt band=2 sample 3 | 1119.4 | 1507.4 | met on the schematic |
-| Lower -10 dB edge under mismatch, band 0 | at least 3.1 | 3.2067 | GHz | tt band=0 sample 7 | 3.2067 | 3.3376 | met on the schematic |
-| Lower -10 dB edge under mismatch, band 1 | at least 3.1 | 3.5289 | GHz | tt band=1 sample 6 | 3.5289 | 3.6508 | met on the schematic |
-| Lower -10 dB edge under mismatch, band 2 | at least 3.1 | 3.8769 | GHz | tt band=2 sample 2 | 3.8769 | 4.0207 | met on the schematic |
-| Center-frequency spread over ten pulses under supply ripple | at most 1 | 2.2444 | % | ff_hot band=0 | 0.52481 | 2.2444 | missed on the schematic |
-| Peak-output spread over ten pulses under supply ripple | at most 1 | 5.7856 | dB | ff_hot band=2 | 0.93773 | 5.7856 | missed on the schematic |
-| Energy per pulse at 10 MHz PRF, bias and buffer included | at most 65 | 62.923 | pJ | tt band=0 | 61.628 | 62.923 | met on the schematic |
-| OOK train at 10 MHz: slots in error | at most 0 | 3 |  | ss_cold band=2 | 0 | 3 | missed on the schematic |
-| Whole IP with its logic, long sequence: slots in error | at most 0 | 1 |  | tt | 1 | 1 | missed on the schematic |
+| Center frequency, band 0 (3.8 GHz +-5%) | at least 3.61, at most 3.99 | 3.9048 | GHz | ff_hot band=0 | 3.8455 | 3.9048 | met on the schematic |
+| Center frequency, band 1 (4.2 GHz +-5%) | at least 3.99, at most 4.41 | 4.1534 | GHz | ss_cold band=1 | 4.1534 | 4.1829 | met on the schematic |
+| Center frequency, band 2 (4.6 GHz +-5%) | at least 4.37, at most 4.83 | 4.4606 | GHz | ff_hot band=2 | 4.4606 | 4.6177 | met on the schematic |
+| -10 dB bandwidth, band 0 | at least 500 | 884.58 | MHz | ss_cold band=0 | 884.58 | 1560.2 | met on the schematic |
+| -10 dB bandwidth, band 1 | at least 500 | 877.94 | MHz | ss_cold band=1 | 877.94 | 1547.9 | met on the schematic |
+| -10 dB bandwidth, band 2 | at least 500 | 901.83 | MHz | ss_cold band=2 | 901.83 | 1538.9 | met on the schematic |
+| Lower -10 dB edge, band 0 | at least 3.1 | 3.1247 | GHz | ff_hot band=0 | 3.1247 | 3.4032 | met on the schematic |
+| Lower -10 dB edge, band 1 | at least 3.1 | 3.4055 | GHz | ff_hot band=1 | 3.4055 | 3.7144 | met on the schematic |
+| Lower -10 dB edge, band 2 | at least 3.1 | 3.6911 | GHz | ff_hot band=2 | 3.6911 | 4.1668 | met on the schematic |
+| Sidelobe suppression, band 0 | at least 20 | 26.333 | dB | tt band=0 | 26.333 | 34.852 | met on the schematic |
+| Sidelobe suppression, band 1 | at least 20 | 28.397 | dB | tt band=1 | 28.397 | 33.28 | met on the schematic |
+| Sidelobe suppression, band 2 | at least 20 | 30.012 | dB | ss_cold band=2 | 30.012 | 37.303 | met on the schematic |
+| Sidelobe suppression of 25 dB, band 0 | at least 25 | 26.333 | dB | tt band=0 | 26.333 | 34.852 | met on the schematic (stretch) |
+| Sidelobe suppression of 25 dB, band 1 | at least 25 | 28.397 | dB | tt band=1 | 28.397 | 33.28 | met on the schematic (stretch) |
+| Sidelobe suppression of 25 dB, band 2 | at least 25 | 30.012 | dB | ss_cold band=2 | 30.012 | 37.303 | met on the schematic (stretch) |
+| Envelope rise-to-fall ratio (10-90%), band 0 | at least 0.6, at most 1.6 | 0.61445 |  | ff_hot band=0 | 0.61445 | 1.4862 | met on the schematic |
+| Envelope rise-to-fall ratio (10-90%), band 1 | at least 0.6, at most 1.6 | 1.4745 |  | ss_cold band=1 | 0.74244 | 1.4745 | met on the schematic |
+| Envelope rise-to-fall ratio (10-90%), band 2 | at least 0.6, at most 1.6 | 1.4431 |  | ss_cold band=2 | 0.76155 | 1.4431 | met on the schematic |
+| Peak differential output at the antenna, band 0 | at least 150 | 348.1 | mV | ff_hot band=0 | 348.1 | 389.22 | met on the schematic |
+| Peak differential output at the antenna, band 1 | at least 150 | 311.05 | mV | ff_hot band=1 | 311.05 | 379.61 | met on the schematic |
+| Peak differential output at the antenna, band 2 | at least 150 | 309.8 | mV | ff_hot band=2 | 309.8 | 371.36 | met on the schematic |
+| Greatest peak differential output over corners, band 0 | at most 3960 | 389.22 | mV | tt band=0 | 348.1 | 389.22 | met on the schematic |
+| Greatest peak differential output over corners, band 1 | at most 3960 | 379.61 | mV | tt band=1 | 311.05 | 379.61 | met on the schematic |
+| Greatest peak differential output over corners, band 2 | at most 3960 | 371.36 | mV | tt band=2 | 309.8 | 371.36 | met on the schematic |
+| Center frequency under mismatch, band 0 | at least 3.61, at most 3.99 | 3.9087 | GHz | tt band=0 sample 3 | 3.867 | 3.9087 | met on the schematic |
+| Center frequency under mismatch, band 1 | at least 3.99, at most 4.41 | 4.1574 | GHz | tt band=1 sample 7 | 4.1574 | 4.211 | met on the schematic |
+| Center frequency under mismatch, band 2 | at least 4.37, at most 4.83 | 4.5411 | GHz | tt band=2 sample 2 | 4.5411 | 4.5887 | met on the schematic |
+| -10 dB bandwidth under mismatch, band 0 | at least 500 | 1064 | MHz | tt band=0 sample 10 | 1064 | 1244.8 | met on the schematic |
+| -10 dB bandwidth under mismatch, band 1 | at least 500 | 1036.5 | MHz | tt band=1 sample 10 | 1036.5 | 1263 | met on the schematic |
+| -10 dB bandwidth under mismatch, band 2 | at least 500 | 1012.4 | MHz | tt band=2 sample 10 | 1012.4 | 1259.9 | met on the schematic |
+| Lower -10 dB edge under mismatch, band 0 | at least 3.1 | 3.2775 | GHz | tt band=0 sample 7 | 3.2775 | 3.354 | met on the schematic |
+| Lower -10 dB edge under mismatch, band 1 | at least 3.1 | 3.5511 | GHz | tt band=1 sample 7 | 3.5511 | 3.6514 | met on the schematic |
+| Lower -10 dB edge under mismatch, band 2 | at least 3.1 | 3.9446 | GHz | tt band=2 sample 7 | 3.9446 | 4.0474 | met on the schematic |
+| Center-frequency spread over ten pulses under supply ripple | at most 1 | 1.6782 | % | ff_hot band=2 | 0.56859 | 1.6782 | missed on the schematic |
+| Peak-output spread over ten pulses under supply ripple | at most 1 | 1.4776 | dB | ss_cold band=1 | 0.99521 | 1.4776 | missed on the schematic |
+| Energy per pulse at 10 MHz PRF, bias and buffer included | at most 65 | 62.542 | pJ | tt band=0 | 61.847 | 62.542 | met on the schematic |
+| OOK train at 10 MHz: slots in error | at most 0 | 12 |  | ss_cold band=1 | 0 | 12 | missed on the schematic |
+| Whole IP with its logic, long sequence: slots in error | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Bias reference settled to 1% after enable and after power-up | at most 1 | 0.9795 | us | ss_cold | 0.8785 | 0.9795 | met on the schematic |
-| Model -10 dB bandwidth against the transistors | at most 10 | 9.0137 | % | ss_cold band=0 | 2.8136 | 9.0137 | met on the schematic |
+| Model -10 dB bandwidth against the transistors | at most 10 | 10.872 | % | ff_hot band=0 | 5.5296 | 10.872 | missed on the schematic |
 | Controller self-checking bench: failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Controller reset test: unknown outputs after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Controller place and route: routing violations | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Controller worst setup or hold slack, slow corner, 5% derate | at least 0 | 0.2382 | ns | tt | 0.2382 | 0.2382 | met |
 | Controller worst setup or hold slack, fast corner, 5% derate | at least 0 | 0.0852 | ns | tt | 0.0852 | 0.0852 | met |
-| Supply current with enable low, fast corner at 85 C | at most 1 | 6.2137 | uA | ff_hot | 6.2137 | 6.2137 | missed on the schematic (stretch) |
-| Open-loop gain fitted from the envelope's growth, core with its bias | at least 2 | 3.3572 |  | ss_cold band=0 | 3.3572 | 6.0434 | met on the schematic |
-| Fall with SW1 over fall with SW1 held open (SW1 at least a third of the decay conductance) | at most 0.6666 | 0.56747 |  | ss_cold band=0 | 0.49629 | 0.56747 | met on the schematic |
-| Tail mirror Vds - Vdsat in the burst | at least 50 | -41.482 | mV | ss_cold band=0 | -41.482 | 430.17 | missed on the schematic |
-| Tank common mode 0.1 ns after tail-on against its burst value | at most 50 | 62.247 | mV | ss_cold band=0 | 2.9143 | 62.247 | missed on the schematic |
-| LVL's end of the burst (A rising) ahead of DATA's fall | at least 0.1 | -1.0285 | ns | ss_cold band=1 | -1.0285 | 0.69512 | missed on the schematic |
-| Tank envelope when LVL rises over the level, (4/pi) I_top R_T / 1.2 | at least 0.5, at most 1.2 | 5.6647 |  | ss_cold band=0 | 0.37347 | 5.6647 | missed on the schematic |
-| Tank envelope when SW2 opens over the level, (4/pi) I_top R_T / 1.2 | at least 0.9 | 1.0322 |  | ff_hot band=2 | 1.0322 | 4.8184 | met on the schematic |
+| Supply current with enable low, fast corner at 85 C | at most 1 | 5.8859 | uA | ff_hot | 5.8859 | 5.8859 | missed on the schematic (stretch) |
+| Open-loop gain fitted from the envelope's growth, core with its bias | at least 2 | 2.7728 |  | ss_cold band=0 | 2.7728 | 6.2737 | met on the schematic |
+| Fall with SW1 over fall with SW1 held open (SW1 at least a third of the decay conductance) | at most 0.6666 | 0.61213 |  | ss_cold band=1 | 0.53175 | 0.61213 | met on the schematic |
+| Tail mirror Vds - Vdsat in the burst | at least 50 | -73.924 | mV | ss_cold band=0 | -73.924 | 411.33 | missed on the schematic |
+| Tank common mode 0.1 ns after tail-on against its burst value | at most 50 | 127.96 | mV | tt band=0 | 5.1586 | 127.96 | missed on the schematic |
+| LVL's end of the burst (A rising) ahead of DATA's fall | at least 0.1 | -0.81356 | ns | ss_cold band=2 | -0.81356 | 0.76301 | missed on the schematic |
+| Tank envelope when LVL rises over the level, (4/pi) I_top R_T / 1.2 | at least 0.5, at most 1.2 | 1.1867 |  | tt band=1 | 0.60445 | 1.1867 | met on the schematic |
+| Tank envelope when SW2 opens over the level, (4/pi) I_top R_T / 1.2 | at least 0.9 | 1.5966 |  | ff_hot band=2 | 1.5966 | 1.98 | met on the schematic |
 | Bursts (A falls) for one data pulse | at least 1, at most 1 | 1 |  | tt band=0 | 1 | 1 | met on the schematic |
 | Bursts (A falls) for one 3 ns data pulse | at least 1, at most 1 | 1 |  | ff_hot band=0 t_width=3n | 1 | 1 | met on the schematic |
-| Carrier in the fall over the carrier in the rise, less one | at least -2, at most 2 | 1.0906 | % | ss_cold band=2 | 0.039463 | 1.0906 | met on the schematic |
-| Center frequency of the first burst after a change from code 0 to code 2 | at least 4.37, at most 4.83 | 4.5886 | GHz | ss_cold | 4.5886 | 4.5886 | met on the schematic |
-| Peak differential output of the first burst after a change from code 0 to code 2 | at least 150 | 346.1 | mV | ss_cold | 346.1 | 346.1 | met on the schematic |
+| Carrier in the fall over the carrier in the rise, less one | at least -2, at most 2 | -1.9918 | % | ff_hot band=0 | -1.9918 | 1.6125 | met on the schematic |
+| Center frequency of the first burst after a change from code 0 to code 2 | at least 4.37, at most 4.83 | 4.5921 | GHz | ss_cold | 4.5921 | 4.5921 | met on the schematic |
+| Peak differential output of the first burst after a change from code 0 to code 2 | at least 150 | 339.55 | mV | ss_cold | 339.55 | 339.55 | met on the schematic |
 | Buffer gain, antenna over tank differential, at 0.35 V differential peak | at least 0.261, at most 0.279 | 0.26566 |  | ff_hot band=2 | 0.26566 | 0.27404 | met on the schematic |
 | Buffer gain at 0.1 V over gain at 0.35 V differential peak | at least -0.3, at most 0.3 | 0.22026 | dB | ss_cold band=0 | 0.15299 | 0.22026 | met on the schematic |
 | Buffer supply current with BUF_EN low and the bias on | at most 100 | 10.613 | nA | ff_hot | 6.1179 | 10.613 | met on the schematic |
-| Envelope at LVL's rise over 0.21 V on a slow climb (static trip point) | at least 0.9, at most 1.1 | 0.78619 |  | ff_hot band=0 | 0.78619 | 0.83667 | missed on the schematic |
-| LVL rises on a 150 mV common-mode step with no differential part | at most 0 | 1 |  | tt band=0 | 1 | 1 | missed on the schematic |
-| Level supply current with B low and the bias on, less the common-mode replica and the trip level | at least -0.01, at most 0.1 | 0.57095 | uA | ff_hot band=0 | 4.4e-05 | 0.57095 | missed on the schematic |
+| Envelope at LVL's rise over 0.21 V on a slow climb (static trip point) | at least 0.9, at most 1.1 | 0.78143 |  | ff_hot band=0 | 0.78143 | 0.83238 | missed on the schematic |
+| LVL rises on a 150 mV common-mode step with no differential part | at most 0 | 1 |  | ff_hot band=0 | 0 | 1 | missed on the schematic |
+| Level supply current with B low and the bias on, less the common-mode replica and the trip level | at least -0.01, at most 0.1 | 0.51024 | uA | ff_hot band=0 | 0.000235 | 0.51024 | missed on the schematic |
 | Driver: LVL rising to SW2 opening (B falling) | at least 0.43, at most 0.58 | 0.39 | ns | ff_hot | 0.39 | 0.561 | missed on the schematic |
 | Driver: end from LVL ahead of the end that DATA would make | at least 0.1 | 0.844 | ns | ss_cold | 0.844 | 1.122 | met on the schematic |
 | Driver: bursts for one 3 ns DATA pulse with LVL 0.3 ns after B | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
@@ -288,17 +288,17 @@ From `signoff run signoff/meaflick.toml` (signoff 1.6c, verdict OPEN), simulated
 | Buffer reference current within 10% of 10 uA | at least 9, at most 11 | 9.2931 | uA | ss_cold | 9.2931 | 10.402 | met on the schematic |
 | Buffer reference at 0 C with low resistors, within 10% of 10 uA | at least 9, at most 11 | 11.89 | uA | ff_hot temp=0 | 11.89 | 11.89 | missed on the schematic |
 | Buffer reference at 85 C with high resistors, within 10% of 10 uA | at least 9, at most 11 | 8.1512 | uA | ss_cold temp=85 | 8.1512 | 8.1512 | missed on the schematic |
-| Model: highest 10 MHz line under -41.3 dBm/MHz | at least 0 | 4.9668 | dB | ss_cold band=2 | 4.9668 | 16.11 | met on the schematic |
-| Transistor burst: highest 10 MHz line under -41.3 dBm/MHz | at least 0 | 3.7776 | dB | ss_cold band=2 | 3.7776 | 15.7 | met on the schematic |
-| Kick over the level, block fits of the core at tail-on and of a long top | at least 0.07, at most 0.13 | 0.25368 |  | ss_cold band=0 | 0.014735 | 0.25368 | missed on the schematic |
+| Model: highest 10 MHz line under -41.3 dBm/MHz | at least 0 | 5.2772 | dB | ss_cold band=2 | 5.2772 | 10.542 | met on the schematic |
+| Transistor burst: highest 10 MHz line under -41.3 dBm/MHz | at least 0 | 3.9685 | dB | ss_cold band=2 | 3.9685 | 9.9665 | met on the schematic |
+| Kick over the level, block fits of the core at tail-on and of a long top | at least 0.07, at most 0.13 | 0.046714 |  | ss_cold band=2 | 0.046714 | 0.10255 | missed on the schematic |
 
 | Goal | Limit | Value |
 |---|---|---|
-| vpp_spread_b0 (greatest over least peak output) | at most 1.4125 (3 dB) | 1.782 |
-| vpp_spread_b1 (greatest over least peak output) | at most 1.4125 (3 dB) | 1.875 |
-| vpp_spread_b2 (greatest over least peak output) | at most 1.4125 (3 dB) | 2.323 |
+| vpp_spread_b0 (greatest over least peak output) | at most 1.4125 (3 dB) | 1.118 |
+| vpp_spread_b1 (greatest over least peak output) | at most 1.4125 (3 dB) | 1.22 |
+| vpp_spread_b2 (greatest over least peak output) | at most 1.4125 (3 dB) | 1.199 |
 
-Over the ones of the train bench (13 bursts at 10 MHz) the carrier phase at the peak spreads 4.4 to 24 degrees and the peaks 0.55 to 5.5 dB over the nine corners and codes (same run).
+Over the ones of the train bench (13 bursts at 10 MHz) the carrier phase at the peak spreads 7.7 to 42 degrees and the peaks 0.057 to 0.74 dB over the nine corners and codes (same run).
 <!-- end of results -->
 
 <!-- technique: written by doc/results.py -->
@@ -306,23 +306,23 @@ The centre frequencies at each corner, with the least margin to a limit:
 
 | Centre frequency | Limits (GHz) | tt (GHz) | ss_cold (GHz) | ff_hot (GHz) | Least margin |
 |---|---|---|---|---|---|
-| code 0 | 3.61 to 3.99 | 3.865 | 3.806 | 3.954 | 1.0% of 3.8 GHz |
-| code 1 | 3.99 to 4.41 | 4.195 | 4.161 | 4.251 | 3.8% of 4.2 GHz |
-| code 2 | 4.37 to 4.83 | 4.571 | 4.585 | 4.580 | 4.4% of 4.6 GHz |
+| code 0 | 3.61 to 3.99 | 3.886 | 3.846 | 3.905 | 2.2% of 3.8 GHz |
+| code 1 | 3.99 to 4.41 | 4.183 | 4.153 | 4.179 | 3.9% of 4.2 GHz |
+| code 2 | 4.37 to 4.83 | 4.564 | 4.618 | 4.461 | 2.0% of 4.6 GHz |
 
 The technique at each corner, from core_tb (the core with its bias and drivers) and the pulse bench in the same run. A_OL is fitted from the envelope's growth, the fall ratio is the 90 to 10% fall with SW1 over the fall with SW1 held open, and the tail margin is the least of the two mirrors' Vds - Vdsat while B is above 90% of its swing at VDD - 50 mV. The level is the pulse bench's reference core's settled envelope over 1.2; env_gate and lvl_env are the tank's envelope when SW2 opens and when LVL rises over it.
 
 | Corner | Code | A_OL | Rise (ns) | Fall (ns) | Fall, SW1 open (ns) | Fall ratio | Tail margin (mV) | Tank (mVpp) | Output (mVpp) | Level (mV) | LVL (ns) | lvl_env | env_gate | lvl_end (ns) | cm_err (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 4.69 | 0.651 | 0.786 | 1.43 | 0.548 | 105 | 1815 | 342 | 265 | 0.888 | 3.03 | 2.99 | 0.0775 | 32.9 |
-| tt | 1 | 4.56 | 0.651 | 0.748 | 1.4 | 0.533 | 186 | 1702 | 341 | 314 | 0.964 | 2.32 | 2.4 | 0.000927 | 2.91 |
-| tt | 2 | 4.71 | 0.638 | 0.758 | 1.43 | 0.532 | 228 | 1730 | 345 | 385 | 1.01 | 1.92 | 1.97 | -0.04 | 13 |
-| ss_cold | 0 | 3.36 | 1.06 | 0.778 | 1.37 | 0.567 | -41.5 | 1756 | 328 | 142 | 1.53 | 5.66 | 4.82 | -1 | 62.2 |
-| ss_cold | 1 | 3.57 | 0.989 | 0.769 | 1.39 | 0.554 | -11.4 | 1769 | 348 | 200 | 1.55 | 3.93 | 3.48 | -1.03 | 32.7 |
-| ss_cold | 2 | 3.98 | 0.904 | 0.749 | 1.44 | 0.52 | 12.7 | 1882 | 372 | 282 | 1.53 | 3.01 | 2.71 | -1 | 22.9 |
-| ff_hot | 0 | 6.04 | 0.38 | 0.783 | 1.49 | 0.527 | 246 | 968 | 192 | 314 | 0.443 | 0.874 | 1.55 | 0.695 | 26.1 |
-| ff_hot | 1 | 5.87 | 0.382 | 0.737 | 1.45 | 0.507 | 356 | 839 | 186 | 297 | 0.443 | 0.662 | 1.42 | 0.695 | 56 |
-| ff_hot | 2 | 5.83 | 0.42 | 0.736 | 1.48 | 0.496 | 430 | 711 | 160 | 346 | 0.443 | 0.373 | 1.03 | 0.695 | 58.8 |
+| tt | 0 | 5.89 | 0.66 | 0.824 | 1.43 | 0.575 | 98.3 | 1787 | 389 | 537 | 0.651 | 1.06 | 1.69 | 0.315 | 128 |
+| tt | 1 | 4.63 | 0.717 | 0.81 | 1.42 | 0.569 | 165 | 1645 | 380 | 439 | 0.718 | 1.19 | 1.91 | 0.248 | 80.4 |
+| tt | 2 | 3.89 | 0.736 | 0.817 | 1.42 | 0.575 | 245 | 1661 | 371 | 497 | 0.777 | 1.01 | 1.68 | 0.19 | 48.9 |
+| ss_cold | 0 | 2.77 | 1.11 | 0.85 | 1.4 | 0.608 | -73.9 | 1655 | 350 | 495 | 1.15 | 1.02 | 1.68 | -0.636 | 95.3 |
+| ss_cold | 1 | 2.92 | 1.11 | 0.838 | 1.37 | 0.612 | 38.2 | 1611 | 357 | 410 | 1.26 | 1.18 | 1.98 | -0.75 | 64.6 |
+| ss_cold | 2 | 3.09 | 1.05 | 0.829 | 1.39 | 0.595 | 73.9 | 1681 | 370 | 490 | 1.33 | 0.977 | 1.72 | -0.814 | 37.8 |
+| ff_hot | 0 | 6.27 | 0.429 | 0.818 | 1.51 | 0.54 | 239 | 1590 | 348 | 471 | 0.373 | 0.671 | 1.72 | 0.763 | 48 |
+| ff_hot | 1 | 5.55 | 0.447 | 0.804 | 1.51 | 0.532 | 382 | 1282 | 311 | 371 | 0.416 | 0.744 | 1.81 | 0.721 | 9.87 |
+| ff_hot | 2 | 5.22 | 0.504 | 0.806 | 1.51 | 0.534 | 411 | 1249 | 310 | 408 | 0.458 | 0.604 | 1.6 | 0.679 | 5.16 |
 
 Crossings (doc/crossings.md, `make crossings`, outside CI, run on the clamped core and not yet on this one): 4 of 8 rows fail at one crossing or more: ibuf, startup, core_fall_ratio, core_tail_margin.
 <!-- end of technique -->

@@ -84,15 +84,21 @@ Figures in this section come from `signoff run signoff/meaflick.toml` with the c
 
 ## The handover of the tail
 
-Figures in this part come from a scratch bench of pair, tail, coil and buffer with LVL from a source (not kept in the project) and from `signoff sim` of pulse, drv_tb and level_tb on the schematic, as named.
+Figures in this part come from a scratch bench of pair, tail, coil and buffer with LVL from a source (not kept in the project), from `signoff sim` of pulse, core_tb, drv_tb and level_tb on the schematic, and from scratch copies of the pulse deck that save the detector's and the tail's internal nodes (run with ngspice on the schematic, not kept in the project), as named.
 
 **Switched kick capacitors loaded the tank.** The first kick put unit capacitors in series with stacked 2 um switches, so in the burst each plate sat on the rail through 1.4 kohm, close to the capacitors' own reactance: about 1.4 kohm differential across the tank, which cut R_T on code 0 from about 440 to 335 ohm and the top current's level with it (scratch bench, tt). The capacitor is now one per side behind a 12 um nfet and a 30 um pfet, and the code switches the swing on a tapped poly string instead (about 8 kohm differential left).
 
-**The handover gates loaded LVL with 250 fF.** With LVL driving both NOR gates of SW2's halves, a kit buf_4 took 0.5 ns to raise it, and the growth current ran 0.14 ns past LVL at tt. LVL now sees one inverter and a 40 um pull-down on the growth half's gate, and the level cell's driver is three stages.
+**The handover gates loaded LVL with 250 fF.** With LVL driving both NOR gates of SW2's halves, a kit buf_4 took 0.5 ns to raise it, and the growth current ran 0.14 ns past LVL at tt. LVL then saw one inverter and a 40 um pull-down on the growth half's gate; it now sees that inverter, the top half's nand and drv's ramp pfet, and the level cell's driver is two stages.
 
-**A top half closed at LVL kicked its own reference.** The top mirror's drain sat at 0 V until LVL, so its step to the tail node coupled 12 to 17 mV onto ILVL and raised the top current by about a third for the rest of the burst, and the late closing left the tail open for 50 to 90 ps while the tank grew on the tail node's and the common mode's charge (peaks 0.39, 0.53 and 0.62 V at ss_cold, tt and ff_hot on code 0, scratch bench). The top half now closes with B and LVL opens the growth half alone.
+**A top half closed at LVL kicked its own reference.** The top mirror's drain sat at 0 V until LVL, so its step to the tail node coupled 12 to 17 mV onto ILVL and raised the top current by about a third for the rest of the burst, and the late closing left the tail open for 50 to 90 ps while the tank grew on the tail node's and the common mode's charge (peaks 0.39, 0.53 and 0.62 V at ss_cold, tt and ff_hot on code 0, scratch bench). The top half then closed with B, so the tank grew on both currents, which made the rise too fast at ff_hot (below). It closes at LVL again now, and the growth half opens a gate after it. A path for the top current to VDD through a 20 um device gated like the growth half kept the top mirror saturated until LVL (top margin 34 to 353 mV at ss_cold against -28 mV without it, core_tb), but it cost 2.6 pJ a pulse at tt (energy bench on code 0: 65.2 pJ with it, 62.6 pJ without, against 65 pJ allowed), so it was taken out; the top mirror's margin dips at the handover (core_tb) and stands with tail_margin in signoff/pending.
 
-**The first level detector tripped 0.6 to 1.0 ns late.** Followers into 55 ps filters and a low-gain comparator needed 20 to 40 mV of overdrive on a signal that grows at 0.1 to 0.15 mV/ps, so LVL came when the envelope had passed twice the trip point, and on code 2 at ss_cold not inside the burst at all (level_tb and pulse, schematic). A second cut with a reference shifted by ILVL through 40 um poly segments was slower still, because each segment's end capacitance gives about 120 ps. A peak follower against a matched follower of the reference then tripped late by the follower's conduction angle (about 80 mV more Vgs at the crest than the reference's steady current). The detector is now three followers of LP, LN and a capacitively coupled reference on one source with 5 kohm loads, into a comparator and a latch: LVL comes 0.07 to 0.19 ns after the envelope passes 0.156 V in the scratch bench, but at the trip level of the landing (78 mV a side) it trips late at tt and ss_cold in pulse (lvl_env up to 5.5), and the level_tb rows miss. Open.
+**The first burst of a train landed apart from the rest.** Between bursts the tail node floats: it sat at 1.22 V 2 us after EN and near 0.55 V 100 ns after a burst at ss_cold on code 2, so the first burst spent its first 0.4 ns discharging it and its LVL came 130 ps later than the next burst's; the slot check, which refers each burst's carrier phase to the first, counted 11 to 12 errors at tt on code 1 and at ss_cold on codes 1 and 2 (train bench in the sign-off run, three bursts 100 ns apart in a scratch pulse deck). A keeper of about 1 uA from IREF now holds the tail node a subthreshold vgs under the common mode between bursts; tt has no slot errors. At ss_cold the next cause is the kick's reference: the plates draw about 66 fC a burst from the poly strings' 0.5 pF reservoirs, whose 270 kohm strings recover with a time constant near 130 ns, so vkick falls 8% from the first burst to the third and LVL moves 72 ps, about 27 degrees at the peak (scratch pulse deck). A buffered reference (about 8 uA more while EN is high, 1.4 pJ a pulse) would hold it; it was not built. Open.
+
+**The first level detector tripped 0.6 to 1.0 ns late.** Followers into 55 ps filters and a low-gain comparator needed 20 to 40 mV of overdrive on a signal that grows at 0.1 to 0.15 mV/ps, so LVL came when the envelope had passed twice the trip point, and on code 2 at ss_cold not inside the burst at all (level_tb and pulse, schematic). A second cut with a reference shifted by ILVL through 40 um poly segments was slower still, because each segment's end capacitance gives about 120 ps. A peak follower against a matched follower of the reference then tripped late by the follower's conduction angle (about 80 mV more Vgs at the crest than the reference's steady current). The detector is now three followers of LP, LN and a capacitively coupled reference on one source with 5 kohm loads, into a comparator and a latch: LVL comes 0.07 to 0.19 ns after the envelope passes 0.156 V in the scratch bench, but at the trip level of the landing (78 mV a side) it tripped late at tt and ss_cold in pulse (lvl_env up to 5.5). Three causes were found with the detector's nodes saved (scratch pulse decks, code 0 at the three corners): the reference fell with its followers' source, the comparator started from the tripped side, and six gates stood between the comparator and LVL (the next three entries). With those mended and the trip level lowered from 78 to 22 mV, lvl_env is 0.66 to 1.14 at the nine points (scratch pulse decks, schematic).
+
+**The detector's reference fell with its followers' source.** When B turns the followers' 100 uA sink on, their common source falls by about 0.9 V, and the reference follower's gate charge pulled vref down with it: vref over the common mode went from 86 mV to 0 within 0.3 ns (level_tb at tt), so the reference held no trip level in the burst. The coupling capacitors grew from 21 fF to 150 fF a side and took the place of the fixed tank capacitor (in series they are 75 fF across the tank), and vref now holds 31 to 35 mV over the common mode through the burst at tt with a 34 mV setting (scratch pulse deck).
+
+**The comparator started from the tripped side, and six gates followed it.** With B low its output idled at VDD; at 40 uA it took about 0.5 ns to fall to its untripped level and then had to rise again, and from its output to LVL were an inverter, a second inverter, the set stack and a three-stage driver: 0.66 ns from the averaged crossing to LVL at ss_cold (scratch pulse deck). The comparator runs at 160 uA, the blanking gates trip_n (cmp nand b_dly) instead of the set stack, the latch is two nand gates, and LVL's load fell with the header's gate gone, so two driver stages suffice: four gates from cmp to LVL, about 0.2 ns at tt (scratch pulse deck). Pulling cmp low between bursts instead, for a start from the untripped side, drew 0.49 to 1.0 mA through the mirror and the input pair again (level_tb idd_idle_ua), as below, and was undone.
 
 **The detector drew 160 uA between bursts.** Pulling the comparator's output low with B low fought its PMOS mirror, whose gate the two input devices (both gates at VDD through the followers' loads) pulled down. Every comparator node is now held high with B low, and the level cell draws 2 nA at tt past its common-mode replica and trip level (level_tb).
 
@@ -102,11 +108,17 @@ Figures in this part come from a scratch bench of pair, tail, coil and buffer wi
 
 **The tank sat 10 to 15% high without the clamp.** Removing the clamp's 120 um PMOS and the switched kick units took about 0.15 pF from the fixed tank: code 0 ran at 4.14 GHz and code 2 at 5.28 GHz (pulse at tt). The fixed MIM grew from 2 to 6.8 um and bank unit b shrank from 13.3 to 11.5 um; code 0 sits at 3.81 to 3.95 GHz on the schematic (3.87 at tt, K4).
 
-**The carrier stepped up 6 to 11% into the fall.** With the pair's current gone the tank lost about 0.095 pF of gate capacitance; the 16 um decay capacitors made up less than half of it (pulse at tt, codes 0 to 2). They are 80 um now, and the step is within 2% at the nine points on the schematic except code 2 at ss_cold in some runs (2.1 to 3.3%).
+**The carrier stepped up 6 to 11% into the fall.** With the pair's current gone the tank lost about 0.095 pF of gate capacitance; the 16 um decay capacitors made up less than half of it (pulse at tt, codes 0 to 2). They were made 80 um, and the step was within 2% at the nine points while the tank grew on both currents. With growth on the constant-gm current alone and the full header it rose to 2.6 to 4.4% at ss_cold and tt (scratch pulse decks): the PMOS capacitors are barely inverted at ss_cold. Three attempts, all in scratch pulse decks on the schematic: 110 um PMOS capacitors gave 2.0 to 3.5% at ss_cold with flo_b0 at 3.09 GHz at ff_hot; a switched MIM pair without the PMOS capacitors gave 4.4 to 7.9%, since the PMOS capacitors also load the rise; the switched MIM pair of 0.05 pF differential beside the 80 um PMOS capacitors gives -0.6 to 1.6% at the nine points, and is kept, with the reference capacitors 8.5 um so the codes stay centred.
 
-**The rise at ff_hot is too fast for rf_bN.** With both tail currents in the growth, A_OL at ff_hot is 5.7 to 6.2 (core_tb) and the envelope rises in under half its fall time (rf 0.39, 0.47 and 0.50 on codes 0 to 2, sign-off run, schematic). Two attempts, both in pulse at ss_cold and ff_hot on the schematic: the top half closed at LVL again (btop from a NOR with lvl_n) gave rf 0.43 to 0.79 at ff_hot but 1.76 and 1.77 at ss_cold on codes 1 and 2 and 101 mV on code 2 at ff_hot; SW1 at twice the conductance gave rf 0.40 to 0.66 at ff_hot, a lower edge of 3.12 GHz on code 0 and 132 mV on code 2 there. Neither was kept. A third, after a reading review found the header's current-limited half starving the pair in the top: with the full header kept through the top, rf was 0.60, 0.69 and 0.74 at ff_hot (pulse, schematic), but the carrier stepped 2.0 to 4.6% into the fall at tt and ss_cold with 120 um decay capacitors and flo_b0 fell to 3.10 GHz at ff_hot, so it waits for the tank's recentring. Open.
+**The rise at ff_hot was too fast for rf_bN.** With both tail currents in the growth, A_OL at ff_hot is 5.7 to 6.2 (core_tb) and the envelope rises in under half its fall time (rf 0.39, 0.47 and 0.50 on codes 0 to 2, sign-off run, schematic). Two attempts, both in pulse at ss_cold and ff_hot on the schematic: the top half closed at LVL again (btop from a NOR with lvl_n) gave rf 0.43 to 0.79 at ff_hot but 1.76 and 1.77 at ss_cold on codes 1 and 2 and 101 mV on code 2 at ff_hot; SW1 at twice the conductance gave rf 0.40 to 0.66 at ff_hot, a lower edge of 3.12 GHz on code 0 and 132 mV on code 2 there. Neither was kept. A third, after a reading review found the header's current-limited half starving the pair in the top: with the full header kept through the top, rf was 0.60, 0.69 and 0.74 at ff_hot (pulse, schematic), but the carrier stepped 2.0 to 4.6% into the fall at tt and ss_cold with 120 um decay capacitors and flo_b0 fell to 3.10 GHz at ff_hot. What is built now: the full header, growth on the constant-gm current alone (the top half closes at LVL, above) with the growth mirror 1.26 times wider, and the switched MIM make-up for the step. rf is 0.70 to 0.76 at ff_hot and 1.49 to 1.57 at ss_cold (scratch pulse decks); with the growth mirror at its old width ss_cold read 1.74 to 1.94. The sign-off run's figures are in the README.
 
-**The trip moves in half periods.** The detector compares the crests of LP and LN with vref, so LVL falls on a crest, and a burst whose crest just misses the trip lands half a period (about 120 ps) later. Over the train's ones the carrier phase at the peak spreads 4.4 to 23.6 degrees and the peaks up to 5.5 dB (train bench, sign-off run), against 1.3 to 4.5 degrees on the clamped core, and ripple_vpp and main follow it (H7). A filter of about half a period on the detector's loads is the plan's fix; it was not built. Open.
+**The trip moved in half periods.** The detector compared the crests of LP and LN with vref, so LVL fell on a crest, and a burst whose crest just missed the trip landed half a period (about 120 ps) later. Over the train's ones the carrier phase at the peak spread 4.4 to 23.6 degrees and the peaks up to 5.5 dB (train bench, sign-off run), against 1.3 to 4.5 degrees on the clamped core, and ripple_vpp and main followed it (H7). The followers' 5 kohm loads now carry the comparator's 8 um gates, about 100 ps, so the comparator sees the current averaged over most of a half period; the sign-off run's train and ripple figures are in the README.
+
+**The header's current-limited half starved the pair in the top.** Its copy of ILVL (about 0.6 mA) stood under the code 0 top current, so in the top the common mode sagged and the reference core settled at 142 mV at ss_cold against 314 mV at ff_hot (pulse, code 0). With the header whole through the top the reference level is 416 to 480 mV over the corners on code 0 (scratch pulse decks), and the current-limited half with its gate logic is gone.
+
+**The growth mirror's margin at ss_cold on code 0.** With the tank growing on the constant-gm current alone, core_tb at ss_cold and VDD - 50 mV gives the growth mirror 16 mV of margin on code 0 (54 and 94 mV on codes 1 and 2) with a 200 um growth half and a 300 um header. Three attempts (core_tb at ss_cold, schematic): a 260 um growth half and a 360 um header gave 19 mV, kept; 130 um PMOS pair devices on top of that gave 30 mV, but moved every code down by about 2.5% and flo_b0 to 3.085 GHz at ff_hot, not kept; the mirror's width and the growth current set the rest, and a lower current gives back the rise at ss_cold. Open.
+
+**LVL comes too late at ss_cold for lvl_end.** At ss_cold DATA to A takes 0.78 ns, the growth to LVL 1.25 to 1.56 ns and LVL to A 0.64 ns, against DATA's 2.16 ns (scratch pulse decks). Three attempts: the kick's plates grew from 4.5 to 5.8 um and the latch lost two gates, which took LVL from 1.53 to 1.25 ns after tail-on on code 0, kept; a small copy of go for A's path saved 14 ps and broke drv_tb's skew checks, undone; 6.6 um plates with SW1's poly 8% longer lowered R_T and the level by 6% and lifted lvl_env past 1.2, undone. lvl_end is met at tt and ff_hot and stands at ss_cold in signoff/pending. Open.
 
 **The drawn core's wiring lowers the tank by 13%.** The redrawn core passes DRC and LVS, but its extraction adds about 0.2 pF differential at code 1 (0.12 pF of it on LP and LN), so fc_tank_b1 reads 3.69 to 3.96 GHz against 3.99 to 4.41 GHz, and vref's 21 fF of wiring against its 21 fF coupling capacitors delays LVL past the burst's end at tt (core.toml run and probe runs of tank_tb). The transmitter's configuration takes the core's schematic until the core is recentred and its detector re-placed. Open.
 
@@ -131,6 +143,8 @@ Figures in this part come from a scratch bench of pair, tail, coil and buffer wi
 **Every slot in error at ss_cold.** The data-to-burst latency at ss_cold is about 1 ns, so 1 ns after the data edge the output envelope was only 2.4 mV, under the 20 mV that first counted a burst as present. A fixed 1 mV threshold then passed every slot but could not see a runt. A one now counts when its peak is at least half the median peak of the run's ones and a zero when it is under 1% of it, and the carrier phase is read at the envelope peak with the carrier's own advance from the data edge taken off.
 
 ## Controller and model
+
+**The model bench stopped on an operating point that ngspice had solved.** With the tail keeper the transmitter deck's operating point at ss_cold needed true gmin stepping after dynamic gmin stepping failed, and the log check, which stops on any line holding "fail", turned the recovered warning into an error at the three ss_cold points (sign-off run). The check now passes that one warning when a later line reports true gmin or source stepping completed, and still stops when every fallback fails (tests/test_model_bench.py with tests/cases/model_gmin_fallback.log and model_gmin_failed.log).
 
 **The controller's clock edges made tx run past its time-out.** With the Yosys netlist on the IP's rail behind the 1 ohm and trtol=1, tx at tt did not finish in 30 minutes. A 1.3 us cut of the deck took 505 s against 91 s with the clock stopped, 349 s with the controller on the hub's rail and 278 s with the default trtol. Every clock edge costs hundreds of steps on the whole IP's matrix. The controller now sits on the hub's rail, as in the patch, and tx keeps the default trtol. It runs in 725 s at tt with 0 slot errors (`signoff sim` of tx).
 
