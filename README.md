@@ -22,7 +22,7 @@ Meaflick is a duty-cycled impulse-radio UWB pulse generator for the transmit pat
 ## Results
 
 <!-- results: written by doc/results.py -->
-From `signoff run signoff/meaflick.toml` (signoff 1.6c, verdict FAIL), simulated on the schematic netlists, the core without wire loads and drv, bias and buf with estimated wire loads. model_bw and psd_mask compare the model with the transistors, ctrl_bench and ctrl_reset come from Icarus, and the flow rows from OpenROAD. Worst is the worst value over the corners and samples that the row covers.
+From `signoff run signoff/meaflick.toml` (signoff 1.6c, verdict OPEN), simulated on the schematic netlists, the core without wire loads and drv, bias and buf with estimated wire loads. model_bw and psd_mask compare the model with the transistors, ctrl_bench and ctrl_reset come from Icarus, and the flow rows from OpenROAD. Worst is the worst value over the corners and samples that the row covers.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

@@ -191,7 +191,7 @@ The jitter is an estimate, because ngspice has no periodic noise analysis and it
 
 ## Layout
 
-layout/core.py draws the core alone with gdstk into build/gds/core.gds: the pair as a common-centroid arrangement with dummies, the tail mirror with dummies, SW1's segments and the tail switch beside the tail node, the bank's MIM units symmetric about LP and LN, the two kick capacitors (LP from the kick inverter, LN from AB), and the level block. `signoff run signoff/core.toml` checks it (DRC in Magic and KLayout, LVS, capacitance extraction and the tank frequency on code 1).
+layout/core.py draws the core alone with gdstk into build/gds/core.gds: the pair as a common-centroid arrangement with dummies, the tail mirror with dummies, SW1's segments and the tail switch beside the tail node, the bank's MIM units symmetric about LP and LN, the top mirror with dummies, the two kick capacitors, the decay's switched MIM pair, and the level block with its two reference capacitors either side of the tank trunks, where the fixed capacitor stood. `signoff run signoff/core.toml` checks it (DRC in Magic and KLayout, LVS, capacitance extraction and the tank frequency on code 1).
 
 ![drawn core](core.png)
 
@@ -211,7 +211,7 @@ layout/core.py draws the core alone with gdstk into build/gds/core.gds: the pair
 ## Results
 
 <!-- results: written by doc/results.py -->
-From `signoff run signoff/meaflick.toml` (signoff 1.6c, verdict FAIL), simulated on the schematic netlists, the core without wire loads and drv, bias and buf with estimated wire loads. model_bw and psd_mask compare the model with the transistors, ctrl_bench and ctrl_reset come from Icarus, and the flow rows from OpenROAD. Worst is the worst value over the corners and samples that the row covers.
+From `signoff run signoff/meaflick.toml` (signoff 1.6c, verdict OPEN), simulated on the schematic netlists, the core without wire loads and drv, bias and buf with estimated wire loads. model_bw and psd_mask compare the model with the transistors, ctrl_bench and ctrl_reset come from Icarus, and the flow rows from OpenROAD. Worst is the worst value over the corners and samples that the row covers.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
