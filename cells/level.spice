@@ -48,8 +48,8 @@ XRB4 vb3 vb4 VSS sky130_fd_pr__res_high_po w=0.35 l=41.7
 XRB5 vb4 vref VSS sky130_fd_pr__res_high_po w=0.35 l=41.7
 
 * detector, followers of LP, LN and vref on one source, 100 uA while B is high
-* The highest gate takes the current, so vref's follower lets go near each crest once the tank's
-* swing passes twice the trip level, and d_r rises while d_t falls by up to 0.5 V.
+* The highest gate takes most of the current, so vref's follower lets go over more of each half
+* period as the swing grows, and d_r rises while d_t falls by up to 0.5 V.
 XFA d_t LP src VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XFB d_t LN src VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XFR d_r vref src VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=10.3 ps=10.3
@@ -60,8 +60,8 @@ XRLR VDD d_r VSS sky130_fd_pr__res_high_po w=0.5 l=7.7
 XSWS src B src_x VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMSS src_x ILVL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=25 l=0.5 nf=5 ad=3.63 as=3.63 pd=30 ps=30
 
-* comparator, 160 uA while B is high, cmp rises when d_r passes d_t; cmp slews 160 uA into about
-* 30 fF, so it crosses trip_n's threshold within tens of ps
+* comparator, 160 uA while B is high, cmp rises when d_r passes d_t; by hand cmp slews 160 uA into
+* about 30 fF, tens of ps to trip_n's threshold
 XQ1 c_m d_r c_tail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=10.3 ps=10.3
 XQ2 cmp d_t c_tail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=10.3 ps=10.3
 XQP1 c_m c_m VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -74,8 +74,9 @@ XCZP c_m B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42
 XCZ cmp B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * latch, q = trip_n nand qbar and qbar = q nand AB: set by trip_n in the burst, reset while A is high
-* trip_n's pfet on cmp is four times its stacked nfets, so it switches near 1 V, above cmp's low level
-* at c_tail; from cmp to LVL are four gates
+* trip_n's pfet on cmp is four times its stacked nfets, so it switches near 0.55 VDD, above cmp's low
+* level at c_tail by about 0.15 V at tt and less at ff_hot (review_trip_threshold); from cmp to LVL are
+* four gates
 XTIN trip_n cmp trip_x VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XTIB trip_x b_dly VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XTIP trip_n cmp VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -47,6 +47,7 @@ XSW2T TAIL btop mtop VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=24 ad=17.4 
 * handover gates, btop = B and LVL, two gates after LVL; bgrow = B and not lvl_d, three gates after
 XBNN b_n B VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=2.32 pd=19.5 ps=19.5
 XBNP b_n B VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=4.64 pd=36.58 ps=36.58
+* nand of 8 um, a fanout near four into the 56 um btop inverter
 XTNA btop_n B btop_x VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XTNB btop_x LVL VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XTPA btop_n B VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -182,6 +183,8 @@ XFCN fcs LN fcs VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=4 ad=11.6 as=11.6 pd
 * the nine points (scratch pulse decks on the schematic) against 2.6 to 4.4% without it
 XCM1 LP nm_p sky130_fd_pr__cap_mim_m3_1 w=6.8 l=6.8
 XCM2 LN nm_n sky130_fd_pr__cap_mim_m3_1 w=6.8 l=6.8
+* 30 um, near 10 ohm against the 97 fF plates' 0.4 kohm at the carrier; bottom plates biased as
+* the bank's
 XSWM nm_p fcs nm_n VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=36 ps=36
 XPDM1 nm_p fcs VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPDM2 nm_n fcs VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42

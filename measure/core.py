@@ -122,8 +122,14 @@ def figures():
     growing = on & (waves["bgrow"] > B_ON * swing)
     topping = on & (waves["btop"] > B_ON * swing)
     grow_margin = margin(waves["mgrow"], waves[GROW_VDSAT], growing)
-    # a burst that LVL never reaches runs on the growth half alone, whose margin then covers it
-    top_margin = margin(waves["mtop"], waves[TOP_VDSAT], topping) if topping.any() else None
+    # a burst that LVL never reaches runs on the growth half alone, whose margin then covers it, but
+    # only if that half still conducts when B's pulse ends
+    if topping.any():
+        top_margin = margin(waves["mtop"], waves[TOP_VDSAT], topping)
+    elif growing.any() and growing[np.flatnonzero(on)[-1]]:
+        top_margin = None
+    else:
+        raise MeasureError("the growth half opens inside the tail pulse and the top half never closes")
 
     # burst 2, SW1 held open through the decay
     tb2, vb2 = burst(t, tank, rises[1] - BEFORE, falls[1] + AFTER_OPEN)

@@ -154,13 +154,27 @@ def test_fall_is_taken_from_the_tail_opening_not_the_peak():
 
 
 def test_a_burst_without_lvl_reads_the_growth_half_alone(run):
-    # the top half never closes: its mirror sits at 0 V, which the margin must not read
+    # the top half never closes, its mirror at 0 V, which the margin must not read, and the growth
+    # half conducts through the whole tail pulse
     path = tank_run(run)
     rows = np.loadtxt(path, skiprows=1)
     rows[:, 5] = 0.0
     rows[:, 7] = 0.0
+    rows[:, 6] = np.where(rows[:, 3] > 0, 1.8, 0.0)
+    rows[:, 4] = np.where(rows[:, 3] > 0, 0.3, 0.0)
     header = path.read_text().split("\n", 1)[0]
     np.savetxt(path, rows, fmt="%.9e", header=header, comments="")
     found = core.figures()
     assert "top_margin_mv" not in found
     assert found["tail_margin_mv"] == pytest.approx(200, abs=1)
+
+
+def test_a_growth_half_that_opens_with_no_top_half_fails(run):
+    # the growth half opens 0.6 ns into the first pulse and the top half never closes: the tail is open
+    path = tank_run(run)
+    rows = np.loadtxt(path, skiprows=1)
+    rows[:, 7] = 0.0
+    header = path.read_text().split("\n", 1)[0]
+    np.savetxt(path, rows, fmt="%.9e", header=header, comments="")
+    with pytest.raises(MeasureError, match="top half never closes"):
+        core.figures()
