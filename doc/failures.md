@@ -106,7 +106,7 @@ Figures in this part come from a scratch bench of pair, tail, coil and buffer wi
 
 **The first burst at ss_cold ran on an unsettled IDLY.** drv's IDLY gate carries 1.3 pF against the copy's charge step and settles in 1.65 us at ss_cold, but pulse fired DATA 1.5 us after EN, so the ramp ran on 0.13 uA and DATA ended the burst. The whole-IP benches now fire 2 us after EN, as ctrl's 64-clock wait does.
 
-**The tank sat 10 to 15% high without the clamp.** Removing the clamp's 120 um PMOS and the switched kick units took about 0.15 pF from the fixed tank: code 0 ran at 4.14 GHz and code 2 at 5.28 GHz (pulse at tt). The fixed MIM grew from 2 to 6.8 um and bank unit b shrank from 13.3 to 11.5 um; code 0 sits at 3.81 to 3.95 GHz on the schematic (3.87 at tt, K4).
+**The tank sat 10 to 15% high without the clamp.** Removing the clamp's 120 um PMOS and the switched kick units took about 0.15 pF from the fixed tank: code 0 ran at 4.14 GHz and code 2 at 5.28 GHz (pulse at tt). The fixed MIM grew from 2 to 6.8 um and bank unit b shrank from 13.3 to 11.5 um; code 0 sat at 3.81 to 3.95 GHz on the schematic (3.87 at tt, K4). The fixed MIM has since given way to the level's two reference capacitors, which are the same capacitance in series. With the larger top current the burst at ff_hot grew shorter and code 0's lower edge fell to 3.084 GHz there (scratch pulse deck), so bank unit b shrank again to 10.45 um: code 0 sits at 3.85 to 3.90 GHz and its lower edge at 3.125 GHz at ff_hot (sign-off run, schematic).
 
 **The carrier stepped up 6 to 11% into the fall.** With the pair's current gone the tank lost about 0.095 pF of gate capacitance; the 16 um decay capacitors made up less than half of it (pulse at tt, codes 0 to 2). They were made 80 um, and the step was within 2% at the nine points while the tank grew on both currents. With growth on the constant-gm current alone and the full header it rose to 2.6 to 4.4% at ss_cold and tt (scratch pulse decks): the PMOS capacitors are barely inverted at ss_cold. Three attempts, all in scratch pulse decks on the schematic: 110 um PMOS capacitors gave 2.0 to 3.5% at ss_cold with flo_b0 at 3.09 GHz at ff_hot; a switched MIM pair without the PMOS capacitors gave 4.4 to 7.9%, since the PMOS capacitors also load the rise; the switched MIM pair of 0.05 pF differential beside the 80 um PMOS capacitors gives -0.6 to 1.6% at the nine points, and is kept, with the reference capacitors 8.5 um so the codes stay centred.
 
