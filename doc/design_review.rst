@@ -267,6 +267,10 @@ The revised plan (the handover of the tail from the growth current to a top curr
      - The main job wrote over a committed plot.
      - make burst writes build/burst.png; doc/burst.png is drawn from the sign-off run by make plots.
      - The README's main command. Done.
+   * - K10
+     - The documents gave the drawn core's frequency as its only miss and kept the clamped core's energy table as met.
+     - Its other misses are named, and doc/energy.py states its run's core and verdict.
+     - core_extraction in signoff/pending. Open.
    * - H1
      - A loop that steers the tail limit-cycles or leaves the tail's spread.
      - No loop; the handover of K1.

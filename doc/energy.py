@@ -11,6 +11,7 @@ END = "<!-- end of energy -->"
 LINE = re.compile(r"^energy (?P<corner>\w+) band=0\.0: (?P<figures>.+)$")
 FIGURE = re.compile(r"(\w+)=([-+0-9.eE]+)")
 CORNERS = ("tt", "ss_cold", "ff_hot")
+LIMIT_PJ = 65
 BLOCKS = (("drv", "drv, with the switch gates it drives", 5), ("bias", "bias, buffer reference and ILVL", 5),
           ("core", "core: tail with its kick, pair, level", 14), ("buf", "buf", 27))
 
@@ -27,14 +28,16 @@ def read(log):
     return found
 
 
-def table(found, version):
+def table(found, version, extracted):
+    core = "the core extracted from its drawn layout (capacitance only)" if extracted else "the core's schematic"
+    verdict = "meets" if found["tt"]["epp_pj"] <= LIMIT_PJ else "misses"
     lines = [f"From `make energy` ({version}): the energy bench, ten bursts on code 0 at 10 MHz with each block's"
-             " supply apart, the core extracted from its drawn layout (capacitance only) and the other blocks as"
-             " schematics. The run is outside CI. The budget is the plan's. The limit of 65 pJ holds at tt.", "",
+             f" supply apart, {core} and the other blocks as schematics. The run is outside CI. The budget is the"
+             f" plan's. The total at tt {verdict} the limit of {LIMIT_PJ} pJ.", "",
              "| Block | Budget (pJ) | tt (pJ) | ss_cold (pJ) | ff_hot (pJ) |", "|---|---|---|---|---|"]
     for block, name, budget in BLOCKS:
         lines.append(f"| {name} | {budget} | " + " | ".join(f"{found[corner][f'epp_{block}_pj']:.1f}" for corner in CORNERS) + " |")
-    lines.append("| total at the IP's supply pins | 65 | " + " | ".join(f"{found[corner]['epp_pj']:.1f}" for corner in CORNERS) + " |")
+    lines.append(f"| total at the IP's supply pins | {LIMIT_PJ} | " + " | ".join(f"{found[corner]['epp_pj']:.1f}" for corner in CORNERS) + " |")
     return "\n".join(lines)
 
 
@@ -54,4 +57,5 @@ if __name__ == "__main__":
         sys.exit(f"{log} is missing")
     version_file = log.parent / "version"
     version = version_file.read_text().strip() if version_file.is_file() else "version not recorded"
-    replace(Path("doc/datasheet.md"), table(read(log), version))
+    extracted = (log.parent / "run" / "cells" / "core" / "flat.spice").is_file()
+    replace(Path("doc/datasheet.md"), table(read(log), version, extracted))

@@ -112,7 +112,7 @@ From `signoff run signoff/meaflick.toml` (signoff 1.6c, verdict OPEN), simulated
 Over the ones of the train bench (13 bursts at 10 MHz) the carrier phase at the peak spreads 7.7 to 42 degrees and the peaks 0.057 to 0.74 dB over the nine corners and codes (same run).
 <!-- end of results -->
 
-The core is drawn (layout/core.py, doc/core.png) and `signoff run signoff/core.toml` checks it with DRC in Magic and KLayout, LVS and its tank row. Its wiring adds about 0.2 pF to the tank, so the drawn core's frequency sits about 10% low (fc_tank_b1 3.77 to 3.87 GHz against 3.99 to 4.41 GHz on the extracted core in `signoff run signoff/core.toml`), and signoff/meaflick.toml simulates the core's schematic, with drv, bias and buf as schematics with estimated wire loads, until the core is recentred. It also runs the model, the controller's Icarus bench and its OpenROAD flow, and plants four faults (two in circuits, one in the buffer, one in the logic). The rows still open are listed in `signoff/pending` with their best figures, and CI prints it. The datasheet is doc/datasheet.md, the review table doc/design_review.rst, the design failures doc/failures.md, the crossings doc/crossings.md and the supply sweep doc/supply.md.
+The core is drawn (layout/core.py, doc/core.png) and `signoff run signoff/core.toml` checks it with DRC in Magic and KLayout, LVS and its tank row. Its wiring adds about 0.2 pF to the tank, so the drawn core's frequency sits about 10% low (fc_tank_b1 3.77 to 3.87 GHz against 3.99 to 4.41 GHz on the extracted core in `signoff run signoff/core.toml`), and signoff/meaflick.toml simulates the core's schematic, with drv, bias and buf as schematics with estimated wire loads, until the core is recentred. On the drawn core other rows miss too (core_extraction in signoff/pending). It also runs the model, the controller's Icarus bench and its OpenROAD flow, and plants four faults (two in circuits, one in the buffer, one in the logic). The rows still open are listed in `signoff/pending` with their best figures, and CI prints it. The datasheet is doc/datasheet.md, the review table doc/design_review.rst, the design failures doc/failures.md, the crossings doc/crossings.md and the supply sweep doc/supply.md.
 
 ## Use
 

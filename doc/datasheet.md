@@ -2,7 +2,7 @@
 
 Meaflick is the transmit pulse generator of a wearable medical patch on SKY130. Each 2 ns data pulse becomes one near-triangular RF burst at 3.8, 4.2 or 4.6 GHz in a 100 ohm differential antenna, drawn from the 1.8 V rail that the patch's sensor-hub core also uses. The burst comes from a dual-switch gated LC oscillator on an off-core 2 nH coil, as in "Energy-Efficient Low-Complexity CMOS Pulse Generator for Multiband UWB Impulse Radio" (Sections III and IV). The envelope rises by growth at the open-loop gain A_OL while the gated tail (SW2) runs on the constant-gm growth current alone. When the envelope passes the level detector's trip point, LVL closes the top half of SW2 on the top current, a copy of the bias's corner-flat ILVL, and a gate later opens the growth half; the top current's own limit (4/pi) I_top R_T sets the level, and the burst ends about 0.5 ns after LVL. The fall is SW1's on-resistance across the tank. No shaping filter follows. A step taken off B's edge kicks the tank at tail-on, so successive bursts are coherent. A small controller in sky130_fd_sc_hd cells sequences enable, band changes and the wake-up wait.
 
-Every figure below names the run that made it and whether it comes from the model, the schematic or the extracted layout. In the sign-off run every block is a schematic: the core has no wire loads of its own, and drv, bias and buf have estimated wire loads of about 5 fF on each internal node. The drawn core is checked on its own (signoff/core.toml) and is not yet used in the transmitter's run, because its wiring adds about 0.2 pF to the tank.
+Every figure below names the run that made it and whether it comes from the model, the schematic or the extracted layout. In the sign-off run every block is a schematic: the core has no wire loads of its own, and drv, bias and buf have estimated wire loads of about 5 fF on each internal node. The drawn core is checked on its own (signoff/core.toml) and is not yet used in the transmitter's run, because its wiring adds about 0.2 pF to the tank and delays LVL, so that several rows miss on it (core_extraction in signoff/pending).
 
 ```
  DATA ---+                +------------------ core -------------------------------+
@@ -72,7 +72,7 @@ Between bursts the tail, the header, the detector and the buffer are off and SW1
 
 The bias block holds a constant-gm beta multiplier on res_high_po (IREF, 20.0 uA at tt, 15.8 uA at ss_cold and 28.6 uA at ff_hot), a buffer reference (IBUF, 10.0 uA at tt, a sum of PTAT and V_BE/R currents), ILVL (3.77, 3.99 and 4.09 uA at ss_cold, tt and ff_hot) for the top mirror, the kick's swing and the detector's trip level, and IDLY (0.87, 1.01 and 1.12 uA) for drv's end delay. Each self-biased loop has its own start-up circuit and settles to 1% within 1 us of EN or of power-up at the three corners (startup bench). These currents are from the bias_tb bench in the sign-off run (schematic).
 
-**Power-down.** With EN low every block is off and no static path remains. The supply current with EN low is under the 1 uA stretch limit at ff_hot (sleep row).
+**Power-down.** With EN low every block is off and no static path remains. The supply current with EN low misses the 1 uA stretch limit at ff_hot (sleep row).
 
 ## Controller
 
@@ -145,18 +145,10 @@ Minimum, typical (tt) and maximum over the corners and codes that each row cover
 
 ## Energy per pulse
 
-The energy row holds the total at the supply's source at every corner, from the train bench in the sign-off run. The breakdown by block comes from the energy bench, which wires the four blocks as cells/meaflick.spice does but through an ammeter each.
+The energy row holds the total at the supply's source at every corner, from the train bench in the sign-off run on the core's schematic. On the current drawn core the total at tt exceeds 65 pJ. The breakdown by block comes from the energy bench (`make energy`), which wires the four blocks as cells/meaflick.spice does but through an ammeter each.
 
 <!-- energy: written by doc/energy.py -->
-From `make energy` (signoff 1.6c): the energy bench, ten bursts on code 0 at 10 MHz with each block's supply apart, the core extracted from its drawn layout (capacitance only) and the other blocks as schematics. The run is outside CI. The budget is the plan's. The limit of 65 pJ holds at tt.
-
-| Block | Budget (pJ) | tt (pJ) | ss_cold (pJ) | ff_hot (pJ) |
-|---|---|---|---|---|
-| drv, with the switch gates it drives | 5 | 8.0 | 6.4 | 10.3 |
-| bias, buffer reference and ILVL | 5 | 8.6 | 6.6 | 11.9 |
-| core: tail with its kick, pair, level | 14 | 14.9 | 9.1 | 22.4 |
-| buf | 27 | 23.5 | 13.9 | 28.4 |
-| total at the IP's supply pins | 65 | 55.0 | 36.0 | 72.9 |
+`make energy` has not been run on the current core, so no breakdown is given.
 <!-- end of energy -->
 
 ## Spectrum and emission
