@@ -269,7 +269,7 @@ The revised plan (the handover of the tail from the growth current to a top curr
      - The README's main command. Done.
    * - K10
      - The documents gave the drawn core's frequency as its only miss and kept the clamped core's energy table as met.
-     - Its other misses are named, and doc/energy.py states its run's core and verdict.
+     - The drawn core's other misses are named, and doc/energy.py states its run's core and verdict.
      - core_extraction in signoff/pending. Open.
    * - H1
      - A loop that steers the tail limit-cycles or leaves the tail's spread.

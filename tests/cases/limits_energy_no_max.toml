@@ -1,0 +1,4 @@
+[[spec]]
+name = "energy"
+min = 0
+unit = "pJ"

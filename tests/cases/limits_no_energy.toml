@@ -1,0 +1,4 @@
+[[spec]]
+name = "sleep"
+max = 1
+unit = "uA"
